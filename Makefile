@@ -1,0 +1,58 @@
+#---------------------------------------------------------------------------
+# Makefile  CRESA read column build, benches and sign-off
+#---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CORNER  ?= tt
+NODE    ?= Q
+Q       ?= 150f
+DATA    ?= 0
+RUNS    := build/runs
+
+.PHONY: all build tables sizes read strike layout model selftest test pytest signoff pending clean
+
+all: build
+
+#--- compiled models -----------------------------------------------------------
+build: build/mtj_sot.osdi
+
+build/mtj_sot.osdi: models/mtj_sot.va
+	mkdir -p build
+	openvaf $< -o $@
+
+#--- design tables and sizes ---------------------------------------------------
+tables:
+	$(PYTHON) design/tables.py
+
+sizes: tables
+	$(PYTHON) design/size.py
+
+#--- user benches ----------------------------------------------------------------
+# The alternating pattern, written over its inverse, then read back.
+read: build
+	$(PYTHON) design/spice.py benches/column_rw.sp $(CORNER) $(RUNS)/read_$(CORNER) \
+	  pattern=alternating
+
+strike: build
+	$(PYTHON) design/spice.py benches/strike_one.sp $(CORNER) $(RUNS)/strike_$(NODE)_$(Q) \
+	  node=$(NODE) charge=$(Q) data=$(DATA)
+
+#--- parts not built yet ---------------------------------------------------------
+layout model selftest:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+#--- tests and sign-off ----------------------------------------------------------
+test: build pytest signoff pending
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run signoff/cresa.toml
+
+pending:
+	@echo "--- signoff/pending ---"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
