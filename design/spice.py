@@ -107,6 +107,20 @@ def inline(path, seen=()):
     return "\n".join(out)
 
 
+LEAVES = ("bitcell", "decoder", "hbridge", "pcsa_core")
+
+
+def leaves(text):
+    """The project's leaf cells that a deck uses but does not define."""
+    found = []
+    for name in LEAVES:
+        used = re.search(rf"(?im)^\s*x.*\s{name}(\s|$)", text)
+        defined = re.search(rf"(?im)^\s*\.subckt\s+{name}\s", text)
+        if used and not defined:
+            found.append(inline(ROOT / "netlist" / f"{name}.sp", (ROOT,)))
+    return "\n".join(found)
+
+
 def stdcells(text):
     """The kit standard cells that a deck instantiates, as subcircuit text."""
     names = set(re.findall(r"(?im)^\s*x\S*\s.*?\s(sg13g2_\w+)\s*(?:$|\s)", text))
@@ -162,7 +176,9 @@ def main(argv):
     deck, where, folder, *pairs = argv
     params = dict(pair.split("=", 1) for pair in pairs)
     params["corner"] = where
-    log = run(inline(deck), folder, Path(deck).stem, params)
+    body = inline(deck)
+    body = leaves(body + "\n" + body) + "\n" + body
+    log = run(body, folder, Path(deck).stem, params)
     for key, value in figures(log).items():
         print(f"{key} = {value:g}")
     return 0

@@ -67,6 +67,18 @@ dc vgn 0 {{vdd}} {STEP}
 wrdata nmos_vds_full.txt {' '.join(f'i(vdn{i})' for i in range(len(LENGTHS)))}
 dc vgp {{vdd}} 0 -{STEP}
 wrdata pmos_vds_full.txt {' '.join(f'i(vdp{i})' for i in range(len(LENGTHS)))}
+alter vdn0 dc = 0.05
+alter vdn1 dc = 0.05
+alter vdn2 dc = 0.05
+alter vdn3 dc = 0.05
+alter vdp0 dc = {{vdd-0.05}}
+alter vdp1 dc = {{vdd-0.05}}
+alter vdp2 dc = {{vdd-0.05}}
+alter vdp3 dc = {{vdd-0.05}}
+dc vgn 0 {{vdd}} {STEP}
+wrdata nmos_vds_lin.txt {' '.join(f'i(vdn{i})' for i in range(len(LENGTHS)))}
+dc vgp {{vdd}} 0 -{STEP}
+wrdata pmos_vds_lin.txt {' '.join(f'i(vdp{i})' for i in range(len(LENGTHS)))}
 tran 1p 2n
 meas tran fo4_rise_s trig v(a) val=0.5 fall=1 targ v(b) val=0.5 rise=1
 meas tran fo4_fall_s trig v(a) val=0.5 rise=1 targ v(b) val=0.5 fall=1
@@ -87,7 +99,7 @@ def corner_table(name):
     entry = spice.corner(name)
     vdd = float(entry["vdd"])
     deck = DECK.replace("val=0.5", f"val={vdd / 2}")
-    for expression, value in (("{vdd/2+0.05}", vdd / 2 + 0.05), ("{vdd/2-0.05}", vdd / 2 - 0.05), ("{vdd}", vdd)):
+    for expression, value in (("{vdd/2+0.05}", vdd / 2 + 0.05), ("{vdd/2-0.05}", vdd / 2 - 0.05), ("{vdd-0.05}", vdd - 0.05), ("{vdd}", vdd)):
         deck = deck.replace(f"dc = {expression}", f"dc = {value:.4f}")
     deck = deck.replace("dc vgn 0 {vdd}", f"dc vgn 0 {vdd}").replace("dc vgp {vdd} 0", f"dc vgp {vdd} 0")
     log = spice.run(deck, folder, "tables", {"corner": name}, timeout=600, mtj=False)
@@ -100,6 +112,7 @@ def corner_table(name):
         gate, half = sweep(folder / f"{kind}_vds_half.txt")
         _, up = sweep(folder / f"{kind}_vds_up.txt")
         _, full = sweep(folder / f"{kind}_vds_full.txt")
+        _, linear = sweep(folder / f"{kind}_vds_lin.txt")
         vgs = gate if kind == "nmos" else vdd - gate
         for column, length in enumerate(LENGTHS):
             current = np.abs(half[:, column])
@@ -107,6 +120,7 @@ def corner_table(name):
             gds = np.abs(np.abs(up[:, column]) - current) / 0.05
             off_na = 1e9 * abs(full[np.argmin(np.abs(vgs)), column])
             on_ua = 1e6 * abs(full[np.argmax(vgs), column])
+            ron_ohm_um = 0.05 / abs(linear[np.argmax(vgs), column])
             for index in range(len(vgs)):
                 if current[index] <= 0:
                     continue
@@ -115,7 +129,7 @@ def corner_table(name):
                     "id_ua_per_um": 1e6 * current[index],
                     "gm_id": gm[index] / current[index],
                     "gm_gds": gm[index] / gds[index] if gds[index] > 0 else float("inf"),
-                    "off_na_per_um": off_na, "on_ua_per_um": on_ua, "fo4_ps": fo4_ps,
+                    "off_na_per_um": off_na, "on_ua_per_um": on_ua, "ron_ohm_um": ron_ohm_um, "fo4_ps": fo4_ps,
                 })
     path = OUT / f"{name}.csv"
     with path.open("w", newline="") as handle:
