@@ -30,12 +30,12 @@ sizes: tables
 #--- user benches ----------------------------------------------------------------
 # The alternating pattern, written over its inverse, then read back.
 read: build
-	$(PYTHON) design/spice.py benches/column_rw.sp $(CORNER) $(RUNS)/read_$(CORNER) \
-	  pattern=alternating
+	$(PYTHON) design/spice.py benches/column_rw.sp $(CORNER) $(RUNS)/read_$(CORNER) alt=1
 
 strike: build
+	@case "$(NODE)" in Q|q|Qb|QB|qb|S0|s0|S1|s1) ;; *) echo "NODE must be Q, Qb, S0 or S1"; exit 1 ;; esac
 	$(PYTHON) design/spice.py benches/strike_one.sp $(CORNER) $(RUNS)/strike_$(NODE)_$(Q) \
-	  node=$(NODE) charge=$(Q) data=$(DATA)
+	  hit_$(shell echo $(NODE) | tr A-Z a-z)=1 charge=$(Q) data=$(DATA)
 
 #--- parts not built yet ---------------------------------------------------------
 layout model selftest:
