@@ -17,6 +17,7 @@ SEN_RISE, SEN_FALL = 1.0, 5.0
 LE_FALL = 4.7
 SAMPLE = 5.6        # ns into a read cycle, after the latch has closed
 STRIP_FROM, STRIP_TO = 1.5, 4.3   # ns into a write cycle, the settled part of WE
+SPLIT_AT = 0.8      # ns after SEN rise, where the first stage has split at ss
 
 
 #--- pattern -----------------------------------------------------------------
@@ -108,7 +109,9 @@ def text():
         start = row * WRITE_CYCLE
         strip = f"(v(xcol.xrow{row}.w) - v(xcol.sl))/600"
         window = f"(time ge {start + STRIP_FROM:g}n) and (time le {start + STRIP_TO:g}n)"
-        outside = f"(time lt {start:g}n) or (time gt {start + WRITE_CYCLE:g}n)"
+        # A row's own write runs from its WE rise to the next WE rise, so the
+        # tail of its strip current after WE falls is not counted as disturb.
+        outside = f"(time lt {start + WE_RISE:g}n) or (time gt {start + WRITE_CYCLE + WE_RISE:g}n)"
         out += [f"let strip{row} = {strip}",
                 f"let on{row} = {window}",
                 f"let settled{row} = vecmin(abs(strip{row}) * on{row} + 1 * (1 - on{row}))",
@@ -120,10 +123,10 @@ def text():
                 f"let strip1_ua_min = strip1_ua_min + (1e6*settled{row} - strip1_ua_min) * is_one{row} * (1e6*settled{row} lt strip1_ua_min)",
                 f"let strip0_ua_min = strip0_ua_min + (1e6*settled{row} - strip0_ua_min) * (1 - is_one{row}) * (1e6*settled{row} lt strip0_ua_min)"]
     out += ["let strip_ua_min = strip1_ua_min + (strip0_ua_min - strip1_ua_min) * (strip0_ua_min lt strip1_ua_min)"]
-    out += ["", "* first-stage split, 0.4 ns into each evaluation, signed by the expected bit",
+    out += ["", f"* first-stage split, {SPLIT_AT:g} ns into each evaluation, signed by the expected bit",
             "let margin_mv = 1e6"]
     for row in range(ROWS):
-        at = write_end + row * READ_CYCLE + SEN_RISE + 0.4
+        at = write_end + row * READ_CYCLE + SEN_RISE + SPLIT_AT
         out += [f"meas tran split{row} find v(xcol.xcore.q) at={at:g}n",
                 f"meas tran splitb{row} find v(xcol.xcore.qb) at={at:g}n",
                 f"let signed{row} = 1000 * (split{row} - splitb{row}) * (2 * (want{row} gt half) - 1)",

@@ -11,7 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
-GRID, WIDE_GRID, WIDE = 0.1, 0.5, 4.0  # um; wide devices are drawn in whole fingers
+# Width grids, um: 0.05 below 0.5 um, 0.1 below 4 um, whole half-micron fingers above.
+GRIDS = ((0.5, 0.05), (4.0, 0.1), (float("inf"), 0.5))
 
 
 #--- table access --------------------------------------------------------------
@@ -41,7 +42,7 @@ class Tables:
 
 def up(width):
     """Round a width up to its grid."""
-    grid = WIDE_GRID if width > WIDE else GRID
+    grid = next(step for limit, step in GRIDS if width <= limit + 1e-9)
     return round(math.ceil(width / grid - 1e-9) * grid, 3)
 
 
@@ -51,34 +52,103 @@ SS, FS, FF = "ss_1p08V_m40C", "fs_1p08V_m40C", "ff_1p32V_85C"
 
 #--- rules -------------------------------------------------------------------------
 
+MIN_N, MIN_P = 0.15, 0.3  # um, smallest logic devices used here
+
+
 def sizes(tables):
-    """[(file, device, width_um, length_um, reason)]"""
+    """[(file, device, width_um, length_um, reason)] for every MOS of the leaf cells."""
     out = []
 
-    def add(file, device, width, length, reason):
-        out.append((file, device, up(width), length, reason))
+    def add(file, devices, width, length, reason):
+        for device in devices.split():
+            out.append((file, device, up(width), length, reason))
 
-    # bit cell
-    ron = tables.value(SS, NMOS, 0.13, "ron_ohm_um")
-    add("bitcell", "XT0", ron / 1000.0, 0.13,
-        f"R_on at most 1 kOhm at ss ({ron:.0f} Ohm um); wider leaks more in 32 idle devices")
-    add("bitcell", "XT1", ron / 1000.0, 0.13, "matches XT0")
+    ron_n = tables.value(SS, NMOS, 0.13, "ron_ohm_um")
+    ron_p18 = tables.value(SS, PMOS, 0.18, "ron_ohm_um")
+    half_p = tables.value(SS, PMOS, 0.13, "id_ua_per_um")
+    off_p13 = tables.value(FF, PMOS, 0.13, "off_na_per_um")
+    off_p15 = tables.value(FF, PMOS, 0.18, "off_na_per_um")
+
+    #--- bit cell
+    add("bitcell", "XT0 XT1", ron_n / 1000.0, 0.13,
+        f"R_on at most 1 kOhm at ss ({ron_n:.0f} Ohm um); wider leaks more in 32 idle devices")
     follower = tables.value(SS, NMOS, 0.13, "id_ua_per_um", vgs=1.08 - 0.24)
     add("bitcell", "XTW", 2 * 250 * 1.3 / follower, 0.13,
         f"follower for data 1: 2 x 250 uA x 1.3 at ss with VGS = VDD - V(W) = 0.84 V ({follower:.0f} uA/um)")
 
-    # H-bridge
-    off_p13 = tables.value(FF, PMOS, 0.13, "off_na_per_um")
-    off_p18 = tables.value(FF, PMOS, 0.18, "off_na_per_um")
-    p_ron = tables.value(SS, PMOS, 0.18, "ron_ohm_um")
-    for device, node in (("XPW", "WBL"), ("XPS", "SL")):
-        add("hbridge", device, p_ron / 330.0, 0.18,
-            f"{node} pull-up at most 330 Ohm at ss ({p_ron:.0f} Ohm um), under 0.22 V at 650 uA; "
-            f"L = 0.18 um leaks {off_p18:.1f} against {off_p13:.1f} nA/um at ff")
-    n_ron = ron
-    add("hbridge", "XNS", n_ron / 80.0, 0.13,
-        f"SL pull-down at most 80 Ohm at ss ({n_ron:.0f} Ohm um), so V(W) of the follower stays low")
-    add("hbridge", "XNW", n_ron / 120.0, 0.13, "WBL pull-down for data 0, at most 120 Ohm at ss")
+    #--- H-bridge
+    add("hbridge", "XPW XPS", ron_p18 / 330.0, 0.18,
+        f"pull-up at most 330 Ohm at ss ({ron_p18:.0f} Ohm um), under 0.22 V at 650 uA; "
+        f"L = 0.18 um leaks {off_p15:.1f} against {off_p13:.1f} nA/um at ff")
+    add("hbridge", "XNS", ron_n / 80.0, 0.13,
+        "SL pull-down at most 80 Ohm at ss, so V(W) of the follower TW stays near 0.24 V")
+    add("hbridge", "XNW", ron_n / 120.0, 0.13, "WBL pull-down for data 0, at most 120 Ohm at ss")
+    add("hbridge", "XHW XHS", ron_n / 1000.0, 0.13,
+        "standby hold of WBL and SL, 1 kOhm: returns SL within 1.5 ns of WE fall at ss")
+    add("hbridge", "XPWEB XPDB", 2 * MIN_P, 0.13, "input inverter, balanced against a 0.3 um NMOS")
+    add("hbridge", "XNWEB XNDB", 2 * MIN_N, 0.13, "input inverter")
+    add("hbridge", "XPGW1 XPGW2 XPGS1 XPGS2", 2 * MIN_P, 0.13, "pull-up gate NAND, fast turn-off of the output PMOS")
+    add("hbridge", "XNGW1 XNGW2 XNGS1 XNGS2", 2 * MIN_N, 0.30,
+        "starved NAND pull-down at L = 0.30 um: slow turn-on keeps SL and WBL under the disturb edge rate")
+    add("hbridge", "XPNS1 XPNS2 XPNW1 XPNW2", 1.0, 0.13, "pull-down gate NOR, series PMOS at three times the NMOS")
+    add("hbridge", "XNNS1 XNNS2 XNNW1 XNNW2", 2 * MIN_N, 0.13, "pull-down gate NOR")
+
+    #--- PCSA core
+    add("pcsa_core", "XN2 XN3", 1.0 / 0.25, 0.25,
+        "1 um2 each at L = 0.25 um for matching (A_VT about 3.9 mV um)")
+    add("pcsa_core", "XP2 XP3", (385 + 35) / half_p, 0.13,
+        f"0.42 mA at ss with VDD/2 drop ({half_p:.0f} uA/um): the 100 fC double-strike peak "
+        "(0.385 mA) plus the N3 cell-path current")
+    add("pcsa_core", "XP5 XP6", 577 * 1.05 / half_p, 0.13,
+        "out-source the 150 fC strike peak (0.577 mA) at ss with VDD/2 drop, 5 % margin")
+    add("pcsa_core", "XNQA XNQB XNQBA XNQBB", 2 * up(ron_n / 1000.0), 0.13,
+        "low-node restore stack: each device twice T0, so the stack is as strong as the cell's access device")
+    add("pcsa_core", "XN1", ron_n / 235.0, 0.13, "tail: under 80 mV at 340 uA at ss")
+    add("pcsa_core", "XN4 XN5", 2.0, 0.13, "S-node keeper, in series with P7 or N6; twice N6 minimum")
+    add("pcsa_core", "XN6 XN7", 1.5, 0.13, "full S low level beside P7 and P8")
+    add("pcsa_core", "XP7 XP8", 2.0, 0.15,
+        f"S-stage start on a falling q; L = 0.15 um cuts standby leakage ({off_p15:.1f} nA/um at ff)")
+    add("pcsa_core", "XP1 XP4", 1.0, 0.13, "q and qb precharge within 1 ns at ss")
+    add("pcsa_core", "XPS0 XPS1", 0.5, 0.13, "S-node precharge")
+    add("pcsa_core", "XIQN XIQBN", 0.5, 0.13, "q inverter, skewed for a high threshold")
+    add("pcsa_core", "XIQP XIQBP", 1.5, 0.15, "q inverter pull-up, three times the NMOS so q_inv rises early")
+    add("pcsa_core", "XIS0N XIS0C XIS1N XIS1C", 2 * MIN_N, 0.13, "S-node NOR with sen_b")
+    add("pcsa_core", "XIS0Q XIS0P XIS1Q XIS1P", 1.0, 0.13, "S-node NOR series pull-up")
+    add("pcsa_core", "XSENBN", 1.0, 0.13, "SEN buffer first stage")
+    add("pcsa_core", "XSENBP", 1.5, 0.13, "SEN buffer first stage")
+    add("pcsa_core", "XSENN", 2.5, 0.13, "SEN buffer output: N1 and four precharge gates at fanout 4")
+    add("pcsa_core", "XSENP", 4.0, 0.15, "SEN buffer output; L = 0.15 um halves its standby leakage")
+    add("pcsa_core", "XLEBN XLEN", 2 * MIN_N, 0.13, "LE buffer, latch gates only")
+    add("pcsa_core", "XLEBP", 0.5, 0.13, "LE buffer")
+    add("pcsa_core", "XLEP", 0.5, 0.15, "LE buffer output, off in standby")
+    add("pcsa_core", "XSETA XSETB XRSTA XRSTB", 0.6, 0.13,
+        "latch set and reset stacks: overpower the keeper PMOS at fs and -40 C")
+    add("pcsa_core", "XKP1 XKP2", MIN_P, 0.25, "latch keeper, long and weak")
+    add("pcsa_core", "XKN1 XKN2", MIN_N, 0.13, "latch keeper")
+    add("pcsa_core", "XOUTN", 1.0, 0.13, "DOUT driver into an inverter and 5 fF")
+    add("pcsa_core", "XOUTP", 1.5, 0.13, "DOUT driver")
+
+    #--- decoder
+    off_p20 = tables.value(FF, PMOS, 0.25, "off_na_per_um")
+    add("decoder", "XNI1 XNI2", 2 * MIN_N, 0.13, "address complement")
+    add("decoder", "XPI1 XPI2", 0.5, 0.18, "address complement, PMOS at L = 0.18 um for standby leakage")
+    add("decoder", "XN01 XN02 XN11 XN12 XN21 XN22 XN31 XN32", 4 * MIN_N, 0.13,
+        "predecode NAND stack, drives eight row selects")
+    add("decoder", "XP01 XP02 XP11 XP12 XP21 XP22 XP31 XP32", 0.8, 0.18,
+        "predecode NAND pull-up: a deselected row drops out within the 0.5 ns from address to WE at ss")
+    add("decoder", "XNS1 XNS2", 2 * MIN_N, 0.13, "row select NOR")
+    add("decoder", "XPS1 XPS2", 0.8, 0.18, "row select NOR series pull-up")
+    add("decoder", "XNR1", 1.0, 0.13, "read NAND, SEN input: kept small since SEN reaches all 16 rows")
+    add("decoder", "XNR2", 2.0, 0.13, "read NAND, select input, twice the SEN device so SEN sees the fast stack")
+    add("decoder", "XPR1", 0.4, 0.13, "read NAND pull-up on SEN")
+    add("decoder", "XPR2 XPW2", MIN_P, 0.13, "NAND pull-up on the row select")
+    add("decoder", "XPR3", 3.5, 0.20,
+        f"RWL driver: two read devices and 5 fF; L = 0.20 um for standby leakage ({off_p20:.1f} nA/um at L = 0.25 um)")
+    add("decoder", "XNR3", 0.5, 0.13, "RWL pull-down, off only in reads")
+    add("decoder", "XNW1 XNW2", 1.0, 0.13, "write NAND stack")
+    add("decoder", "XPW1", 0.4, 0.13, "write NAND pull-up on WE")
+    add("decoder", "XPW3", 3.0, 0.35, "WWL driver into the 10 um write select; L = 0.35 um, the write edge has time to spare")
+    add("decoder", "XNW3", 1.0, 0.13, "WWL pull-down, holds 16 write selects off")
     return out
 
 

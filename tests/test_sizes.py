@@ -41,8 +41,17 @@ def test_every_sized_device_matches(planned):
     assert not misses, "\n".join(misses)
 
 
+def test_every_netlist_device_is_sized(planned):
+    named = {(file, device.upper()) for file, device, *_ in planned}
+    cells = sorted({file for file, *_ in planned})
+    unsized = [f"{cell} {device}" for cell in cells for device in devices(cell) if (cell, device) not in named]
+    assert not unsized, "no rule in design/size.py for: " + ", ".join(unsized)
+
+
 def test_rounding_grid():
     assert size.up(0.924) == 1.0
+    assert size.up(0.15) == 0.15
+    assert size.up(0.16) == 0.2
     assert size.up(9.85) == 10.0
     assert size.up(4.01) == 4.5
     assert size.up(1.0) == 1.0

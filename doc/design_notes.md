@@ -1,0 +1,68 @@
+# CRESA design notes
+
+Each note records a design failure met while building the first cut, with
+its cause and its fix. Figures are from hand runs of the schematic with
+design/spice.py unless a note says otherwise.
+
+## 1 MTJ preset ignored in a transient
+
+The first model pinned the state node to its preset only in a static
+analysis. A transient's operating point runs as analysis "tran", so the
+state started at 0 and R came up at 6.07 kOhm, between R_P and R_AP. The
+model now also pins the state while $abstime is 0. A `.tran ... uic` run
+would still start at 0, so no bench uses uic.
+
+## 2 H-bridge too slow to turn on
+
+With the pull-up gate NAND stacks at L = 0.5 um, the strip current took
+1.0 to 1.1 ns after WE rose to reach 250 uA at ss and sf. The stacks are
+now at L = 0.30 um, which gives 0.8 ns. The fastest SL edge at ff stays at
+4.9 V/ns and the largest unselected strip current at 19 uA in the write
+bench of the cell.
+
+## 3 S-node inverters held Q low through precharge
+
+With a plain inverter of S0 driving the low-node restore stack, the stack
+stayed on when SEN fell after a read of data 0 and fought P1. Q reached
+only 0.33 V 0.4 ns into precharge at tt. The inverters of S0 and S1 are
+now NOR gates with the inverted SEN, so the stacks are off whenever SEN is
+low.
+
+## 4 Read time at ss
+
+The first core read in 1.12 ns at ss, because the inverter of Q tripped
+late. The Q and QB inverters are now skewed for a high threshold (PMOS
+three times the NMOS), the S pull-downs and the SEN buffer are larger,
+and the DOUT inverter is 1/1.5 um. The core then read in 1.05 ns at ss
+with its RWL from a kit buffer.
+
+## 5 Low-Q strike recovery at ss
+
+Once Q carried its full load, a strike on a low Q recovered in 0.74 ns at
+ss with 1 um restore devices. The stacks are now 2 um a device, which
+gives 0.57 ns.
+
+## 6 Core standby leakage
+
+The core leaked 69 nA at ff, 1.32 V, 85 C. The PMOS that sit off in
+standby now use L = 0.15 um, which gives 53 nA.
+
+## 7 DOUT followed the precharged Q
+
+The first latch was a transmission gate from the inverter of Q, open while
+LE is high. Q is precharged high, so DOUT went to 1 at every LE rise,
+before any decision. A read of 1 then showed a read time near zero. The
+latch is now a set-reset latch whose set and reset stacks are gated by LE
+and driven by the inverters of QB and Q. Both inverters are low while Q
+and QB are precharged, so DOUT keeps the last read until the first stage
+has split.
+
+## 8 Write-disturb figure counted the selected row's own tail
+
+The first column_rw took a row's own write window as its 5 ns cycle. At
+ss the selected strip still carries about 190 to 280 uA at the end of that
+cycle, while SL returns through the 1 um hold device after WE falls, so
+unselected_ua_max read 278 uA at ss_1p08V_m40C (signoff run of the first
+cut). That current is the tail of the row's own write, in the direction
+of its data, and no other cell carried it. A row's own window now runs
+from its WE rise to the next WE rise.
