@@ -88,6 +88,8 @@ def text():
     out += ["", "*--- expected read data and expected state after the writes ------------------"]
     expect = [(0.0, "0")] + [(write_end + row * READ_CYCLE, f"vdd*{data_expr(row)}") for row in range(ROWS)]
     out.append(f"vexpect expect 0 {pwl(expect)}")
+    out += ["", "*--- written data, for the state check after the writes ----------------------"]
+    out += [f"vdata{row} data{row} 0 {{{data_expr(row)}}}" for row in range(ROWS)]
     out += ["", "*--- column: every row starts as the inverse of the pattern -------------------"]
     presets = " ".join(f"d{row}={{1-{data_expr(row)}}}" for row in range(ROWS))
     out.append(f"xcol a0 a1 a2 a3 we d sen le dout vdd 0 cresa_column {presets}")
@@ -96,6 +98,8 @@ def text():
     out += ["", ".include ../netlist/column.sp", "", f".tran 10p {stop:g}n", "", ".control"]
     nodes = ["v(dout)", "v(expect)", "v(vdd)", "v(xcol.sl)", "v(xcol.xcore.q)", "v(xcol.xcore.qb)"]
     nodes += [f"v(xcol.xrow{row}.w)" for row in range(ROWS)]
+    nodes += [f"v(data{row})" for row in range(ROWS)]
+    nodes += [f"v(n.xcol.xrow{row}.nmtj{side}#x)" for row in range(ROWS) for side in (0, 1)]
     out += ["save " + " ".join(nodes), "run", ""]
     out += ["meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level/2", "let errors = 0"]
     for row in range(ROWS):
@@ -103,6 +107,13 @@ def text():
         out += [f"meas tran dout{row} find v(dout) at={sample:g}n",
                 f"meas tran want{row} find v(expect) at={sample:g}n",
                 f"let errors = errors + (abs(dout{row} - want{row}) gt half)"]
+    out += ["", "* junction states after the last write: MTJ0 antiparallel and MTJ1 parallel for a 1",
+            "let write_errors = 0"]
+    for row in range(ROWS):
+        out += [f"meas tran state0_{row} find v(n.xcol.xrow{row}.nmtj0#x) at={write_end + WE_RISE:g}n",
+                f"meas tran state1_{row} find v(n.xcol.xrow{row}.nmtj1#x) at={write_end + WE_RISE:g}n",
+                f"let bit{row} = v(data{row})[0] gt 0.5",
+                f"let write_errors = write_errors + (((state0_{row} gt 0) ne bit{row}) or ((state1_{row} lt 0) ne bit{row}))"]
     out += ["", "* selected strip current, per write, in its settled part"]
     out += ["let strip1_ua_min = 1e6", "let strip0_ua_min = 1e6", "let unselected_ua_max = 0"]
     for row in range(ROWS):
@@ -131,7 +142,7 @@ def text():
                 f"meas tran splitb{row} find v(xcol.xcore.qb) at={at:g}n",
                 f"let signed{row} = 1000 * (split{row} - splitb{row}) * (2 * (want{row} gt half) - 1)",
                 f"let margin_mv = margin_mv + (signed{row} - margin_mv) * (signed{row} lt margin_mv)"]
-    out += ["", "print errors strip1_ua_min strip0_ua_min strip_ua_min unselected_ua_max margin_mv", ".endc", ".end", ""]
+    out += ["", "print errors write_errors strip1_ua_min strip0_ua_min strip_ua_min unselected_ua_max margin_mv", ".endc", ".end", ""]
     return "\n".join(out)
 
 
