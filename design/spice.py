@@ -113,6 +113,7 @@ LEAVES = ("bitcell", "decoder", "hbridge", "pcsa_core")
 def leaves(text):
     """The project's leaf cells that a deck uses but does not define."""
     found = []
+    text = re.sub(r"\n\s*\+", " ", text)
     for name in LEAVES:
         used = re.search(rf"(?im)^\s*x.*\s{name}(\s|$)", text)
         defined = re.search(rf"(?im)^\s*\.subckt\s+{name}\s", text)

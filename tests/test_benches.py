@@ -62,3 +62,15 @@ def test_unknown_corner_fails():
 def test_corner_aliases():
     assert spice.corner("ss")["name"] == "ss_1p08V_m40C"
     assert spice.corner("ff")["vdd"] == 1.32
+
+
+#--- decoder address walk ------------------------------------------------------------
+
+def test_decoder_walks_all_addresses(tmp_path):
+    deck = ROOT / "tests" / "cases" / "decoder_walk.sp"
+    body = spice.inline(deck)
+    body = spice.leaves(body) + "\n" + body
+    figures = spice.figures(spice.run(body, tmp_path, "decoder_walk", {"corner": "tt"}))
+    assert figures["errors"] == 0
+    assert figures["unselected_max_pct"] < 10
+    assert figures["selected_min_pct"] > 90
