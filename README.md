@@ -19,18 +19,41 @@ and pull it back. A static latch holds the result on DOUT.
 
 Every block is transistors on the kit's sg13_lv devices, except the MTJ,
 which is a Verilog-A bench model compiled with OpenVAF. The design is
-described in doc/datasheet.md.
+described in doc/datasheet.md, its design failures in doc/design_notes.md
+and the review of its plan in doc/design_review.rst.
 
 ## Results
 
-The table gives each row of the specification with its best figure so far.
-Figures come from the schematic (transistors with estimated wire loads);
-nothing is drawn or extracted yet. Rows still open are listed in
-signoff/pending.
+The table gives each row of the specification with its worst figure over
+the corners that the row covers. Every figure comes from the schematic
+(transistors with estimated wire loads, the MTJ as its bench model), from
+`signoff run signoff/cresa.toml` at commit a0aca60. Nothing is drawn or
+extracted yet, so the rows that name the extracted core are met on the
+schematic only. Rows still open are listed in signoff/pending.
 
-| Row | Limit | Figure | Source | Run |
+| Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| rw_typical (column_rw.errors, tt) | 0 | pending | schematic | |
+| rw_typical: write, then read, 16 bits | 0 errors | 0 | tt_1p20V_25C | schematic |
+| rw_every_corner | 0 errors | 0 | all five corners | schematic |
+| read_time: SEN rise to valid DOUT | 1.5 ns | 1.36 ns | ss_1p08V_m40C | schematic |
+| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 | 40 samples at tt | schematic |
+| strike_single: 150 fC on Q, QB, S0 or S1 | 0 errors | 0 | all five corners | schematic |
+| strike_single_recovery | 1.0 ns | 0.57 ns | ss_1p08V_m40C | schematic |
+| strike_double: 100 fC on Q and QB | 0 errors | 0 | all five corners | schematic |
+| strike_double_recovery | 1.5 ns | 0.56 ns | ss_1p08V_m40C | schematic |
+| read_energy | 500 fJ | 354 fJ | tt_1p20V_25C | schematic |
+| standby_leakage | 400 nA | 266 nA | ff_1p32V_85C | schematic |
+| strike_500fc (stretch) | 0 errors | 2, missed | all five corners | schematic |
+| read_energy_stretch (stretch) | 250 fJ | 354 fJ, missed | tt_1p20V_25C | schematic |
+| write_disturb (project row) | 100 uA | 21 uA | ff_1p32V_85C | schematic |
+| model_agreement | 20 % | not built | | |
+| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routed | | not built | | |
+
+The same run found both planted faults (a swapped keeper gate fails
+strike_single, a decoder with A1 tied low fails rw_typical) and ended
+SIGNOFF OPEN. The written junction states (column_rw write_errors = 0 at
+tt) come from `signoff sim signoff/cresa.toml column_rw --corner
+tt_1p20V_25C` at commit 7701b54.
 
 ## Set-up
 

@@ -1,0 +1,128 @@
+# CRESA upset-tolerant SOT-MRAM read column
+
+## 1 Description
+
+CRESA is a 16-row read column for a nonvolatile SOT-MRAM store on IHP
+SG13G2, built from sg13_lv devices on one supply of 1.08 to 1.32 V over
+-40 to 85 C. Each row holds one bit as a complementary pair of SOT magnetic
+tunnel junctions in a 3T2MTJ cell. A precharge sense amplifier (PCSA) reads
+the selected pair. Feedback restoration through the nodes S0 and S1 keeps
+the decision through a particle strike on one node or on Q and QB together,
+and a set-reset latch holds the result on DOUT.
+
+Every figure in this datasheet comes from the schematic, with estimated
+wire loads (the kit's cparasitic) and the MTJ bench model, from
+`signoff run signoff/cresa.toml` at commit a0aca60 unless a table says
+otherwise. No block is drawn yet.
+
+## 2 Pins
+
+The column is the subcircuit cresa_column in netlist/column.sp. Its pins
+are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| A0 to A3 | in | row address |
+| WE | in | write enable, high for a write pulse |
+| D | in | write data, stable while WE is high |
+| SEN | in | sense enable: low precharges, high evaluates the addressed row |
+| LE | in | latch enable: DOUT follows the decision while high, holds when low |
+| DOUT | out | read data, 1 for a stored 1 |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+Instance parameters d0 to d15 preset the stored bits and tmr sets the
+junctions' TMR (1.5 by default) for benches.
+
+## 3 Operation
+
+A stored 1 is MTJ0 antiparallel and MTJ1 parallel. It is written by strip
+current from WBL to SL and reads as Q = 1. Writes and reads follow the
+cycle below, with every input driven through a kit buffer with 100 ps
+edges.
+
+| Step | Read (ns) | Write (ns) |
+|---|---|---|
+| Address and D valid | 0 | 0 |
+| WE rise | | 0.5 |
+| SEN and LE rise | 1.0 | |
+| LE fall, latch closes | 4.7 | |
+| SEN fall, precharge | 5.0 | |
+| WE fall | | 4.5 |
+| Cycle | 6.0 | 5.0 |
+
+The decoder qualifies the read wordline with SEN and the write wordline
+with WE. During precharge no pillar conducts, so SL stays at VSS through a
+read. The H-bridge drives WBL and SL while WE is high and holds both at VSS
+through small NMOS whenever WE is low, so SL never floats in standby.
+
+In evaluation the first stage (N2, N3 and the cell) splits Q and QB. The
+S stage then regenerates. P2 and P3, gated by S1 and S0, restore a high
+node, and two series NMOS gated by the other first-stage node and by a NOR
+of the S node with SEN restore a low node without waiting on the cell. The
+S nodes are precharged with Q and QB, pulled fully low through an NMOS
+beside P7 and P8, and held high by P5 and P6, which out-source a 150 fC
+strike.
+
+## 4 Characteristics
+
+The table gives the figures at each corner. Read time is from SEN rise at
+the column pin to DOUT within 10 % of VDD of its expected rail. Recovery
+is from the strike's start until Q, QB, S0 and S1 are all within 10 % of
+VDD of their stored rails and stay there until LE falls.
+
+| Corner | Read time (ns) | Strike recovery, 150 fC (ns) | Double strike recovery, 100 fC (ns) | Smallest selected strip current (uA) | Largest unselected strip current (uA) |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | 0.90 | 0.41 | 0.34 | 470 | 16 |
+| ss_1p08V_m40C | 1.36 | 0.57 | 0.56 | 255 | 10 |
+| ff_1p32V_85C | 0.67 | 0.37 | 0.28 | 640 | 21 |
+| sf_1p08V_85C | 1.12 | 0.52 | 0.46 | 279 | 12 |
+| fs_1p08V_m40C | 1.11 | 0.45 | 0.43 | 361 | 11 |
+
+The column writes, then reads, the address-parity pattern 0110 1001 1001
+0110 over its inverse with no error at every corner. Every 150 fC strike on
+Q, QB, S0 or S1 and every 100 fC strike on Q and QB leaves the captured bit
+correct at every corner. Forty mismatch samples at tt decide correctly
+between 3.47 and 4.51 kOhm in both orders.
+
+The table below gives the energy and leakage figures.
+
+| Figure | Value | Corner |
+|---|---|---|
+| Read energy, worse of a 0 and a 1 | 354 fJ | tt_1p20V_25C |
+| Standby leakage, whole column idle | 266 nA | ff_1p32V_85C |
+
+The stretch goals are missed. A 500 fC strike on the high S node (S1 with
+data 0, S0 with data 1) flips the bit at every corner, since the node is
+driven far below VSS and its partner's pull-up P5 or P6 turns on. The read
+energy is 354 fJ against the 250 fJ stretch goal.
+
+Figure 1 shows Q, QB, S0, S1 and DOUT through a read of 0 with a 150 fC
+strike on QB and on S1 at 2.7 ns (hand run of benches/strike_one.sp at tt,
+schematic, made by design/plots.py).
+
+![Strike waveforms at tt](strike_tt.png)
+
+## 5 Blocks
+
+Each block is one subcircuit in netlist/. design/size.py prints every
+device's size with its reason from the tables of `make tables`, and a test
+holds the netlists to it. The main sizes are listed below.
+
+| Block | Device | W/L (um) | Reason |
+|---|---|---|---|
+| bitcell | T0, T1 | 1.0/0.13 | R_on under 1 kOhm at ss; 32 of them idle in standby |
+| bitcell | TW | 10/0.13 | source follower for data 1, 250 uA a strip at ss with margin |
+| hbridge | SL pull-down | 12/0.13 | keeps the follower's source low |
+| pcsa_core | N2, N3 | 4/0.25 | 1 um2 each for matching |
+| pcsa_core | P2, P3 | 4/0.13 | out-source the 100 fC double-strike peak at ss |
+| pcsa_core | P5, P6 | 6/0.13 | out-source the 150 fC strike peak at ss |
+| pcsa_core | low-node restore | 2/0.13, two in series | as strong as the cell's access device |
+| decoder | RWL driver PMOS | 3.5/0.20 | SEN to RWL within the read budget at low leakage |
+
+## 6 Status
+
+The whole column meets every transistor row of the specification on the
+schematic. The drawn and extracted PCSA core, the Python model, the march
+self-test logic and its flow, and three of the five planted faults are not
+built yet. They are listed in signoff/pending, and the rows that name the
+extracted core hold on the schematic only until the core is drawn.
