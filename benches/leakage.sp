@@ -36,10 +36,14 @@ cdout dout 0 5f
 .tran 100p 100n
 
 .control
-save i(vdd)
+save i(vdd) v(xcol.sl) v(xcol.wbl)
 run
 meas tran current avg i(vdd) from=80n to=100n
+meas tran sl_level max v(xcol.sl) from=80n to=100n
+meas tran wbl_level max v(xcol.wbl) from=80n to=100n
 let na = -1e9 * current
-print na
+let sl_mv = 1000 * sl_level
+let wbl_mv = 1000 * wbl_level
+print na sl_mv wbl_mv
 .endc
 .end

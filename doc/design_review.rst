@@ -41,7 +41,8 @@ design carries and the covering test or run.
      - serious
      - P5 and P6 sized to out-source the strike. No S-node capacitors.
      - strike, cases S1 with data 0 and S0 with data 1, every corner;
-       energy at tt on the same sizing.
+       energy at tt on the same sizing; [[fault]] keeper_gate (N4 gated
+       by S0) fails strike_single.
    * - R3
      - P2 and P3 sized by W/L give a few uA at their real gate drive at
        -40 C, against about 60 uA that N3 draws in a double strike.
@@ -82,8 +83,8 @@ design carries and the covering test or run.
      - serious
      - column_rw writes the address-parity pattern 0110 1001 1001 0110
        over its inverse.
-     - column_rw; the planted decoder fault is not built yet (listed in
-       signoff/pending).
+     - column_rw; [[fault]] decoder_a1_low (A1 tied low) fails
+       rw_typical.
    * - R9
      - The energy budget counted the MTJ current twice and left out the
        SL refill.
@@ -95,8 +96,12 @@ design carries and the covering test or run.
        wrong read.
      - minor
      - read measures against the expected rail from the presets, and a
-       read that never reaches its band prints the window length.
-     - read; tests/test_benches.py runs it with swapped presets.
+       read that never reaches its band prints the window length. Each
+       measured read follows a read of the opposite bit, and the latch
+       holds the last read until the first stage splits, so DOUT must
+       move.
+     - read; tests/test_benches.py runs it with swapped presets and
+       expects errors = 2.
    * - R11
      - The planted March fault escapes a bench without coupling faults on
        both sides of the victim.
@@ -132,8 +137,9 @@ The table lists the four cases with the same columns.
      - serious
      - The H-bridge holds SL and WBL at VSS with small NMOS whenever WE is
        low.
-     - leakage at ff_1p32V_85C (the hold devices are in it); column_rw
-       unselected_ua_max.
+     - Project row sl_standby: leakage prints sl_mv at ff_1p32V_85C,
+       at most 10 mV (0.045 mV held; 181 mV after 100 ns with the hold
+       devices removed in a hand run); column_rw unselected_ua_max.
    * - S2
      - A struck low node restored only through the MTJ path cannot meet
        1 ns with realistic node and bit-line capacitance.
