@@ -27,7 +27,8 @@ and the review of its plan in doc/design_review.rst.
 The table gives each row of the specification with its worst figure over
 the corners that the row covers. Every figure comes from the schematic
 (transistors with estimated wire loads, the MTJ as its bench model), from
-`signoff run signoff/cresa.toml` at commit a0aca60. Nothing is drawn or
+`signoff run signoff/cresa.toml` at commit 6f8eb72 (the fresh-clone CI run
+of 2026-12-24). Nothing is drawn or
 extracted yet, so the rows that name the extracted core are met on the
 schematic only. Rows still open are listed in signoff/pending.
 
@@ -46,6 +47,7 @@ schematic only. Rows still open are listed in signoff/pending.
 | strike_500fc (stretch) | 0 errors | 2, missed | all five corners | schematic |
 | read_energy_stretch (stretch) | 250 fJ | 354 fJ, missed | tt_1p20V_25C | schematic |
 | write_disturb (project row) | 100 uA | 21 uA | ff_1p32V_85C | schematic |
+| sl_standby: SL level in standby (project row) | 10 mV | 0.045 mV | ff_1p32V_85C | schematic |
 | model_agreement | 20 % | not built | | |
 | logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routed | | not built | | |
 

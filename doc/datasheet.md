@@ -12,7 +12,7 @@ and a set-reset latch holds the result on DOUT.
 
 Every figure in this datasheet comes from the schematic, with estimated
 wire loads (the kit's cparasitic) and the MTJ bench model, from
-`signoff run signoff/cresa.toml` at commit a0aca60 unless a table says
+`signoff run signoff/cresa.toml` at commit 6f8eb72 unless a table says
 otherwise. No block is drawn yet.
 
 ## 2 Pins
