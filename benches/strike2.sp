@@ -4,40 +4,7 @@
 .param charge=100f
 .param peak={charge/100p}
 
-.include ../netlist/bitcell.sp
-.include ../netlist/hbridge.sp
-.include ../netlist/pcsa_core.sp
-
-*--- core with its column -----------------------------------------------------
-.subckt column_slice sen_in le_in rwl_in DOUT VDD VBENCH data=0
-xsen     sen   sen_in  VBENCH  0  sg13g2_buf_1
-xle      le    le_in   VBENCH  0  sg13g2_buf_1
-xrwl     rwl   rwl_in  VBENCH  0  sg13g2_buf_1
-xcore    sen le bl blb sl DOUT VDD 0  pcsa_core
-xbridge  0 0 wbl sl VDD 0  hbridge
-xrow0    bl blb wbl sl rwl 0 0  bitcell  data={data} tmr=1.5
-xrow1    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow2    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow3    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow4    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow5    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow6    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow7    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow8    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow9    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow10   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow11   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow12   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow13   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow14   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow15   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xcbl     bl    0  cparasitic  c=10f
-xcblb    blb   0  cparasitic  c=10f
-xcsl     sl    0  cparasitic  c=12f
-xcwbl    wbl   0  cparasitic  c=12f
-xload    load  DOUT  VDD  0  sg13g2_inv_1
-xcout    DOUT  0  cparasitic  c=5f
-.ends column_slice
+.include column_slice.sp
 
 *--- supplies and stimulus ----------------------------------------------------
 vdd     vdd     0  {vdd}
