@@ -24,8 +24,7 @@ def strike_waves(node, data, corner="tt"):
     text = spice.inline(spice.ROOT / "benches" / "strike_one.sp")
     probes = " ".join(f"v(x0.xcore.{name})" for name in NODES)
     text = text.replace(".endc", f"wrdata waves.txt {probes} v(dout0)\n.endc", 1)
-    body = spice.leaves(text) + "\n" + text
-    spice.run(body, folder, "strike_one", {"corner": corner, f"hit_{node}": 1, "data": data})
+    spice.run(text, folder, "strike_one", {"corner": corner, f"hit_{node}": 1, "data": data})
     table = np.loadtxt(folder / "waves.txt")
     return table[:, 0], table[:, 1::2]
 

@@ -137,7 +137,9 @@ def stdcells(text):
 
 
 def run(body, folder, name="run", params=(), mismatch=False, seed=1, timeout=1800, mtj=True):
-    """Run deck text at a corner given in params['corner']; return the log text."""
+    """Run deck text at a corner given in params['corner']; return the log text.
+    The project's leaf cells that the deck uses are added from netlist/."""
+    body = leaves(body) + "\n" + body
     params = dict(params)
     where = params.pop("corner", "tt")
     folder = Path(folder)
@@ -177,9 +179,7 @@ def main(argv):
     deck, where, folder, *pairs = argv
     params = dict(pair.split("=", 1) for pair in pairs)
     params["corner"] = where
-    body = inline(deck)
-    body = leaves(body + "\n" + body) + "\n" + body
-    log = run(body, folder, Path(deck).stem, params)
+    log = run(inline(deck), folder, Path(deck).stem, params)
     for key, value in figures(log).items():
         print(f"{key} = {value:g}")
     return 0

@@ -40,7 +40,6 @@ def swapped_read_deck(folder):
 def test_read_bench_counts_both_wrong_reads(tmp_path):
     deck = swapped_read_deck(tmp_path)
     body = spice.inline(deck)
-    body = spice.leaves(body) + "\n" + body
     figures = spice.figures(spice.run(body, tmp_path, "read_swapped", {"corner": "tt"}))
     assert figures["errors"] == 2
     # Neither DOUT reaches its expected rail, so both report the whole window.
@@ -69,7 +68,6 @@ def test_corner_aliases():
 def test_decoder_walks_all_addresses(tmp_path):
     deck = ROOT / "tests" / "cases" / "decoder_walk.sp"
     body = spice.inline(deck)
-    body = spice.leaves(body) + "\n" + body
     figures = spice.figures(spice.run(body, tmp_path, "decoder_walk", {"corner": "tt"}))
     assert figures["errors"] == 0
     assert figures["unselected_max_pct"] < 10
