@@ -1,14 +1,17 @@
 #----------------------------------------------------------------------------
 # test_mtj.py  short ngspice tests of the mtj_sot model
 #----------------------------------------------------------------------------
-import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "design"))
+from spice import figures as parse_figures  # noqa: E402
+
 SOURCE = ROOT / "models" / "mtj_sot.va"
 CARD = ROOT / "models" / "mtj_sot.mod"
 
@@ -19,7 +22,6 @@ R_MID = R_P * (1 + TMR / 2)
 I_TH = 100e-6
 Q_FLIP = 200e-15
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(\s|$)", re.I)
 READ = "let rbar = -v(t)/i(vread)"
 
 
@@ -58,12 +60,7 @@ def spice(osdi, tmp_path):
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path,
                                 capture_output=True, text=True, timeout=120)
         assert result.returncode == 0, result.stdout + result.stderr
-        figures = {}
-        for line in result.stdout.splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                figures[match.group(1).lower()] = float(match.group(2))
-        return figures
+        return parse_figures(result.stdout)
     return run
 
 
