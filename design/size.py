@@ -65,9 +65,10 @@ def sizes(tables):
 
     ron_n = tables.value(SS, NMOS, 0.13, "ron_ohm_um")
     ron_p18 = tables.value(SS, PMOS, 0.18, "ron_ohm_um")
-    half_p = tables.value(SS, PMOS, 0.13, "id_ua_per_um")
+    # PMOS current with a VDD/2 drop at the weaker of the two -40 C corners
+    half_p = min(tables.value(corner, PMOS, 0.13, "id_ua_per_um") for corner in (SS, FS))
     off_p13 = tables.value(FF, PMOS, 0.13, "off_na_per_um")
-    off_p15 = tables.value(FF, PMOS, 0.18, "off_na_per_um")
+    off_p18 = tables.value(FF, PMOS, 0.18, "off_na_per_um")
 
     #--- bit cell
     add("bitcell", "XT0 XT1", ron_n / 1000.0, 0.13,
@@ -79,7 +80,7 @@ def sizes(tables):
     #--- H-bridge
     add("hbridge", "XPW XPS", ron_p18 / 330.0, 0.18,
         f"pull-up at most 330 Ohm at ss ({ron_p18:.0f} Ohm um), under 0.22 V at 650 uA; "
-        f"L = 0.18 um leaks {off_p15:.1f} against {off_p13:.1f} nA/um at ff")
+        f"L = 0.18 um leaks {off_p18:.1f} against {off_p13:.1f} nA/um at ff")
     add("hbridge", "XNS", ron_n / 80.0, 0.13,
         "SL pull-down at most 80 Ohm at ss, so V(W) of the follower TW stays near 0.24 V")
     add("hbridge", "XNW", ron_n / 120.0, 0.13, "WBL pull-down for data 0, at most 120 Ohm at ss")
@@ -97,17 +98,18 @@ def sizes(tables):
     add("pcsa_core", "XN2 XN3", 1.0 / 0.25, 0.25,
         "1 um2 each at L = 0.25 um for matching (A_VT about 3.9 mV um)")
     add("pcsa_core", "XP2 XP3", (385 + 35) / half_p, 0.13,
-        f"0.42 mA at ss with VDD/2 drop ({half_p:.0f} uA/um): the 100 fC double-strike peak "
+        f"0.42 mA at -40 C with VDD/2 drop ({half_p:.0f} uA/um): the 100 fC double-strike peak "
         "(0.385 mA) plus the N3 cell-path current")
     add("pcsa_core", "XP5 XP6", 577 * 1.05 / half_p, 0.13,
-        "out-source the 150 fC strike peak (0.577 mA) at ss with VDD/2 drop, 5 % margin")
+        f"out-source the 150 fC strike peak (0.577 mA) at -40 C with VDD/2 drop ({half_p:.0f} uA/um), 5 % margin")
     add("pcsa_core", "XNQA XNQB XNQBA XNQBB", 2 * up(ron_n / 1000.0), 0.13,
         "low-node restore stack: each device twice T0, so the stack is as strong as the cell's access device")
     add("pcsa_core", "XN1", ron_n / 235.0, 0.13, "tail: under 80 mV at 340 uA at ss")
     add("pcsa_core", "XN4 XN5", 2.0, 0.13, "S-node keeper, in series with P7 or N6; twice N6 minimum")
     add("pcsa_core", "XN6 XN7", 1.5, 0.13, "full S low level beside P7 and P8")
     add("pcsa_core", "XP7 XP8", 2.0, 0.15,
-        f"S-stage start on a falling q; L = 0.15 um cuts standby leakage ({off_p15:.1f} nA/um at ff)")
+        f"S-stage start on a falling q; L = 0.15 um cuts standby leakage "
+        f"(between {off_p13:.1f} at 0.13 um and {off_p18:.1f} nA/um at 0.18 um, ff)")
     add("pcsa_core", "XP1 XP4", 1.0, 0.13, "q and qb precharge within 1 ns at ss")
     add("pcsa_core", "XPS0 XPS1", 0.5, 0.13, "S-node precharge")
     add("pcsa_core", "XIQN XIQBN", 0.5, 0.13, "q inverter, skewed for a high threshold")

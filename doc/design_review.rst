@@ -34,7 +34,9 @@ design carries and the covering test or run.
      - serious
      - An NMOS gated by an inverter of Q beside P7 (and of QB beside P8),
        so the low S node reaches VSS.
-     - strike and strike2 print s_low_v at every corner.
+     - strike prints s_low_v, the low S node's level just before the
+       strike, at every corner: at most 0.03 mV (ff_1p32V_85C; schematic,
+       fresh-clone CI run of signoff run at commit bc2849e).
    * - R2
      - Data 0, a strike on the high S1 turns N4 off and P5 on, so S0 loses
        its keeper and gains a pull-up while P2 lifts Q.
@@ -47,8 +49,10 @@ design carries and the covering test or run.
      - P2 and P3 sized by W/L give a few uA at their real gate drive at
        -40 C, against about 60 uA that N3 draws in a double strike.
      - serious
-     - P2, P3, P5 and P6 sized by current at both -40 C corners, at least
-       twice N2 and N3 (design/size.py prints the ratio).
+     - P2, P3, P5 and P6 sized by their current with a VDD/2 drop at the
+       weaker of the two -40 C corners: P2 and P3 carry the double-strike
+       peak plus the N3 cell-path current, P5 and P6 out-source the
+       single-strike peak (design/size.py prints each reason).
      - strike2 at ss_1p08V_m40C and fs_1p08V_m40C; make sizes.
    * - R4
      - After a strike on a low Q, Q and BL decay together through R_P, T0,
