@@ -73,7 +73,7 @@ The first decoder took 287 ps from SEN to RWL at ss, because the SEN pin
 carried about 55 fF from sixteen 1.5 um NMOS and the RWL driver pull-up
 was 4/0.25 um. The SEN devices are now small, with a wide select device
 below them, and the driver pull-up is 3.5/0.20 um, which gives 241 ps at
-ss (tests/cases/decoder_walk.sp, hand run). That is still above the plan's
+ss (tests/cases/decoder_walk.sp, hand run at commit a16607a: 240.8 ps). That is still above the plan's
 150 ps allotment, which cannot be reached from a single kit buffer within
 the leakage budget. The column's read time at ss is 1.36 ns against the
 1.5 ns limit, so the remaining delay is taken from the read-time margin.
@@ -83,7 +83,9 @@ the leakage budget. The column's read time at ss is 1.36 ns against the
 The two-high NAND stacks of the 32 wordline gates leak only about three
 times less than one device at ff, 1.32 V, 85 C, so the first decoder
 leaked 131 nA. Smaller SEN and WE devices and a 3/0.35 um WWL driver
-pull-up bring it to 126 nA with the faster address path of note 11.
+pull-up bring it to 126 nA with the faster address path of note 11
+(tests/cases/decoder_leakage.sp at ff_1p32V_85C, worst of the 16 held
+addresses, hand run at commit a16607a: 125.7 nA).
 
 ## 11 Address glitch on a deselected wordline
 
@@ -91,4 +93,7 @@ With 0.25 um-long predecoder pull-ups a 4-bit address step took 0.88 ns
 to select the new row at ss, and at sf the deselected row's WWL bumped by
 31 to 57 mV when WE arrived 0.5 ns after the address. The predecoder and
 row-select pull-ups are now 0.18 um long, which deselects in 0.21 ns with
-no bump above 1 % of VDD at any corner.
+no bump above 1 % of VDD at any corner (tests/cases/decoder_walk.sp,
+hand runs at all five corners at commit a16607a: deselected wordlines
+at most 0.08 % of VDD; the 0.21 ns is from the hand run that set the
+lengths).
