@@ -100,8 +100,8 @@ def sizes(tables):
     add("pcsa_core", "XP2 XP3", (385 + 35) / half_p, 0.13,
         f"0.42 mA at -40 C with VDD/2 drop ({half_p:.0f} uA/um): the 100 fC double-strike peak "
         "(0.385 mA) plus the N3 cell-path current")
-    add("pcsa_core", "XP5 XP6", 577 * 1.05 / half_p, 0.13,
-        f"out-source the 150 fC strike peak (0.577 mA) at -40 C with VDD/2 drop ({half_p:.0f} uA/um), 5 % margin")
+    add("pcsa_core", "XP5 XP6", 1925 * 1.3 / half_p, 0.13,
+        f"out-source the 500 fC strike peak (1.92 mA) at -40 C with VDD/2 drop ({half_p:.0f} uA/um), 30 % margin")
     add("pcsa_core", "XNQA XNQB XNQBA XNQBB", 2 * up(ron_n / 1000.0), 0.13,
         "low-node restore stack: each device twice T0, so the stack is as strong as the cell's access device")
     add("pcsa_core", "XN1", ron_n / 235.0, 0.13, "tail: under 80 mV at 340 uA at ss")

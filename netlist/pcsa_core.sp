@@ -41,10 +41,10 @@ XNQBA   qb       q        qb_pull  VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=2
 XNQBB   qb_pull  s1_inv   VSS      VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=2
 
 *--- S stage ------------------------------------------------------------------
-* P5 and P6 source about 0.49 mA at 0.3 V drop (ss, -40 C), so a struck high
-* S node stays near VDD and its partner's pull-up stays off.
-XP5     s0       s1       VDD      VDD  sg13_lv_pmos  w=6u     l=0.13u  ng=3
-XP6     s1       s0       VDD      VDD  sg13_lv_pmos  w=6u     l=0.13u  ng=3
+* P5 and P6 out-source the 500 fC peak (1.92 mA), so a struck high S node
+* stays above VDD - |Vtp| and its partner's pull-up never turns on.
+XP5     s0       s1       VDD      VDD  sg13_lv_pmos  w=24u    l=0.13u  ng=8
+XP6     s1       s0       VDD      VDD  sg13_lv_pmos  w=24u    l=0.13u  ng=8
 XP7     s0       q        s0_tail  VDD  sg13_lv_pmos  w=2u     l=0.15u  ng=1
 XP8     s1       qb       s1_tail  VDD  sg13_lv_pmos  w=2u     l=0.15u  ng=1
 XN6     s0       q_inv    s0_tail  VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
