@@ -7,7 +7,6 @@ CORNER  ?= tt
 NODE    ?= Q
 Q       ?= 150f
 DATA    ?= 0
-RUNS    := build/runs
 
 .PHONY: all build tables sizes read strike layout model selftest test pytest signoff pending clean
 
@@ -28,14 +27,24 @@ sizes: tables
 	$(PYTHON) design/size.py
 
 #--- user benches ----------------------------------------------------------------
+# Both run through signoff sim, so a user gets exactly the corner's models,
+# temperature and supply that sign-off judges.
+CORNER_tt := tt_1p20V_25C
+CORNER_ss := ss_1p08V_m40C
+CORNER_ff := ff_1p32V_85C
+CORNER_sf := sf_1p08V_85C
+CORNER_fs := fs_1p08V_m40C
+AT        := $(or $(CORNER_$(CORNER)),$(CORNER))
+HIT       := $(shell echo $(NODE) | tr A-Z a-z)
+
 # The alternating pattern, written over its inverse, then read back.
 read: build
-	$(PYTHON) design/spice.py benches/column_rw.sp $(CORNER) $(RUNS)/read_$(CORNER) alt=1
+	signoff sim signoff/cresa.toml column_rw --corner $(AT) --at alt=1
 
 strike: build
-	@case "$(NODE)" in Q|q|Qb|QB|qb|S0|s0|S1|s1) ;; *) echo "NODE must be Q, Qb, S0 or S1"; exit 1 ;; esac
-	$(PYTHON) design/spice.py benches/strike_one.sp $(CORNER) $(RUNS)/strike_$(NODE)_$(Q) \
-	  hit_$(shell echo $(NODE) | tr A-Z a-z)=1 charge=$(Q) data=$(DATA)
+	@case "$(HIT)" in q|qb|s0|s1) ;; *) echo "NODE must be Q, Qb, S0 or S1"; exit 1 ;; esac
+	signoff sim signoff/cresa.toml strike_one --corner $(AT) --at charge=$(Q) --at data=$(DATA) \
+	  $(foreach node,q qb s0 s1,--at hit_$(node)=$(if $(filter $(node),$(HIT)),1,0))
 
 #--- parts not built yet ---------------------------------------------------------
 layout model selftest:

@@ -1,6 +1,5 @@
 * pcsa_core mismatch bench, 3.47 kOhm against 4.51 kOhm in both orders
 *---------------------------------------------------------------------------
-.param vdd=1.2
 
 .include ../netlist/bitcell.sp
 .include ../netlist/hbridge.sp

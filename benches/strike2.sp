@@ -1,6 +1,5 @@
 * pcsa_core double-node strike bench, 100 fC on q and qb
 *---------------------------------------------------------------------------
-.param vdd=1.2
 .param charge=100f
 .param peak={charge/100p}
 

@@ -1,6 +1,5 @@
 * pcsa_core single-node strike bench, 500 fC
 *---------------------------------------------------------------------------
-.param vdd=1.2
 .param charge=500f
 .param peak={charge/100p}
 

@@ -1,8 +1,7 @@
 * CRESA single strike bench for one node, charge and data
 *---------------------------------------------------------------------------
-.param vdd=1.2
 .param charge=150f data=0
-.param hit_q=0 hit_qb=0 hit_s0=0 hit_s1=0
+.param hit_q=1 hit_qb=0 hit_s0=0 hit_s1=0
 .param peak={charge/100p}
 
 .include column_slice.sp
@@ -54,6 +53,7 @@ let qb_min_v = vecmin(v(x0.xcore.qb) * window + 10 * (1 - window))
 let qb_max_v = vecmax(v(x0.xcore.qb) * window - 10 * (1 - window))
 print errors recovery_ns
 print q_min_v q_max_v qb_min_v qb_max_v
+wrdata strike_waves.txt v(x0.xcore.q) v(x0.xcore.qb) v(x0.xcore.s0) v(x0.xcore.s1) v(dout0)
 .endc
 
 .end

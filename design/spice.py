@@ -1,7 +1,7 @@
 #---------------------------------------------------------------------------
 # spice.py  ngspice runner for hand runs and tables
 #---------------------------------------------------------------------------
-"""Runs a deck at a locked corner outside sign-off, with the same models."""
+"""Runs test decks and device sweeps at a locked corner; benches go through signoff sim."""
 
 import os
 import re
@@ -52,7 +52,7 @@ def kit_models():
 
 
 def header(name, mismatch=False, seed=1, mtj=True):
-    """Model, temperature and supply lines of one corner."""
+    """Model and temperature lines of one corner."""
     entry = corner(name)
     process = entry["process"]
     end = "_mismatch" if mismatch else ""
@@ -65,7 +65,6 @@ def header(name, mismatch=False, seed=1, mtj=True):
         f".lib {folder}/cornerCAP.lib cap_{cap}{end}",
         f".option seed={seed} method=gear reltol=1e-4",
         f".temp {entry['temp']}",
-        f".param vdd={entry['vdd']}",
     ]
     if mtj:
         lines.append(f'.include "{MTJ_CARD}"')
@@ -145,6 +144,9 @@ def run(body, folder, name="run", params=(), mismatch=False, seed=1, timeout=180
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, mtj)
+    # The corner's supply goes last, after the deck, so a deck's own
+    # .param vdd can never override it.
+    params.setdefault("vdd", corner(where)["vdd"])
     extra = "".join(f".param {key}={value}\n" for key, value in params.items())
     text = f"* {name} at {SHORT.get(where, where)}\n{header(where, mismatch, seed, mtj)}{stdcells(body)}\n{body}\n{extra}.end\n"
     deck = folder / f"{name}.sp"
