@@ -8,28 +8,28 @@
 .include ../netlist/hbridge.sp
 .include ../netlist/pcsa_core.sp
 
-.subckt column_slice sen_in le_in rwl_in DOUT VDD VBENCH data=0
+.subckt column_slice sen_in le_in rwl_in DOUT VDD VBENCH data=0 dtmr=0 dtox=0
 xsen     sen   sen_in  VBENCH  0  sg13g2_buf_1
 xle      le    le_in   VBENCH  0  sg13g2_buf_1
 xrwl     rwl   rwl_in  VBENCH  0  sg13g2_buf_1
 xcore    sen le bl blb sl DOUT VDD 0  pcsa_core
 xbridge  0 0 wbl sl VDD 0  hbridge
-xrow0    bl blb wbl sl rwl 0 0  bitcell  data={data} tmr=1.5
-xrow1    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow2    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow3    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow4    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow5    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow6    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow7    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow8    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow9    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow10   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow11   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow12   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow13   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow14   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
-xrow15   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5
+xrow0    bl blb wbl sl rwl 0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow1    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow2    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow3    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow4    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow5    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow6    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow7    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow8    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow9    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow10   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow11   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow12   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow13   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow14   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
+xrow15   bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
 xcbl     bl    0  cparasitic  c=10f
 xcblb    blb   0  cparasitic  c=10f
 xcsl     sl    0  cparasitic  c=12f

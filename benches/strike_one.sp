@@ -3,6 +3,7 @@
 .param charge=150f data=0
 .param hit_q=1 hit_qb=0 hit_s0=0 hit_s1=0
 .param peak={charge/100p}
+.param dtmr=0 dtox=0
 
 .include column_slice.sp
 
@@ -13,7 +14,7 @@ vsen    sen_in  0  pwl(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0)
 vle     le_in   0  pwl(0 0 0.95n 0 1.05n {vdd} 4.65n {vdd} 4.75n 0)
 vrwl    rwl_in  0  pwl(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0)
 
-x0  sen_in le_in rwl_in dout0 vdd vbench  column_slice  data={data}
+x0  sen_in le_in rwl_in dout0 vdd vbench  column_slice  data={data} dtmr={dtmr} dtox={dtox}
 
 *--- strike at 2.7 ns, away from the node's stored value ------------------------
 * Stored values: q and s0 hold the data, qb and s1 its inverse.

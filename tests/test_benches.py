@@ -27,9 +27,8 @@ def test_generated_netlists_are_current(script):
 def swapped_read_deck(folder):
     """The read bench with each column's stored bits swapped, expectations kept."""
     text = (ROOT / "benches" / "read.sp").read_text()
-    text = text.replace("d14={1-row15} d15={row15}", "d14={row15} d15={1-row15}PLACEHOLDER", 1)
-    text = text.replace("d14={row15} d15={1-row15}\n", "d14={1-row15} d15={row15}\n", 1)
-    text = text.replace("PLACEHOLDER", "")
+    first, second = "d14={1-row15} d15={row15}", "d14={row15} d15={1-row15}"
+    text = text.replace(first, "SWAPPED").replace(second, first).replace("SWAPPED", second)
     assert text.count("cresa_column d14=") == 2
     text = text.replace("../netlist/column.sp", str(ROOT / "netlist" / "column.sp"))
     deck = Path(folder) / "read_swapped.sp"
