@@ -1,9 +1,9 @@
 #---------------------------------------------------------------------------
-# plots.py  datasheet waveform plots from hand runs
+# plots.py  datasheet waveform plots from signoff sim runs
 #---------------------------------------------------------------------------
-"""Writes doc/strike_tt.png: the four core nodes under a 150 fC strike at tt."""
+"""Writes doc/strike_tt.png: the four core nodes under a 150 fC strike at tt, from signoff sim."""
 
-import sys
+import subprocess
 from pathlib import Path
 
 import matplotlib
@@ -12,20 +12,22 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice  # noqa: E402
-
+ROOT = Path(__file__).resolve().parent.parent
+PLOTS = ROOT / "build" / "plots"
 NODES = ("q", "qb", "s0", "s1")
 
 
-def strike_waves(node, data, corner="tt"):
-    """Time and the four node voltages of one strike run."""
-    folder = spice.ROOT / "build" / "plots" / f"strike_{node}_{data}_{corner}"
-    text = spice.inline(spice.ROOT / "benches" / "strike_one.sp")
-    probes = " ".join(f"v(x0.xcore.{name})" for name in NODES)
-    text = text.replace(".endc", f"wrdata waves.txt {probes} v(dout0)\n.endc", 1)
-    spice.run(text, folder, "strike_one", {"corner": corner, f"hit_{node}": 1, "data": data})
-    table = np.loadtxt(folder / "waves.txt")
+def strike_waves(node, data, corner="tt_1p20V_25C"):
+    """Time and the four node voltages and DOUT of one signoff sim strike run."""
+    hits = [f"--at=hit_{name}={int(name == node)}" for name in NODES]
+    out = PLOTS / f"strike_{node}_{data}"
+    command = ["signoff", "sim", "signoff/cresa.toml", "strike_one", "--out", str(out),
+               "--corner", corner, f"--at=data={data}", *hits]
+    subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
+    found = sorted(out.glob("**/strike_waves.txt"))
+    if len(found) != 1:
+        raise FileNotFoundError(f"expected one strike_waves.txt under {out}, found {len(found)}")
+    table = np.loadtxt(found[0])
     return table[:, 0], table[:, 1::2]
 
 
@@ -43,9 +45,9 @@ def main():
     axes[0].set_ylabel("V")
     axes[-1].legend(fontsize=7, loc="center right")
     figure.tight_layout()
-    out = spice.ROOT / "doc" / "strike_tt.png"
+    out = ROOT / "doc" / "strike_tt.png"
     figure.savefig(out, dpi=90)
-    print(f"wrote {out.relative_to(spice.ROOT)}")
+    print(f"wrote {out.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
