@@ -60,8 +60,14 @@ S stage then regenerates. P2 and P3, gated by S1 and S0, restore a high
 node, and two series NMOS gated by the other first-stage node and by a NOR
 of the S node with SEN restore a low node without waiting on the cell. The
 S nodes are precharged with Q and QB, pulled fully low through an NMOS
-beside P7 and P8, and held high by P5 and P6, which out-source a 150 fC
+beside P7 and P8, and held high by P5 and P6, which out-source a 500 fC
 strike.
+
+No stability or start-up figure applies to CRESA, because it holds no
+feedback amplifier and no self-biased block. The PCSA is a clocked
+regenerative latch that precharge resets in every cycle, and every other
+node is driven from a rail or from a bench input, so there is no loop to
+compensate and no bias point that could fail to start.
 
 ## 4 Characteristics
 

@@ -1,8 +1,13 @@
 # CRESA design notes
 
-Each note records a design failure met while building the first cut, with
-its cause and its fix. Figures are from hand runs of the schematic with
-design/spice.py unless a note says otherwise.
+Each note records a design failure met while building the column, with
+its cause and its fix. Notes 1 to 11 come from the first cut, whose hand
+runs went through design/spice.py. Until commit 177cac4 that runner wrote
+the corner's supply before the deck, so a deck that set its own
+`.param vdd=1.2` (the strike, strike_one and mismatch benches then did)
+ran at 1.2 V at every corner (note 12). Figures at ss, sf or fs from such
+decks are marked below as possibly taken at 1.2 V. Later figures come from
+`signoff sim`, one bench at one corner, and name their commit.
 
 ## 1 MTJ preset ignored in a transient
 
@@ -34,13 +39,16 @@ The first core read in 1.12 ns at ss, because the inverter of Q tripped
 late. The Q and QB inverters are now skewed for a high threshold (PMOS
 three times the NMOS), the S pull-downs and the SEN buffer are larger,
 and the DOUT inverter is 1/1.5 um. The core then read in 1.05 ns at ss
-with its RWL from a kit buffer.
+with its RWL from a kit buffer (a spice.py hand run of a core slice,
+possibly taken at 1.2 V). The column reads in 1.36 ns at ss_1p08V_m40C in
+`signoff sim read` at commit 177cac4.
 
 ## 5 Low-Q strike recovery at ss
 
 Once Q carried its full load, a strike on a low Q recovered in 0.74 ns at
-ss with 1 um restore devices. The stacks are now 2 um a device, which
-gives 0.57 ns.
+ss with 1 um restore devices (a spice.py hand run, possibly taken at
+1.2 V). The stacks are now 2 um a device, which gives 0.57 ns at
+ss_1p08V_m40C in signoff's run at commit 6f8eb72.
 
 ## 6 Core standby leakage
 
@@ -97,3 +105,42 @@ no bump above 1 % of VDD at any corner (tests/cases/decoder_walk.sp,
 hand runs at all five corners at commit a16607a: deselected wordlines
 at most 0.08 % of VDD; the 0.21 ns is from the hand run that set the
 lengths).
+
+## 12 Hand runs at the wrong supply
+
+design/spice.py wrote `.param vdd` of the corner ahead of the deck, so a
+deck's own `.param vdd=1.2` won, and `make strike CORNER=ss` ran at 1.2 V.
+strike.sp run that way at ss printed a recovery of 0.42 ns, against 0.57 ns
+in signoff's run at 1.08 V. `make read` and `make strike` now call
+`signoff sim` (commit 177cac4), the benches no longer set their own
+supply, and the project runner, kept for the tests and the device tables,
+writes the corner's supply after the deck.
+
+## 13 A strike on the high S node flipped the core at 500 fC
+
+With data 0, S1 gates P2, P5 and N4. A 500 fC strike held S1 below
+VDD - |Vtp|, which turned on S0's pull-up P5 and cut its pull-down N4,
+while P2 lifted Q and opened S0's other path through P7. S0 rose, P3 and
+P6 turned off, and the pair flipped. With P5 and P6 at 6 um, strike500
+showed up to 2 errors, both on the high S node (signoff run at
+commit 6f8eb72). P5 and P6 are now 24 um (8 fingers), sized to
+out-source the 500 fC peak of 1.92 mA with 30 % margin, so a struck S node
+never falls far enough to turn its partner's pull-up on. Gating N4 from QB
+alone (and N5 from Q) was not taken, because P2 still lifts Q and the
+review's schematic runs of it still flipped at tt and ss.
+
+The figures below come from `signoff sim`, one bench at one corner, on the
+schematic at commit 6b2dde2.
+
+| Bench | Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| strike500 | errors | 0 | 0 | 0 | 0 | 0 |
+| strike | errors | 0 | 0 | 0 | 0 | 0 |
+| strike | recovery_ns | 0.47 | 0.63 | 0.42 | 0.63 | 0.55 |
+| strike2 | recovery_ns | | 0.57 | | 0.46 | 0.43 |
+| read | t_valid_ns | | 1.36 | | 1.12 | 1.11 |
+
+The read time at ss is unchanged (1.36 ns). The cost is read energy, 396 fJ
+at tt against 354 fJ before (limit 500 fJ), so the read_energy_stretch row
+(250 fJ) moves further out of reach. Standby leakage at ff is 266 nA, as
+before.
