@@ -1,0 +1,47 @@
+# CRESA range crossings
+
+## 1 Runs
+
+Each block's shortest testbench was run once outside CI at the crossings that the specification's ranges of process, supply, temperature and junction spread allow, with `signoff sim` on the schematic at commit 26e03da, and the results are listed below.
+
+| Crossing | Bench | Command | Commit | errors | t_valid_ns | recovery_ns | write_errors | strip_ua_min | unselected_ua_max | margin_mv | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 ss, 1.08 V, -40 C | read | `signoff sim signoff/cresa.toml read --corner ss_1p08V_m40C` | 26e03da | 0 | 1.360 | | | | | | met |
+| 1 ss, 1.08 V, -40 C | strike | `signoff sim signoff/cresa.toml strike --corner ss_1p08V_m40C` | 26e03da | 0 | | 0.627 | | | | | met |
+| 1 ss, 1.08 V, -40 C | strike2 | `signoff sim signoff/cresa.toml strike2 --corner ss_1p08V_m40C` | 26e03da | 0 | | 0.567 | | | | | met |
+| 1 ss, 1.08 V, -40 C | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ss_1p08V_m40C` | 26e03da | 0 | | | 0 | 255.4 | 10.28 | 101.0 | met |
+| 1 ss, 1.08 V, -40 C | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ss_1p08V_m40C` | 26e03da, bench of b83db1d | 0 | | | 0 | 251.7 | 10.28 | 101.0 | met |
+| 1 ss, 1.08 V, -40 C | strike_one | `signoff sim signoff/cresa.toml strike_one --corner ss_1p08V_m40C --at hit_q=1 --at data=0` | 26e03da | 0 | | 0.569 | | | | | met |
+| 1 ss, 1.08 V, -40 C | mismatch | `signoff sim signoff/cresa.toml mismatch --corner ss_1p08V_m40C --samples 40` | 26e03da | 0 | | | | | | 42.1 | met |
+| 2 ff, 1.08 V, 85 C | read | `signoff sim signoff/cresa.toml read --corner ff_1p32V_85C --at vdd=1.08` | 26e03da | 0 | 0.917 | | | | | | met |
+| 2 ff, 1.08 V, 85 C | strike | `signoff sim signoff/cresa.toml strike --corner ff_1p32V_85C --at vdd=1.08` | 26e03da | 0 | | 0.554 | | | | | met |
+| 2 ff, 1.08 V, 85 C | strike2 | `signoff sim signoff/cresa.toml strike2 --corner ff_1p32V_85C --at vdd=1.08` | 26e03da | 0 | | 0.394 | | | | | met |
+| 2 ff, 1.08 V, 85 C | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ff_1p32V_85C --at vdd=1.08` | 26e03da | 0 | | | 0 | 387.7 | 13.20 | 411.1 | met |
+| 3 ss, 1.08 V, 85 C | read | `signoff sim signoff/cresa.toml read --corner ss_1p08V_m40C --at temp=85` | 26e03da | 0 | 1.350 | | | | | | met |
+| 3 ss, 1.08 V, 85 C | strike | `signoff sim signoff/cresa.toml strike --corner ss_1p08V_m40C --at temp=85` | 26e03da | 0 | | 0.665 | | | | | met |
+| 3 ss, 1.08 V, 85 C | strike2 | `signoff sim signoff/cresa.toml strike2 --corner ss_1p08V_m40C --at temp=85` | 26e03da | 0 | | 0.575 | | | | | met |
+| 3 ss, 1.08 V, 85 C | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ss_1p08V_m40C --at temp=85` | 26e03da | 0 | | | 0 | 156.6 | 9.01 | 138.4 | met |
+| 4 ff, 1.32 V, -40 C | read | `signoff sim signoff/cresa.toml read --corner ff_1p32V_85C --at temp=-40` | 26e03da | 0 | 0.631 | | | | | | met |
+| 4 ff, 1.32 V, -40 C | strike | `signoff sim signoff/cresa.toml strike --corner ff_1p32V_85C --at temp=-40` | 26e03da | 0 | | 0.358 | | | | | met |
+| 4 ff, 1.32 V, -40 C | strike2 | `signoff sim signoff/cresa.toml strike2 --corner ff_1p32V_85C --at temp=-40` | 26e03da | 0 | | 0.247 | | | | | met |
+| 4 ff, 1.32 V, -40 C | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ff_1p32V_85C --at temp=-40` | 26e03da | 0 | | | 0 | 651.4 | 25.93 | 1291.6 | met |
+| 5 ss, 1.08 V, -40 C, TMR -10 %, barrier +2 % | read | `signoff sim signoff/cresa.toml read --corner ss_1p08V_m40C --at dtmr=-0.1 --at dtox=0.02` | 26e03da | 0 | 1.395 | | | | | | met |
+| 5 ss, 1.08 V, -40 C, TMR -10 %, barrier +2 % | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ss_1p08V_m40C --at dtmr=-0.1 --at dtox=0.02` | 26e03da, bench of b83db1d | 0 | | | 0 | 251.7 | 10.28 | 76.2 | met |
+| 5 ss, 1.08 V, -40 C, TMR -10 %, barrier +2 % | strike_one | `signoff sim signoff/cresa.toml strike_one --corner ss_1p08V_m40C --at dtmr=-0.1 --at dtox=0.02 --at hit_q=1 --at data=0` | 26e03da | 0 | | 0.569 | | | | | met |
+| 5 ss, 1.08 V, -40 C, TMR -10 %, barrier +2 % | strike_one | `signoff sim signoff/cresa.toml strike_one --corner ss_1p08V_m40C --at dtmr=-0.1 --at dtox=0.02 --at hit_qb=1 --at hit_q=0 --at data=1` | 26e03da | 0 | | 0.569 | | | | | met |
+| 6 ff, 1.32 V, 85 C, TMR +10 %, barrier -2 % | read | `signoff sim signoff/cresa.toml read --corner ff_1p32V_85C --at dtmr=0.1 --at dtox=-0.02` | 26e03da | 0 | 0.655 | | | | | | met |
+| 6 ff, 1.32 V, 85 C, TMR +10 %, barrier -2 % | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ff_1p32V_85C --at dtmr=0.1 --at dtox=-0.02` | 26e03da, bench of b83db1d | 0 | | | 0 | 640.3 | 21.49 | 1290.0 | met |
+| 6 ff, 1.32 V, 85 C, TMR +10 %, barrier -2 % | strike_one | `signoff sim signoff/cresa.toml strike_one --corner ff_1p32V_85C --at dtmr=0.1 --at dtox=-0.02 --at hit_q=1 --at data=0` | 26e03da | 0 | | 0.339 | | | | | met |
+| 6 ff, 1.32 V, 85 C, TMR +10 %, barrier -2 % | strike_one | `signoff sim signoff/cresa.toml strike_one --corner ff_1p32V_85C --at dtmr=0.1 --at dtox=-0.02 --at hit_qb=1 --at hit_q=0 --at data=1` | 26e03da | 0 | | 0.337 | | | | | met |
+| ff, 1.32 V, 85 C, nominal junctions | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ff_1p32V_85C` | 26e03da, bench of b83db1d | 0 | | | 0 | 640.3 | 21.48 | 1267.5 | met |
+| ff, 1.32 V, 85 C, nominal junctions | strike_one | `signoff sim signoff/cresa.toml strike_one --corner ff_1p32V_85C --at hit_q=1 --at data=0` | 26e03da | 0 | | 0.339 | | | | | met |
+
+Every figure comes from the schematic, with estimated wire loads and the MTJ bench model, since no block is drawn yet. A result is met when the run shows no read, write or strike error, a read time within 1.5 ns, a recovery within 1.0 ns after a single 150 fC strike (strike, strike_one) and within 1.5 ns after a 100 fC double strike (strike2), and an unselected strip current below 100 uA. No crossing made a block stop working or miss a row.
+
+The column_rw runs marked with commit b83db1d use the rewritten testbench of that commit, because the earlier one does not pass dtmr and dtox to the column. It was also run at the two locked corners with nominal junctions, so that crossings 5 and 6 have a reference from the same testbench. The lines at ff_1p32V_85C with nominal junctions are such references and not crossings. The mismatch testbench prints its first-stage split as split_mv, and the margin column gives the least of its 40 samples (sigma 25.9 mV).
+
+## 2 Findings
+
+The smallest selected strip current, 156.6 uA at slow process, 1.08 V and 85 C, is the closest that any crossing comes to the 100 uA write threshold, and every junction was still fully switched at the end of the writes. At that current a strip needs 200 fC / (156.6 - 100) uA = 3.5 ns of its 4 ns WE pulse, so the write margin there is about 1.1 times the switching time, against the factor of 2 that the write budget plans at the locked slow corner. No row of the specification judges it, and it is listed in the datasheet's operating notes. At the fast crossings the first stage has already regenerated 0.8 ns after SEN rise, so margin_mv there reads the full swing and not the split.
+
+Not run at the crossings: strike and strike2 at crossings 5 and 6, whose testbenches do not pass dtmr and dtox to the strike slice, and the strike500, energy and leakage testbenches.
