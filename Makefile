@@ -46,8 +46,15 @@ strike: build
 	signoff sim signoff/cresa.toml strike_one --corner $(AT) --at charge=$(Q) --at data=$(DATA) \
 	  $(foreach node,q qb s0 s1,--at hit_$(node)=$(if $(filter $(node),$(HIT)),1,0))
 
+#--- drawn core ------------------------------------------------------------------
+# The GDS is built here and never committed.
+layout: build
+	$(PYTHON) layout/pcsa_core.py
+	$(PYTHON) layout/spacing.py build/layout/pcsa_core.gds
+	signoff run signoff/pcsa_core.toml
+
 #--- parts not built yet ---------------------------------------------------------
-layout model selftest:
+model selftest:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 #--- tests and sign-off ----------------------------------------------------------
