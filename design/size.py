@@ -113,19 +113,24 @@ def sizes(tables):
     add("pcsa_core", "XP1 XP4", 1.0, 0.13, "q and qb precharge within 1 ns at ss")
     add("pcsa_core", "XPS0 XPS1", 0.5, 0.13, "S-node precharge")
     add("pcsa_core", "XIQN XIQBN", 0.5, 0.13, "q inverter, skewed for a high threshold")
-    add("pcsa_core", "XIQP XIQBP", 1.5, 0.15, "q inverter pull-up, three times the NMOS so q_inv rises early")
+    add("pcsa_core", "XIQP XIQBP", 2.5, 0.13,
+        "q inverter pull-up, five times the NMOS so q_inv rises early into the latch stack and N6")
     add("pcsa_core", "XIS0N XIS0C XIS1N XIS1C", 2 * MIN_N, 0.13, "S-node NOR with sen_b")
     add("pcsa_core", "XIS0Q XIS0P XIS1Q XIS1P", 1.0, 0.13, "S-node NOR series pull-up")
-    add("pcsa_core", "XSENBN", 1.0, 0.13, "SEN buffer first stage")
-    add("pcsa_core", "XSENBP", 1.5, 0.13, "SEN buffer first stage")
-    add("pcsa_core", "XSENN", 2.5, 0.13, "SEN buffer output: N1 and four precharge gates at fanout 4")
-    add("pcsa_core", "XSENP", 4.0, 0.15, "SEN buffer output; L = 0.15 um halves its standby leakage")
+    add("pcsa_core", "XSENBN", 2.0, 0.13,
+        "SEN buffer first stage, skewed low so sen_b falls early on the slow edge of the shared SEN pin")
+    add("pcsa_core", "XSENBP", 0.8, 0.13, "SEN buffer first stage; its input load stays that of a 1/1.5 um inverter")
+    add("pcsa_core", "XSENN", 1.5, 0.13, "SEN buffer output pull-down: precharge starts with the 2 ns of SEN low to spare")
+    add("pcsa_core", "XSENP", 6.0, 0.13,
+        f"SEN buffer output pull-up: N1 and the precharge gates switch before RWL arrives; "
+        f"{off_p13:.1f} nA/um off at ff")
     add("pcsa_core", "XLEBN XLEN", 2 * MIN_N, 0.13, "LE buffer, latch gates only")
     add("pcsa_core", "XLEBP", 0.5, 0.13, "LE buffer")
     add("pcsa_core", "XLEP", 0.5, 0.15, "LE buffer output, off in standby")
-    add("pcsa_core", "XSETA XSETB XRSTA XRSTB", 0.6, 0.13,
-        "latch set and reset stacks: overpower the keeper PMOS at fs and -40 C")
-    add("pcsa_core", "XKP1 XKP2", MIN_P, 0.25, "latch keeper, long and weak")
+    add("pcsa_core", "XSETA XSETB XRSTA XRSTB", 2.5, 0.13,
+        "latch set and reset stacks: two in series overpower the 1 um keeper PMOS at fs and -40 C")
+    add("pcsa_core", "XKP1 XKP2", 1.0, 0.13,
+        "latch keeper: completes the flip after a stack pulls the other side down, so it sets the latch delay")
     add("pcsa_core", "XKN1 XKN2", MIN_N, 0.13, "latch keeper")
     add("pcsa_core", "XOUTN", 1.0, 0.13, "DOUT driver into an inverter and 5 fF")
     add("pcsa_core", "XOUTP", 1.5, 0.13, "DOUT driver")

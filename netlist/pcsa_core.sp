@@ -4,11 +4,13 @@
 .subckt pcsa_core SEN LE BL BLB SL DOUT VDD VSS
 
 *--- SEN buffer ---------------------------------------------------------------
-* Long PMOS in the second stage halves its standby leakage (sen_buf is low).
-XSENBN  sen_b    SEN      VSS      VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1
-XSENBP  sen_b    SEN      VDD      VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ng=1
-XSENN   sen_buf  sen_b    VSS      VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=2
-XSENP   sen_buf  sen_b    VDD      VDD  sg13_lv_pmos  w=4u     l=0.15u  ng=2
+* The SEN pin is shared with the decoder and has a slow edge, so the first
+* stage is skewed low and the output pull-up is wide: sen_buf rises before
+* RWL does.
+XSENBN  sen_b    SEN      VSS      VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1
+XSENBP  sen_b    SEN      VDD      VDD  sg13_lv_pmos  w=0.8u   l=0.13u  ng=1
+XSENN   sen_buf  sen_b    VSS      VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
+XSENP   sen_buf  sen_b    VDD      VDD  sg13_lv_pmos  w=6u     l=0.13u  ng=2
 
 *--- LE buffer ----------------------------------------------------------------
 XLEBN   le_b     LE       VSS      VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
@@ -56,9 +58,9 @@ XN5     s1_tail  s0       VSS      VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1
 * Ratioed for a high threshold, so q_inv rises early on a falling q. The qb
 * inverter is the matched dummy of the latch input.
 XIQN    q_inv    q        VSS      VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
-XIQP    q_inv    q        VDD      VDD  sg13_lv_pmos  w=1.5u   l=0.15u  ng=1
+XIQP    q_inv    q        VDD      VDD  sg13_lv_pmos  w=2.5u   l=0.13u  ng=1
 XIQBN   qb_inv   qb       VSS      VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
-XIQBP   qb_inv   qb       VDD      VDD  sg13_lv_pmos  w=1.5u   l=0.15u  ng=1
+XIQBP   qb_inv   qb       VDD      VDD  sg13_lv_pmos  w=2.5u   l=0.13u  ng=1
 
 *--- S-node inverters ---------------------------------------------------------
 * A plain inverter of s0 keeps the q restore stack on after a read of data 0,
@@ -75,15 +77,16 @@ XIS1P   s1_inv   s1       s1_feed  VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 *--- output latch -------------------------------------------------------------
 * Set and reset stacks gated by LE. q_inv and qb_inv are both low while q and
 * qb are precharged, so DOUT keeps the last read until the first stage splits.
-XSETA   hold     le_buf   set_n    VSS  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1
-XSETB   set_n    qb_inv   VSS      VSS  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1
-XRSTA   hold_b   le_buf   reset_n  VSS  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1
-XRSTB   reset_n  q_inv    VSS      VSS  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1
+XSETA   hold     le_buf   set_n    VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
+XSETB   set_n    qb_inv   VSS      VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
+XRSTA   hold_b   le_buf   reset_n  VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
+XRSTB   reset_n  q_inv    VSS      VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
 
-* Keeper pair, long PMOS so a stack wins at fs and -40 C.
-XKP1    hold     hold_b   VDD      VDD  sg13_lv_pmos  w=0.3u   l=0.25u  ng=1
+* Keeper pair. The PMOS completes each flip, so it is not made weak; the
+* 2.5 um stacks still win at fs and -40 C.
+XKP1    hold     hold_b   VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 XKN1    hold     hold_b   VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
-XKP2    hold_b   hold     VDD      VDD  sg13_lv_pmos  w=0.3u   l=0.25u  ng=1
+XKP2    hold_b   hold     VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 XKN2    hold_b   hold     VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
 XOUTN   DOUT     hold     VSS      VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1
