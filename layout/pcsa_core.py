@@ -2,10 +2,11 @@
 #---------------------------------------------------------------------------
 # pcsa_core.py  PCSA core layout from the kit's PCells
 #---------------------------------------------------------------------------
-"""python3 layout/pcsa_core.py [GDS] [--points]
+"""python3 layout/pcsa_core.py [GDS] [--points] [--png]
 
 Writes build/layout/pcsa_core.gds by default; --points lists the stub
-positions in each channel instead, for writing the track table."""
+positions in each channel instead, for writing the track table, and --png
+redraws doc/pcsa_core_layout.png."""
 
 import json
 import math
@@ -30,70 +31,143 @@ PSD     = (14, 0)
 
 #--- dimensions (um) --------------------------------------------------------
 GRID        = 0.005
-PITCH       = 0.50   # Metal2 track pitch
+PITCH       = 0.42   # Metal2 track pitch
+M1_SPACE    = 0.18
 M2_W        = 0.20
 M3_W        = 0.20
 M2_SPACE    = 0.21
+M3_SPACE    = 0.21
 M2_MIN_L    = 0.75   # 0.20 um wide, for the 0.144 um2 minimum area
 TRACK_END   = 0.20   # Metal2 beyond the outermost via centre
-RISER_PITCH = 0.60
 STUB_W      = 0.16
+VIA_PAD     = (0.29, 0.21)   # Metal1 pad of a Via1, x and y
 PAD_Y       = 0.50   # gate contact centre beyond the Activ edge, clear of pSD
-CLEAR       = 0.45   # device edge or gate contact to the first track
-TAP_GAP     = 0.50   # last track to a tap's Activ
+CLEAR       = 0.35   # device edge to the first track
+GATE_CLEAR  = 0.40   # gate contact to the first track
+TAP_GAP     = 0.40   # last track to a tap's Activ
 TAP_H       = 1.0
+WELL_MARGIN = 0.40
+EDGE        = 1.2    # outermost device to the tap ends
+SIDE_CONTACT = 0.26  # Activ edge to a gate contact beside it
+
+#--- floorplan ----------------------------------------------------------------
+# Taps, channels and rows from the bottom up. The SEN and LE buffers and the
+# latch sit below the first stage, whose NMOS and PMOS rows face each other
+# across one gate channel. The NOR gates and P5, P6 sit above, past the
+# middle NWell tap.
+STACK = [("tap", "ntap_low"), ("channel", "logic_p_sd"), ("row", "logic_p"),
+         ("channel", "logic_gate"), ("row", "logic_n"), ("channel", "logic_n_sd"),
+         ("tap", "ptap_low"), ("channel", "first_n_sd"), ("row", "first_n"),
+         ("channel", "first_gate"), ("row", "first_p"), ("channel", "first_p_sd"),
+         ("tap", "ntap_high"), ("channel", "s_p_sd"), ("row", "s_p"),
+         ("channel", "s_gate"), ("row", "s_n"), ("channel", "s_n_sd"), ("tap", "ptap_high")]
+
+# Row kind and which way its gates face
+ROWS = {"logic_p": ("pmos", True), "logic_n": ("nmos", False),
+        "first_n": ("nmos", True), "first_p": ("pmos", False),
+        "s_p":     ("pmos", True), "s_n":     ("nmos", False)}
 
 #--- placement ---------------------------------------------------------------
-# Core rows hold the Q side on the left and its mirror on the right, listed
-# from the axis outward with the gap (um) before each device. N2 and N3 are
-# split into single fingers (XN2.0 is the first finger of XN2), which
-# alternate N2, N3, N2, N3 across the axis between two dummies.
-CORE_N = [("XN3.0", "XN2.1", 0.35), ("XN2.0", "XN3.1", 0.40), ("dummy", "dummy", 0.40),
-          ("XNQA", "XNQBA", 0.60), ("XIQN", "XIQBN", 0.60), ("XNQB", "XNQBB", 0.60),
-          ("XN4", "XN5", 0.60), ("XN6", "XN7", 0.60), ("XIS0N", "XIS1N", 0.60),
-          ("XIS0C", "XIS1C", 0.60)]
-CORE_P = [("XP5", "XP6", 0.40), ("XP2", "XP3", 0.60), ("XP1", "XP4", 0.60),
-          ("XIQP", "XIQBP", 0.60), ("XPS0", "XPS1", 0.60), ("XP7", "XP8", 0.60),
-          ("XIS0P", "XIS1P", 0.60), ("XIS0Q", "XIS1Q", 0.60)]
+# Core rows hold mirror pairs (Q side, QB side, x of the inner Activ edge
+# from the axis). N2 and N3 are split into single fingers (XN2.0 is the
+# first finger of XN2), which alternate N2, N3, N2, N3 across the axis
+# between two dummies. S0's devices are on the Q side, S1's on the QB side.
+# Devices that share an x are abutted and share a source/drain stripe.
+PAIRS = {
+    "first_n": [("XN3.0", "XN2.1",  0.15), ("XN2.0", "XN3.1",  1.38), ("dummy", "dummy",  2.61),
+                ("XNQA",  "XNQBA",  3.94), ("XIQN",  "XIQBN",  5.66), ("XN6",   "XN7",    7.07),
+                ("XN4",   "XN5",    8.28), ("XNQB",  "XNQBB",  9.86)],
+    "first_p": [("XP2",   "XP3",    0.15), ("XP1",   "XP4",    1.87), ("XPS0",  "XPS1",   3.08),
+                ("XIQP",  "XIQBP",  5.66), ("XP7",   "XP8",    7.07)],
+    "s_p":     [("XP5",   "XP6",    0.20), ("XIS0Q", "XIS1Q",  5.00), ("XIS0P", "XIS1P",  5.51)],
+    "s_n":     [("XIS0C", "XIS1C",  5.00), ("XIS0N", "XIS1N",  5.51)],
+}
 
-# Buffers and latch, as columns that share one gate contact (NMOS, PMOS),
-# left to right.
-LOGIC = [("XSENBN", "XSENBP"), ("XSENN", "XSENP"), ("XN1", None),
-         ("XRSTB", None), ("XRSTA", None), ("XKN1", "XKP1"), ("XOUTN", "XOUTP"),
-         ("XKN2", "XKP2"), ("XSETA", None), ("XSETB", None),
-         ("XLEBN", "XLEBP"), ("XLEN", "XLEP")]
-LOGIC_GAP = 0.50
+# Buffers and latch: x of the Activ's left side, left to right
+LOGIC = {
+    "logic_n": [("XSENBN", -9.60), ("XSENN", -8.04), ("XN1", -5.97),
+                ("XRSTB", -3.90), ("XRSTA", -3.39), ("XKN2", -1.83), ("XOUTN", -0.41),
+                ("XKN1", 1.15), ("XSETA", 2.77), ("XSETB", 3.28),
+                ("XLEN", 4.84), ("XLEBN", 6.40)],
+    "logic_p": [("XSENBP", -9.60), ("XSENP", -8.04), ("XKP2", -1.83), ("XOUTP", -0.41),
+                ("XKP1", 1.15), ("XLEP", 4.84), ("XLEBP", 6.40)],
+}
+
+# Devices drawn the other way round from their side's default, so that a
+# stripe meets its neighbour's
+FLIP = {"XN6", "XN7", "XP7", "XP8", "XN4", "XN5", "XIS0N", "XIS1N",
+        "XSETA", "XSETB", "XKN2", "XKP2", "XLEN", "XLEP"}
+
+# Gate contact beside the Activ (in, out: toward or away from the axis;
+# L, R: left, right) or at the finger nearest or farthest from the axis.
+# The rest have it over the middle of the device.
+CONTACT = {"XP5": "inner", "XP6": "inner", "XNQA": "inner", "XNQBA": "inner",
+           "XP2": "outer", "XP3": "outer",
+           "XIQP": "in", "XIQBP": "in", "XN6": "in", "XN7": "in", "XP7": "in", "XP8": "in",
+           "XN4": "out", "XN5": "out",
+           "XIS0Q": "in", "XIS1Q": "in", "XIS0P": "out", "XIS1P": "out",
+           "XSENBN": "L", "XSENP": "L", "XN1": "L", "XRSTB": "L", "XRSTA": "R",
+           "XKP2": "L", "XOUTP": "L", "XKP1": "L", "XSETA": "L", "XSETB": "R",
+           "XLEP": "R", "XLEBN": "R"}
+
+# Shared gates: poly runs straight across the gate channel, and only the
+# first device has a contact.
+BRIDGES = [("XIQP", "XIQN"), ("XIQBP", "XIQBN"), ("XIS0Q", "XIS0C"), ("XIS1Q", "XIS1C"),
+           ("XIS0P", "XIS0N"), ("XIS1P", "XIS1N"),
+           ("XSENBN", "XSENBP"), ("XSENP", "XSENN"), ("XKP2", "XKN2"), ("XOUTP", "XOUTN"),
+           ("XKP1", "XKN1"), ("XLEP", "XLEN"), ("XLEBN", "XLEBP")]
+
+# Stripes that leave through the gate channel. Facing stripes of one net
+# are joined straight across it.
+GATE_SIDE = {
+    "XIQN": {"q_inv"}, "XIQP": {"q_inv"}, "XIQBN": {"qb_inv"}, "XIQBP": {"qb_inv"},
+    "XN6": {"s0", "s0_tail"}, "XP7": {"s0", "s0_tail"}, "XN4": {"s0_tail"},
+    "XN7": {"s1", "s1_tail"}, "XP8": {"s1", "s1_tail"}, "XN5": {"s1_tail"},
+    "XIS0P": {"s0_inv"}, "XIS0N": {"s0_inv"}, "XIS0C": {"s0_inv"},
+    "XIS1P": {"s1_inv"}, "XIS1N": {"s1_inv"}, "XIS1C": {"s1_inv"},
+    "XSENBN": {"sen_b"}, "XSENBP": {"sen_b"}, "XSENN": {"sen_buf"}, "XSENP": {"sen_buf"},
+    "XRSTA": {"hold_b"}, "XSETA": {"hold"}, "XKN2": {"hold_b"}, "XKP2": {"hold_b"},
+    "XOUTN": {"DOUT"}, "XOUTP": {"DOUT"}, "XKN1": {"hold"}, "XKP1": {"hold"},
+    "XLEN": {"le_buf"}, "XLEP": {"le_buf"}, "XLEBN": {"le_b"}, "XLEBP": {"le_b"},
+}
+
+# Nets carried by a shared stripe of abutted devices only
+SHARED = {"set_n", "reset_n", "s0_feed", "s1_feed"}
 SPLIT = ("XN2", "XN3")
 
 #--- wiring ------------------------------------------------------------------
-# Channels, bottom to top. Each lists its Metal2 tracks from the row
-# outward, and nets on one track must not overlap. The core's tracks are
-# mirror images about the axis, and each track next to q's has its mirror
-# next to qb's (likewise s0 and s1), so the pairs load alike. sen_b runs
-# twice in the P gate channel for that reason.
+# Tracks of each channel from the bottom up, Metal2 unless marked ~ for
+# Metal1. Nets on one track must not overlap. Where q and qb (or s0 and s1)
+# overlap in x, their tracks and neighbours are chosen so that the pairs
+# load alike.
 TRACKS = {
-    "logic_n_sd":  [["sen_b", "set_n", "le_b", "le_buf"], ["sen_buf", "DOUT"],
-                    ["reset_n", "hold"], ["hold_b"]],
-    "logic_gate":  [["q_inv", "hold", "qb_inv"], ["sen_b", "le_b"], ["sen_buf"], ["hold_b"],
-                    ["le_buf"]],
-    "logic_p_sd":  [["sen_b", "hold_b", "le_b", "le_buf"], ["sen_buf", "DOUT"], ["hold"]],
-    "core_p_sd":   [["s0", "s1"],
-                    ["s0_feed", "s0_tail", "q_inv", "q", "qb", "qb_inv", "s1_tail", "s1_feed"],
-                    ["s0_inv", "s1_inv"]],
-    "core_p_gate": [["sen_buf"], ["sen_b"], [], ["s0"], ["q", "qb"], ["s1"], [], ["sen_b"]],
-    "core_n_gate": [["s0_inv", "s1_inv"], ["q_inv", "qb_inv"], ["sen_b"], [], ["s0"], ["q"],
-                    ["qb"], ["s1"], []],
-    "core_n_sd":   [["s0_inv", "s0", "q_pull", "qb_pull", "s1", "s1_inv"],
-                    ["BLB"], ["qb"], ["q"], ["BL"],
-                    ["s0_tail", "q_inv", "qb_inv", "s1_tail"]],
+    "logic_p_sd": [],
+    "logic_gate": [["q_inv", "hold", "qb_inv", "~le_b"], ["sen_b"], ["sen_buf", "hold_b"], [],
+                   ["le_buf"]],
+    "logic_n_sd": [],
+    "first_n_sd": [["BL"], ["q", "qb_pull"], [], ["qb", "q_pull"], ["BLB"]],
+    "first_gate": [["s0_inv", "~s0_tail", "q_inv", "qb_inv", "~s1_tail", "s1_inv"], ["s1"], [], ["q"],
+                   [], ["sen_buf"], [], ["qb"], [], ["s0"]],
+    "first_p_sd": [["q", "qb"], ["s0", "s1"]],
+    "s_p_sd":     [["s0", "s1"]],
+    "s_gate":     [["s0_inv", "s1_inv"], ["s0"], ["sen_b"], ["s1"]],
+    "s_n_sd":     [],
 }
 
-# Metal3 verticals join a net's tracks across channels (x from the axis).
-# The SEN nets rise beside the axis, between P5 and P6.
-RISERS = {"s0_inv": -14.0, "s0": -12.6, "s0_tail": -11.0, "q_inv": -9.4, "sen_b": -0.35,
-          "q": -6.5, "sen_buf": 0.35, "DOUT": 1.43, "hold": 2.2, "hold_b": 2.9,
-          "qb": 6.5, "le_b": 7.4, "le_buf": 8.5, "qb_inv": 9.4, "s1_tail": 11.0,
-          "s1": 12.6, "s1_inv": 14.0}
+# Metal3 verticals join a net's tracks across channels: x from the axis and
+# the channels where each lands.
+RISERS = {
+    "sen_b":   [(-8.30, "logic_gate", "s_gate")],
+    "sen_buf": [(-3.60, "logic_gate", "first_gate")],
+    "q_inv":   [(-5.40, "logic_gate", "first_gate")],
+    "qb_inv":  [(5.40, "logic_gate", "first_gate")],
+    "q":       [(-2.40, "first_n_sd", "first_gate", "first_p_sd")],
+    "qb":      [(2.40, "first_n_sd", "first_gate", "first_p_sd")],
+    "s0":      [(-4.40, "first_gate", "first_p_sd", "s_p_sd", "s_gate")],
+    "s1":      [(4.40, "first_gate", "first_p_sd", "s_p_sd", "s_gate")],
+    "s0_inv":  [(-9.00, "first_gate", "s_gate")],
+    "s1_inv":  [(9.00, "first_gate", "s_gate")],
+}
 
 
 #--- netlist -----------------------------------------------------------------
@@ -157,7 +231,6 @@ def pcells(cells, gds):
 
 def outline(cell):
     """Activ box, S/D stripe centres and gate fingers in the cell's frame."""
-    import gdstk
     def boxes(layer):
         found = set()
         for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
@@ -175,10 +248,10 @@ def outline(cell):
 class Placed:
     """One device at (x, edge): x is its Activ's left side, edge its gate-side edge."""
 
-    def __init__(self, name, device, shape, x, edge, gate_up, mirror):
+    def __init__(self, name, row, device, shape, x, edge, gate_up, mirror):
         box, stripes, fingers = shape
         width, height = box[2] - box[0], box[3] - box[1]
-        self.name, self.device = name, device
+        self.name, self.row, self.device = name, row, device
         self.gate_up, self.mirror = gate_up, mirror
         self.x0, self.x1 = x, x + width
         self.y0 = edge - height if gate_up else edge
@@ -188,6 +261,19 @@ class Placed:
         self.stripes = [self.map_x(cx) for cx in stripes]
         self.fingers = sorted(tuple(sorted((self.map_x(a), self.map_x(b)))) for a, b in fingers)
         self.centre = (self.x0 + self.x1) / 2
+        self.contact = self.centre
+        side = CONTACT.get(name)
+        left_half = self.x1 <= 0.0
+        if side in ("inner", "outer"):
+            pick = min if side == "inner" else max
+            finger = pick(self.fingers, key=lambda finger: abs(finger[0] + finger[1]))
+            self.contact = round((finger[0] + finger[1]) / 2, 3)
+        elif side:
+            to_right = {"L": False, "R": True, "in": left_half, "out": not left_half}[side]
+            self.contact = round(self.x1 + SIDE_CONTACT if to_right else self.x0 - SIDE_CONTACT, 3)
+        self.gate_edge = self.y1 if gate_up else self.y0
+        self.sd_edge = self.y0 if gate_up else self.y1
+        self.pad = self.gate_edge + PAD_Y if gate_up else self.gate_edge - PAD_Y
 
     def map_x(self, local):
         return self.ox - local if self.mirror else self.ox + local
@@ -207,7 +293,8 @@ def render(cell, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
-    figure, axes = plt.subplots(figsize=(6, 6))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    figure, axes = plt.subplots(figsize=(2.0 + 6.0 * (x1 - x0) / (y1 - y0), 7.0))
     for layer, colour in PICTURE:
         shapes = [polygon.points for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.55))
@@ -220,17 +307,31 @@ def render(cell, path):
     axes.set_title("pcsa_core: NWell, Activ, GatPoly, Metal1, Metal2, Metal3", fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=110)
+    figure.savefig(path, dpi=100)
     plt.close(figure)
 
 
+#--- checks of the drawn wiring -------------------------------------------------
+
+def spacing_problems(rectangles, space, what):
+    """Pairs of rectangles of different nets closer than space."""
+    problems = []
+    ordered = sorted(rectangles, key=lambda item: item[0])
+    for index, (x0, y0, x1, y1, net) in enumerate(ordered):
+        for u0, v0, u1, v1, other in ordered[index + 1:]:
+            if u0 >= x1 + space:
+                break
+            if other == net:
+                continue
+            dx = max(0.0, u0 - x1, x0 - u1)
+            dy = max(0.0, v0 - y1, y0 - v1)
+            if dx < space - 1e-6 and dy < space - 1e-6:
+                problems.append(f"{what}: {net} and {other} closer than {space} um "
+                                f"near ({(x0 + x1) / 2:.2f}, {(y0 + y1) / 2:.2f})")
+    return problems
+
+
 #--- drawing -------------------------------------------------------------------
-
-def channel_tracks(start, count, step):
-    """Track heights from start, one pitch apart, and the far edge."""
-    ys = [start + step * k * PITCH for k in range(count)]
-    return ys, start + step * (count - 1) * PITCH
-
 
 def main():
     import gdstk
@@ -261,94 +362,122 @@ def main():
         return box[3] - box[1]
 
     #--- x positions ---------------------------------------------------------------
-    column_x = {}
-    for row, table in (("core_n", CORE_N), ("core_p", CORE_P)):
-        edge = 0.0
-        for left, right, gap in table:
-            start = edge + gap
-            column_x[(row, left, "L")] = -start - width(left)
-            column_x[(row, right, "R")] = start
-            edge = start + width(left)
-    spans = [max(width(n), width(p)) for n, p in LOGIC]
-    edge = -(sum(spans) + LOGIC_GAP * (len(LOGIC) - 1)) / 2
-    for (n, p), span in zip(LOGIC, spans):
-        for row, name in (("logic_n", n), ("logic_p", p)):
-            if name:
-                column_x[(row, name, "")] = edge + (span - width(name)) / 2
-        edge += span + LOGIC_GAP
+    placements = []   # (row, name, x of the Activ's left side, mirrored)
+    for row, table in PAIRS.items():
+        for left, right, inner in table:
+            placements.append((row, left, -inner - width(left), True))
+            placements.append((row, right, inner, False))
+    for row, table in LOGIC.items():
+        for name, x in table:
+            placements.append((row, name, x, False))
 
-    placed_names = sorted(key[1] for key in column_x if key[1] != "dummy")
+    placed_names = sorted(entry[1] for entry in placements if entry[1] != "dummy")
     if placed_names != sorted(name for name in devices if name != "dummy"):
         sys.exit("the placement tables do not list every device of the netlist exactly once")
+    for row, name, _, _ in placements:
+        if devices[name]["kind"] != ROWS[row][0]:
+            sys.exit(f"{name} is a {devices[name]['kind']} in the {ROWS[row][0]} row {row}")
 
-    #--- rows and channels, bottom to top ----------------------------------------------
-    rows = {}   # row -> (gate-side edge, gates up, S/D channel, gate channel)
-    level = {}  # channel -> track heights
-    tap_y = {"ptap_low": 0.0}
-
+    #--- rows, channels and taps, bottom to top -----------------------------------------
     def tallest(row):
-        return max(height(key[1]) for key in column_x if key[0] == row)
+        return max(height(entry[1]) for entry in placements if entry[0] == row)
 
-    ys, far = channel_tracks(0.0, len(TRACKS["logic_n_sd"]), -1)
-    base = TAP_H + TAP_GAP - far + CLEAR
-    level["logic_n_sd"] = [base - CLEAR + y for y in ys]
-    edge = base + tallest("logic_n")
-    rows["logic_n"] = (edge, True, "logic_n_sd", "logic_gate")
-    ys, far = channel_tracks(edge + PAD_Y + CLEAR, len(TRACKS["logic_gate"]), 1)
-    level["logic_gate"] = ys
-    edge = far + CLEAR + PAD_Y
-    rows["logic_p"] = (edge, False, "logic_p_sd", "logic_gate")
-    ys, far = channel_tracks(edge + tallest("logic_p") + CLEAR, len(TRACKS["logic_p_sd"]), 1)
-    level["logic_p_sd"] = ys
-    tap_y["ntap"] = far + TAP_GAP
-    ys, far = channel_tracks(0.0, len(TRACKS["core_p_sd"]), -1)
-    base = tap_y["ntap"] + TAP_H + TAP_GAP - far + CLEAR
-    level["core_p_sd"] = [base - CLEAR + y for y in ys]
-    edge = base + tallest("core_p")
-    rows["core_p"] = (edge, True, "core_p_sd", "core_p_gate")
-    ys, far = channel_tracks(edge + PAD_Y + CLEAR, len(TRACKS["core_p_gate"]), 1)
-    level["core_p_gate"] = ys
-    ys, far = channel_tracks(far + PITCH, len(TRACKS["core_n_gate"]), 1)
-    level["core_n_gate"] = ys[::-1]
-    edge = far + CLEAR + PAD_Y
-    rows["core_n"] = (edge, False, "core_n_sd", "core_n_gate")
-    ys, far = channel_tracks(edge + tallest("core_n") + CLEAR, len(TRACKS["core_n_sd"]), 1)
-    level["core_n_sd"] = ys
-    tap_y["ptap_high"] = far + TAP_GAP
+    def facing(index, upward):
+        """What the item beside STACK[index] shows it: tap, gates or sd."""
+        kind, name = STACK[index]
+        if kind == "tap":
+            return "tap"
+        gate_up = ROWS[name][1]
+        return "gates" if gate_up != upward else "sd"
+
+    CLEARANCE = {"tap": TAP_GAP, "sd": CLEAR, "gates": PAD_Y + GATE_CLEAR}
+    rows, level, tap_y = {}, {}, {}
+    y = 0.0
+    for index, (kind, name) in enumerate(STACK):
+        if kind == "tap":
+            tap_y[name] = y
+            y += TAP_H
+        elif kind == "row":
+            gate_up = ROWS[name][1]
+            rows[name] = y + tallest(name) if gate_up else y
+            y += tallest(name)
+        else:
+            start = y + CLEARANCE[facing(index - 1, False)]
+            count = max(len(TRACKS[name]), 1)
+            level[name] = [start + k * PITCH for k in range(count)]
+            y = start + (count - 1) * PITCH + CLEARANCE[facing(index + 1, True)]
+
+    def channel_beside(row, upward):
+        index = STACK.index(("row", row))
+        return STACK[index + (1 if upward else -1)][1]
+
+    def tap_beyond(channel, upward):
+        index = STACK.index(("channel", channel))
+        kind, name = STACK[index + (1 if upward else -1)]
+        return name if kind == "tap" else None
 
     placed = []
-    for (row, name, side), x in column_x.items():
-        x = round(x, 2)
-        edge, gate_up, _, _ = rows[row]
-        placed.append((row, Placed(name, devices[name], shapes[name], x, edge, gate_up, side == "L")))
+    for row, name, x, mirror in placements:
+        gate_up = ROWS[row][1]
+        placed.append(Placed(name, row, devices[name], shapes[name], round(x, 3), rows[row],
+                             gate_up, mirror != (name in FLIP)))
+    by_name = {part.name: part for part in placed if part.name != "dummy"}
+
+    half = max(max(abs(part.x0), abs(part.x1)) for part in placed) + EDGE
+    half = round(half + 0.005, 2)
+    straps = [(kind, x) for kind, inset in (("ptap", 0.6), ("ntap", 1.2))
+              for x in (-half + inset, half - inset)]
 
     #--- connection points ---------------------------------------------------------------
-    # points[channel][net] = x of every stub that ends on the net's track
+    # points[channel][net] = x of every stub that ends on the net's tracks
     points = {channel: {} for channel in TRACKS}
-    power = []   # (x, from y, tap) for stubs that run to a tap
-    gates = []   # (placed, pad y)
-    tap_of = {"logic_n": "ptap_low", "logic_p": "ntap", "core_p": "ntap", "core_n": "ptap_high"}
-    for row, part in placed:
-        edge, gate_up, sd_channel, gate_channel = rows[row]
+    shared_at = {}
+    bridged = {second for _, second in BRIDGES}
+    gate_stripes = []   # (part, x, net) that leave through the gate channel
+    for part in placed:
+        gate_up = part.gate_up
+        sd_channel = channel_beside(part.row, not gate_up)
+        gate_channel = channel_beside(part.row, gate_up)
         for column, x in enumerate(part.stripes):
             net = part.terminal(column)
-            if net in ("VDD", "VSS"):
-                power.append((part, x, tap_of[row]))
+            if net in SHARED:
+                shared_at.setdefault(net, set()).add((part.row, round(x, 3)))
+            elif net in ("VDD", "VSS"):
+                if not tap_beyond(sd_channel, not gate_up):
+                    sys.exit(f"{part.name}: {net} has no tap beyond {sd_channel}")
+            elif net in GATE_SIDE.get(part.name, ()):
+                points[gate_channel].setdefault(net, []).append(x)
+                gate_stripes.append((part, x, net))
             else:
                 points[sd_channel].setdefault(net, []).append(x)
-        pad = edge + PAD_Y if gate_up else edge - PAD_Y
-        gates.append((part, pad))
-        if part.name != "dummy":
-            points[gate_channel].setdefault(part.device["g"], []).append(part.centre)
+        if part.name != "dummy" and part.name not in bridged:
+            points[gate_channel].setdefault(part.device["g"], []).append(part.contact)
+    for net, places in shared_at.items():
+        if len(places) != 1:
+            sys.exit(f"{net} is not one shared stripe: {sorted(places)}")
+
+    # Facing stripes of one net, joined straight across the gate channel
+    strap_pairs, strapped = [], set()
+    for index, (part, x, net) in enumerate(gate_stripes):
+        for other, u, other_net in gate_stripes[index + 1:]:
+            if other_net == net and other.row != part.row and abs(u - x) < 0.05 and \
+                    channel_beside(part.row, part.gate_up) == channel_beside(other.row, other.gate_up):
+                strap_pairs.append((part, x, other, u, net))
+                strapped.update({(part.name, x), (other.name, u)})
 
     channels_of = {}
     for channel, nets in points.items():
         for net in nets:
             channels_of.setdefault(net, []).append(channel)
-    risers = [(net, x) for net, at in RISERS.items() for x in (at if isinstance(at, tuple) else (at,))]
-    for net, x in risers:
-        for channel in channels_of[net]:
-            points[channel][net].append(x)
+    risers = []   # (net, x, channels)
+    for net, entries in RISERS.items():
+        for x, *served in entries:
+            missing = [channel for channel in served if channel not in channels_of.get(net, [])]
+            if missing:
+                sys.exit(f"riser of {net} at {x}: no stub of {net} in {', '.join(missing)}")
+            risers.append((net, x, served))
+            for channel in served:
+                points[channel][net].append(x)
 
     if "--points" in sys.argv:
         for channel, nets in points.items():
@@ -356,60 +485,64 @@ def main():
                 print(f"{channel:12s} {net:8s} " + " ".join(f"{x:6.2f}" for x in sorted(set(xs))))
         return
 
+    def bare(name):
+        return name.lstrip("~")
+
     problems = []
     for net, found in sorted(channels_of.items()):
-        if len(found) > 1 and net not in RISERS:
-            problems.append(f"{net}: in {', '.join(found)} with no riser")
+        groups = {channel: {channel} for channel in found}
+        for riser_net, _, served in risers:
+            if riser_net == net and served:
+                merged = set().union(*(groups[channel] for channel in served))
+                for channel in merged:
+                    groups[channel] = merged
+        if len(found) > 1 and len({id(group) for group in groups.values()}) > 1:
+            problems.append(f"{net}: in {', '.join(found)} and not joined by risers")
     for channel, nets in points.items():
-        assigned = [net for track in TRACKS[channel] for net in track]
+        assigned = [bare(net) for track in TRACKS[channel] for net in track]
         for net, xs in sorted(nets.items(), key=lambda item: min(item[1])):
-            direct = len(set(xs)) == 1 and net not in RISERS
+            direct = max(xs) - min(xs) < 0.05 and len(channels_of[net]) == 1
             if net not in assigned and not direct:
                 problems.append(f"{channel}: {net} {min(xs):.2f} .. {max(xs):.2f} has no track")
     if problems:
         sys.exit("\n".join(problems))
 
     #--- tracks -------------------------------------------------------------------------
-    track_y, shields = {}, []
+    track_y, track_boxes, metal1_tracks = {}, [], []
     for channel, tracks in TRACKS.items():
-        for index, nets in enumerate(tracks):
-            spans = []
-            for net in nets:
-                if net == "VSS":
-                    shields.append((channel, level[channel][index]))
-                    continue
+        for index, names in enumerate(tracks):
+            for name in names:
+                net = bare(name)
                 if net not in points[channel]:
                     problems.append(f"{channel}: {net} has a track but no stub")
                     continue
                 xs = points[channel][net]
+                y = level[channel][index]
+                if name.startswith("~"):
+                    metal1_tracks.append((min(xs) - STUB_W / 2, y - STUB_W / 2,
+                                          max(xs) + STUB_W / 2, y + STUB_W / 2, net))
+                    track_y.setdefault((channel, net), []).append((y, M1))
+                    continue
                 middle, length = (min(xs) + max(xs)) / 2, max(max(xs) - min(xs) + 2 * TRACK_END, M2_MIN_L)
-                spans.append((middle - length / 2, middle + length / 2, net))
-                track_y.setdefault((channel, net), []).append(level[channel][index])
-            spans.sort()
-            for first, second in zip(spans, spans[1:]):
-                if second[0] - first[1] < M2_SPACE:
-                    problems.append(f"{channel} track {index}: {first[2]} and {second[2]} overlap")
-    riser_x = sorted(x for _, x in risers)
-    for first, second in zip(riser_x, riser_x[1:]):
-        if second - first < RISER_PITCH:
-            problems.append(f"risers at {first} and {second} are too close")
+                track_boxes.append((middle - length / 2, y - M2_W / 2, middle + length / 2, y + M2_W / 2, net))
+                track_y.setdefault((channel, net), []).append((y, M2))
+    problems += spacing_problems(track_boxes, M2_SPACE, "Metal2")
+    riser_boxes = []
+    for net, x, served in risers:
+        ys = [y for channel in served for y, metal in track_y[(channel, net)] if metal == M2]
+        riser_boxes.append((x - 0.145, min(ys) - 0.1, x + 0.145, max(ys) + 0.1, net))
+    for kind, x in straps:
+        riser_boxes.append((x - 0.145, -1.0, x + 0.145, 1000.0, "VSS" if kind == "ptap" else "VDD"))
+    problems += spacing_problems(riser_boxes, M3_SPACE, "Metal3")
     if problems:
         sys.exit("\n".join(problems))
 
-    def drop(net, x, start, channel):
-        """Stub from start to the net's tracks in channel, with a via on each."""
-        ys = track_y.get((channel, net), [level[channel][0]])
-        stub(net, x, start, max(ys, key=lambda y: abs(y - start)))
-        for y in ys if (channel, net) in track_y else []:
-            place("via_m1", x, y)
-
     #--- taps ------------------------------------------------------------------------------
-    half = max(max(abs(part.x0), abs(part.x1)) for _, part in placed) + 1.2
-    half = round(half + 0.005, 2)
-    tap_cells = [(f"{kind}_w{2 * half:g}".replace(".", "p"), kind, {"w": f"{2 * half:.2f}u", "l": f"{TAP_H:g}u"})
-                 for kind in ("ptap1", "ntap1")]
+    tap_cells = {kind: (f"{kind}_w{2 * half:g}".replace(".", "p"), kind,
+                        {"w": f"{2 * half:.2f}u", "l": f"{TAP_H:g}u"})
+                 for kind in ("ptap1", "ntap1")}
     tap_gds = out.parent / "pcsa_core_taps.gds"
-    pcells(tap_cells, tap_gds)
+    pcells(list(tap_cells.values()), tap_gds)
     for cell in gdstk.read_gds(str(tap_gds)).cells:
         parts[cell.name] = cell
 
@@ -426,81 +559,147 @@ def main():
         top.add(gdstk.Reference(parts[name], (x, y), rotation=math.pi if mirror else 0,
                                 x_reflection=mirror))
 
-    stubs = {}
-    def stub(net, x, y0, y1):
-        box(M1, x - STUB_W / 2, y0, x + STUB_W / 2, y1)
+    stubs, metal1, vias_at = {}, [], {}
+    def stub(net, x, y0, y1, half_width=STUB_W / 2):
+        box(M1, x - half_width, y0, x + half_width, y1)
+        metal1.append((x - half_width, min(y0, y1), x + half_width, max(y0, y1), net))
         stubs.setdefault(net, []).append((x, (y0 + y1) / 2))
 
-    for name, kind in ((tap_cells[0][0], "ptap_low"), (tap_cells[1][0], "ntap"),
-                       (tap_cells[0][0], "ptap_high")):
-        place(name, -half, tap_y[kind])
+    # A net with all its stubs at one x needs no track: they meet mid-channel.
+    direct_y = {channel: level[channel][len(level[channel]) // 2] for channel in level}
 
-    for row, part in placed:
-        edge, gate_up, sd_channel, gate_channel = rows[row]
+    def via(net, x, y):
+        # Two stubs of one net that land close together share one via.
+        near = [other for other in vias_at.setdefault((net, y), []) if abs(other - x) < 0.5]
+        if near:
+            box(M1, min(x, near[0]) - STUB_W / 2, y - 0.08, max(x, near[0]) + STUB_W / 2, y + 0.08)
+            metal1.append((min(x, near[0]) - STUB_W / 2, y - 0.08, max(x, near[0]) + STUB_W / 2, y + 0.08, net))
+            return
+        vias_at[(net, y)].append(x)
+        place("via_m1", x, y)
+        metal1.append((x - VIA_PAD[0] / 2, y - VIA_PAD[1] / 2, x + VIA_PAD[0] / 2, y + VIA_PAD[1] / 2, net))
+
+    def drop(net, x, start, channel, reach=True):
+        """Stub from start to the net's tracks in channel, with a via on each Metal2 one."""
+        ys = track_y.get((channel, net))
+        if not ys:
+            if reach:
+                stub(net, x, start, direct_y[channel])
+            return
+        if reach:
+            stub(net, x, start, max((y for y, _ in ys), key=lambda y: abs(y - start)))
+        for y, metal in ys:
+            if metal == M2:
+                via(net, x, y)
+
+    for name, y in tap_y.items():
+        kind = "ntap1" if name.startswith("ntap") else "ptap1"
+        place(tap_cells[kind][0], -half, y)
+
+    # straps across gate channels
+    for part, x, other, u, net in strap_pairs:
+        inward = 0.1 if part.gate_up else -0.1
+        other_inward = 0.1 if other.gate_up else -0.1
+        low, high = min(x, u), max(x, u)
+        box(M1, low - STUB_W / 2, part.gate_edge - inward, high + STUB_W / 2, other.gate_edge - other_inward)
+        metal1.append((low - STUB_W / 2, min(part.gate_edge, other.gate_edge),
+                       high + STUB_W / 2, max(part.gate_edge, other.gate_edge), net))
+        stubs.setdefault(net, []).append(((x + u) / 2, (part.gate_edge + other.gate_edge) / 2))
+
+    firsts = {first: second for first, second in BRIDGES}
+    for part in placed:
+        gate_up = part.gate_up
+        sd_channel = channel_beside(part.row, not gate_up)
+        gate_channel = channel_beside(part.row, gate_up)
         place(variant(part.device)[0], part.ox, part.oy, part.mirror)
 
         # source and drain stubs
-        sd_edge, inward = (part.y0, 0.1) if gate_up else (part.y1, -0.1)
+        inward = 0.1 if gate_up else -0.1
         for column, x in enumerate(part.stripes):
             net = part.terminal(column)
+            if net in SHARED:
+                continue
             if net in ("VDD", "VSS"):
-                stub(net, x, sd_edge + inward, tap_y[tap_of[row]] + TAP_H / 2)
+                tap = tap_beyond(sd_channel, not gate_up)
+                stub(net, x, part.sd_edge + inward, tap_y[tap] + TAP_H / 2)
+            elif net in GATE_SIDE.get(part.name, ()):
+                drop(net, x, part.gate_edge - inward, gate_channel, (part.name, x) not in strapped)
             else:
-                drop(net, x, sd_edge + inward, sd_channel)
+                drop(net, x, part.sd_edge + inward, sd_channel)
 
         # gate fingers, bar and contact
-        gate_edge = part.y1 if gate_up else part.y0
-        pad = gate_edge + PAD_Y if gate_up else gate_edge - PAD_Y
+        gate_edge, pad = part.gate_edge, part.pad
+        if part.name in bridged:
+            for x0, x1 in part.fingers:
+                box(POLY, x0, gate_edge, x1, pad)
+            if len(part.fingers) > 1:
+                box(POLY, part.fingers[0][0], pad - 0.15, part.fingers[-1][1], pad + 0.15)
+            continue
         for x0, x1 in part.fingers:
             box(POLY, x0, gate_edge, x1, pad)
-        box(POLY, part.fingers[0][0], pad - 0.15, part.fingers[-1][1], pad + 0.15)
-        place("via_poly", part.centre, pad)
+
+        # A shared gate widens to both fingers only past both pads, clear of the Activ.
+        if part.name in firsts:
+            partner = by_name[firsts[part.name]]
+            for x0, x1 in part.fingers:
+                for u0, u1 in partner.fingers:
+                    if abs((x0 + x1) - (u0 + u1)) < 0.1:
+                        box(POLY, min(x0, u0), pad, max(x1, u1), partner.pad)
+        box(POLY, min(part.fingers[0][0], part.contact - 0.15), pad - 0.15,
+            max(part.fingers[-1][1], part.contact + 0.15), pad + 0.15)
+        place("via_poly", part.contact, pad)
+        metal1.append((part.contact - 0.13, pad - 0.08, part.contact + 0.13, pad + 0.08, part.device["g"]))
         if part.name == "dummy":
             x = part.stripes[0]
             toward = -0.08 if gate_up else 0.08
             box(M1, x - STUB_W / 2, gate_edge - 0.1 if gate_up else gate_edge + 0.1,
                 x + STUB_W / 2, pad - toward)
-            box(M1, x - toward, pad - 0.08, part.centre, pad + 0.08)
+            box(M1, x - toward, pad - 0.08, part.contact, pad + 0.08)
             continue
-        drop(part.device["g"], part.centre, pad, gate_channel)
+        drop(part.device["g"], part.contact, pad, gate_channel)
+
+    for x0, y0, x1, y1, net in metal1_tracks:
+        box(M1, x0, y0, x1, y1)
+    problems += spacing_problems(metal1 + metal1_tracks, M1_SPACE, "Metal1")
+    if problems:
+        sys.exit("\n".join(problems))
 
     # Metal2 tracks and Metal3 risers
-    for (channel, net), ys in track_y.items():
-        xs = points[channel][net]
-        middle, length = (min(xs) + max(xs)) / 2, max(max(xs) - min(xs) + 2 * TRACK_END, M2_MIN_L)
-        for y in ys:
-            box(M2, middle - length / 2, y - M2_W / 2, middle + length / 2, y + M2_W / 2)
-    for net, x in risers:
-        ys = [y for channel in channels_of[net] for y in track_y[(channel, net)]]
+    for x0, y0, x1, y1, _ in track_boxes:
+        box(M2, x0, y0, x1, y1)
+    for net, x, served in risers:
+        ys = [y for channel in served for y, metal in track_y[(channel, net)] if metal == M2]
         for y in ys:
             place("via_m2", x, y)
         box(M3, x - M3_W / 2, min(ys) - 0.1, x + M3_W / 2, max(ys) + 0.1)
-    for channel, y in shields:
-        box(M2, -half + 0.3, y - M2_W / 2, half - 0.3, y + M2_W / 2)
-        for x in (-half + 0.6, half - 0.6):
-            place("via_m2", x, y)
-    for x in (-half + 0.6, half - 0.6):
-        ys = [tap_y["ptap_low"] + TAP_H / 2, tap_y["ptap_high"] + TAP_H / 2]
+
+    # Supply straps at both ends join the taps of each kind.
+    for kind, x in straps:
+        ys = [y + TAP_H / 2 for name, y in tap_y.items() if name.startswith(kind)]
         for y in ys:
             place("via_m13", x, y)
             box(M2, x - M2_MIN_L / 2, y - M2_W / 2, x + M2_MIN_L / 2, y + M2_W / 2)
-        box(M3, x - M3_W / 2, ys[0] - 0.1, x + M3_W / 2, ys[1] + 0.1)
+        box(M3, x - M3_W / 2, min(ys) - 0.1, x + M3_W / 2, max(ys) + 0.1)
 
-    # wells and implant
-    p_parts = [part for row, part in placed if row.endswith("_p")]
-    box(NWELL, -half, min(part.y0 for part in p_parts) - 0.4, half,
-        max(part.y1 for part in p_parts) + 0.4)
-    for row in ("logic_p", "core_p"):
-        members_p = [part for name, part in placed if name == row]
-        box(PSD, min(p.x0 for p in members_p) - 0.3, min(p.y0 for p in members_p) - 0.3,
-            max(p.x1 for p in members_p) + 0.3, max(p.y1 for p in members_p) + 0.3)
+    # NWell over each PMOS row and the NWell tap beside it
+    for row, (kind, gate_up) in ROWS.items():
+        if kind != "pmos":
+            continue
+        members = [part for part in placed if part.row == row]
+        low = min(part.y0 for part in members) - WELL_MARGIN
+        high = max(part.y1 for part in members) + WELL_MARGIN
+        tap = tap_beyond(channel_beside(row, not gate_up), not gate_up)
+        low, high = min(low, tap_y[tap]), max(high, tap_y[tap] + TAP_H)
+        box(NWELL, -half, low, half, high)
+        box(PSD, min(part.x0 for part in members) - 0.3, min(part.y0 for part in members) - 0.3,
+            max(part.x1 for part in members) + 0.3, max(part.y1 for part in members) + 0.3)
 
     #--- labels ----------------------------------------------------------------------------
     for net in ("SEN", "LE", "BL", "BLB", "SL", "DOUT", "q", "qb", "s0", "s1"):
         x, y = stubs[net][0]
         top.add(gdstk.Label(net, (x, y), layer=M1_TEXT[0], texttype=M1_TEXT[1]))
-    for net, kind in (("VDD", "ntap"), ("VSS", "ptap_low")):
-        top.add(gdstk.Label(net, (0.0, tap_y[kind] + TAP_H / 2), layer=M1_TEXT[0], texttype=M1_TEXT[1]))
+    for net, tap in (("VDD", "ntap_high"), ("VSS", "ptap_low")):
+        top.add(gdstk.Label(net, (0.0, tap_y[tap] + TAP_H / 2), layer=M1_TEXT[0], texttype=M1_TEXT[1]))
 
     library.add(*top.dependencies(True))
     library.write_gds(str(out))
