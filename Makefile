@@ -8,7 +8,7 @@ NODE    ?= Q
 Q       ?= 150f
 DATA    ?= 0
 
-.PHONY: all build tables sizes read strike layout model selftest test pytest signoff pending clean
+.PHONY: all build gds tables sizes read strike layout model selftest test pytest signoff pending clean
 
 all: build
 
@@ -47,10 +47,19 @@ strike: build
 	  $(foreach node,q qb s0 s1,--at hit_$(node)=$(if $(filter $(node),$(HIT)),1,0))
 
 #--- drawn core ------------------------------------------------------------------
-# The GDS is built here and never committed.
+# The GDS is built here and never committed. Both sign-off configurations
+# read it: pcsa_core.toml judges it, and cresa.toml simulates its extraction.
+GDS := build/layout/pcsa_core.gds
+
+gds: $(GDS)
+
+$(GDS): layout/pcsa_core.py netlist/pcsa_core.sp
+	$(PYTHON) layout/pcsa_core.py $@
+
 layout: build
-	$(PYTHON) layout/pcsa_core.py
-	$(PYTHON) layout/spacing.py build/layout/pcsa_core.gds
+	$(PYTHON) layout/pcsa_core.py $(GDS)
+	$(PYTHON) layout/spacing.py $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
 	signoff run signoff/pcsa_core.toml
 
 #--- parts not built yet ---------------------------------------------------------
@@ -58,13 +67,16 @@ model selftest:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 #--- tests and sign-off ----------------------------------------------------------
-test: build pytest signoff pending
+test: build gds pytest signoff pending
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	signoff run signoff/cresa.toml
+# Both configurations run even when the first fails; make fails after them.
+signoff: build gds
+	signoff run signoff/pcsa_core.toml; core=$$?; \
+	signoff run signoff/cresa.toml; column=$$?; \
+	exit $$(( core || column ))
 
 pending:
 	@echo "--- signoff/pending ---"

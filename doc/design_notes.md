@@ -144,3 +144,23 @@ The read time at ss is unchanged (1.36 ns). The cost is read energy, 396 fJ
 at tt against 354 fJ before (limit 500 fJ), so the read_energy_stretch row
 (250 fJ) moves further out of reach. Standby leakage at ff is 266 nA, as
 before.
+
+## 14 The drawn core's latch was slow to flip
+
+The first drawn core (commit 16c2cb3, 119.5 fF of wiring) read the column
+in about 1.83 ns at ss_1p08V_m40C against 1.36 ns on the schematic
+(development run of the read bench with the extracted core). The first
+stage lost only 0.04 ns to the wiring (Q at VDD/2), but q_inv to hold lost
+0.37 ns and hold to DOUT 0.09 ns. In the set-reset latch a stack pulls one
+side down, and only the keeper PMOS pulls the other side up; at
+0.3/0.25 um it was too weak to drive its node with wiring on it. The
+keepers are now 1/0.13 um, the stacks 2.5 um (they still win at fs and
+-40 C), the q inverters' PMOS 2.5 um, and the SEN buffer is skewed for the
+slow edge of the SEN pin, which it shares with the decoder. The schematic
+column reads in 1.15 ns at ss (signoff sim read at commit cb3d8dc), and
+1.40 ns with the second layout pass's wiring added as grounded capacitors
+(development run). Read energy at tt rose from 396 fJ to 435 fJ, and
+standby leakage at ff from 266 nA to 298 nA (signoff sim at cb3d8dc).
+A buffer for SEN inside the decoder was tried and dropped: it sharpened
+the SEN pin's edge, which moved the pin's 50 % point, the start of the
+read time, earlier by as much as it gained.
