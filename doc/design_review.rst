@@ -5,7 +5,7 @@ CRESA design review of the column plan
 1 Scope
 =======
 
-The plan of the read column was reviewed twice before design work. The
+The plan of the read column was reviewed twice before design work, and the first cut once after it landed. The
 first review worked concrete cases through the PCSA, the write path, the
 budgets and the test plan. The second review added four cases on standby,
 restore, write disturb and the S-node pull-ups. No limit of the
@@ -164,3 +164,84 @@ The table lists the four cases with the same columns.
      - serious
      - No series option. P5 and P6 alone out-source the strike.
      - strike, S-node cases, every corner.
+
+4 Findings of the first-cut review
+==================================
+
+The landed first cut was read through and rerun from a clean clone, and
+the findings below were entered with their fixes. The table uses the same
+columns. The figures name the run that made them; the README's results
+table gives the sign-off figures of every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - make read and make strike ran their decks through the project's own
+       runner, which wrote the corner's supply before the deck, so a deck's
+       own ``.param vdd=1.2`` won and ``make strike CORNER=ss`` ran at 1.2 V
+       (0.42 ns of recovery against 0.57 ns at 1.08 V).
+     - serious
+     - Both targets call ``signoff sim`` with ``--corner`` and ``--at``;
+       no bench sets its own supply; the runner kept for the tests and
+       the device tables writes the corner's supply after the deck.
+       Design note 12 marks the earlier hand-run figures.
+     - The Makefile targets read and strike (``make read CORNER=tt`` ran
+       column_rw through signoff sim with alt=1: 0 errors, commit
+       b83db1d; ``make strike NODE=Qb CORNER=ss``: recovery 0.38 ns at
+       1.08 V, commit 177cac4).
+   * - V2
+     - column_rw.sp was 474 generated lines with each row's measurement
+       written out sixteen times.
+     - minor
+     - Hand-written bench with ``.control`` loops, PULSE address trains
+       through the kit buffers, and D from the address parity through kit
+       gates. The generator is gone.
+     - Equal figures at tt before and after (commit b83db1d message):
+       errors 0, write_errors 0, strip_ua_min 470.28 uA,
+       unselected_ua_max 15.651 uA, margin_mv 471.7.
+   * - V3
+     - A struck high S node turns on its partner's pull-up and cuts its
+       pull-down while P2 lifts Q, so 500 fC flipped the core.
+     - serious (stretch)
+     - P5 and P6 at 24 um (eight fingers) out-source the 500 fC peak. No
+       topology change, so no new failure hunt. Cost: read energy, which
+       keeps read_energy_stretch out of reach (design note 13).
+     - strike500 and strike at every corner in signoff run of
+       signoff/cresa.toml on the extracted core.
+   * - V4
+     - The read time had 9 % left for wiring on Q, QB, S0, S1 and the
+       latch nodes.
+     - serious
+     - The latch keepers, stacks and q inverters were resized and the SEN
+       buffer skewed (design note 14), and the layout was drawn three
+       times until its wiring fitted (design note 15).
+     - read at every corner on the extracted core in signoff run of
+       signoff/cresa.toml; the drawn bench prints the wiring on Q, QB, S0
+       and S1 and their differences.
+   * - V5
+     - The reference paper spaces the S0 drains from QB's and Q's for one
+       stored value only; for the other value S1 plays S0's part.
+     - serious
+     - All four pairs are drawn apart: S0-QB and S1-Q at least 1.62 um,
+       S0-Q and S1-QB at least 0.6 um.
+     - Rows s0_qb_spacing, s1_q_spacing, s0_q_spacing and s1_qb_spacing
+       in signoff/pcsa_core.toml (layout/spacing.py); [[fault]]
+       spacing_s0_qb fails s0_qb_spacing.
+   * - V6
+     - Stability and start-up were silently absent.
+     - minor
+     - The datasheet says why neither applies (section 3).
+     - doc/datasheet.md, section 3.
+   * - V7
+     - If the self-test lets SEN rise while WE is high, N1 fights the
+       H-bridge on SL.
+     - for the logic
+     - The engine marks read cycles and the bench gates SEN with them.
+     - Not built yet (march self-test; listed in signoff/pending).
