@@ -1,6 +1,5 @@
 * pcsa_core decision bench, four reads on the core alone
 *---------------------------------------------------------------------------
-.param vdd=1.2
 
 .include ../netlist/bitcell.sp
 .include ../netlist/pcsa_core.sp
