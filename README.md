@@ -18,51 +18,63 @@ and pull it back. A static latch holds the result on DOUT.
 ```
 
 Every block is transistors on the kit's sg13_lv devices, except the MTJ,
-which is a Verilog-A bench model compiled with OpenVAF. The design is
-described in doc/datasheet.md, its design failures in doc/design_notes.md
-and the review of its plan in doc/design_review.rst.
+which is a Verilog-A bench model compiled with OpenVAF. The PCSA core is
+drawn by layout/pcsa_core.py from the kit's PCells; signoff/pcsa_core.toml
+judges its DRC, LVS and extraction, and every bench of signoff/cresa.toml
+simulates its extracted netlist, with the other blocks (bit cells, decoder,
+H-bridge) as schematics with estimated wire loads. The design is described
+in doc/datasheet.md, its design failures in doc/design_notes.md, the range
+crossings in doc/crossings.md and the reviews in doc/design_review.rst.
 
 ## Results
 
 The table gives each row of the specification with its worst figure over
-the corners that the row covers. Every figure comes from the schematic
-(transistors with estimated wire loads, the MTJ as its bench model), from
-`signoff run signoff/cresa.toml` at commit 6f8eb72 (the fresh-clone CI run
-of 2026-12-24). Nothing is drawn or
-extracted yet, so the rows that name the extracted core are met on the
-schematic only. Rows still open are listed in signoff/pending.
+the corners that the row covers, from the fresh-clone CI run (`bash
+.ci/run`, both configurations) at commit 0a81563 on 2026-12-24. Rows
+marked "extracted core" simulate the drawn core's extraction (capacitance
+only) inside the schematic column. signoff prints such rows as met "on the
+schematic", because it names the cells of each bench that have no layout
+(the bit cells, decoder and H-bridge, which the specification does not
+ask to draw, and the bench's kit buffers). Rows still open are listed in
+signoff/pending.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| rw_typical: write, then read, 16 bits | 0 errors | 0 | tt_1p20V_25C | schematic |
-| rw_every_corner | 0 errors | 0 | all five corners | schematic |
-| read_time: SEN rise to valid DOUT | 1.5 ns | 1.36 ns | ss_1p08V_m40C | schematic |
-| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 | 40 samples at tt | schematic |
-| strike_single: 150 fC on Q, QB, S0 or S1 | 0 errors | 0 | all five corners | schematic |
-| strike_single_recovery | 1.0 ns | 0.57 ns | ss_1p08V_m40C | schematic |
-| strike_double: 100 fC on Q and QB | 0 errors | 0 | all five corners | schematic |
-| strike_double_recovery | 1.5 ns | 0.56 ns | ss_1p08V_m40C | schematic |
-| read_energy | 500 fJ | 354 fJ | tt_1p20V_25C | schematic |
-| standby_leakage | 400 nA | 266 nA | ff_1p32V_85C | schematic |
-| strike_500fc (stretch) | 0 errors | 2, missed | all five corners | schematic |
-| read_energy_stretch (stretch) | 250 fJ | 354 fJ, missed | tt_1p20V_25C | schematic |
-| write_disturb (project row) | 100 uA | 21 uA | ff_1p32V_85C | schematic |
-| sl_standby: SL level in standby (project row) | 10 mV | 0.045 mV | ff_1p32V_85C | schematic |
+| rw_typical: write, then read, 16 bits | 0 errors | 0 | tt_1p20V_25C | extracted core |
+| rw_every_corner | 0 errors | 0 | all five corners | extracted core |
+| read_time: SEN rise to valid DOUT | 1.5 ns | 1.27 ns | ss_1p08V_m40C | extracted core |
+| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 (split 138 to 263 mV) | 40 samples at tt | extracted core |
+| strike_single: 150 fC on Q, QB, S0 or S1 | 0 errors | 0 | all five corners | extracted core |
+| strike_single_recovery | 1.0 ns | 0.64 ns | ss_1p08V_m40C | extracted core |
+| strike_double: 100 fC on Q and QB | 0 errors | 0 | all five corners | extracted core |
+| strike_double_recovery | 1.5 ns | 0.56 ns | ss_1p08V_m40C | extracted core |
+| read_energy | 500 fJ | 477 fJ | tt_1p20V_25C | extracted core |
+| standby_leakage | 400 nA | 297 nA | ff_1p32V_85C | extracted core |
+| strike_500fc (stretch) | 0 errors | 0 | all five corners | extracted core |
+| read_energy_stretch (stretch) | 250 fJ | 477 fJ, missed | tt_1p20V_25C | extracted core |
+| write_disturb (project row) | 100 uA | 21 uA | ff_1p32V_85C | extracted core |
+| sl_standby: SL level in standby (project row) | 10 mV | 0.045 mV | ff_1p32V_85C | extracted core |
+| core_decisions: core alone (pcsa_core.toml) | 0 errors | 0 | all five corners | extracted layout |
+| s0_qb_spacing, s1_q_spacing (pcsa_core.toml) | at least 1.62 um | 3.655 um | drawn core | layout |
+| s0_q_spacing, s1_qb_spacing (pcsa_core.toml) | at least 0.6 um | 0.870 um | drawn core | layout |
+| latchup_ties (LU.b), wide_metal_space (pcsa_core.toml) | 0 | 0 (farthest N+ 4.43 um from a tie) | drawn core | layout |
+| DRC and LVS of the drawn core | 0 errors, match | 0, match | pcsa_core | layout |
 | model_agreement | 20 % | not built | | |
 | logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routed | | not built | | |
 
-The same run found both planted faults (a swapped keeper gate fails
-strike_single, a decoder with A1 tied low fails rw_typical) and ended
-SIGNOFF OPEN. The written junction states (column_rw write_errors = 0 at
-tt) come from `signoff sim signoff/cresa.toml column_rw --corner
-tt_1p20V_25C` at commit 7701b54.
+The same run found all three planted faults: a swapped keeper gate fails
+strike_single, a decoder with A1 tied low fails rw_typical, and the S
+precharge devices drawn on each other's side fail s0_qb_spacing. It
+ended SIGNOFF PASS for pcsa_core and SIGNOFF OPEN for cresa, with only the
+pending rows open. The drawn core is 25.24 x 36.29 um (916 um2) with
+83.9 fF of wiring.
 
 ## Set-up
 
 Two commands cover the main job and the tests:
 
     make read            # write, then read, the alternating pattern (CORNER=tt, ss, ff, sf, fs)
-    make test            # the project's tests, signoff run and the pending list
+    make test            # the project's tests, both sign-off runs and the pending list
 
 ## Commands
 
@@ -70,17 +82,20 @@ Two commands cover the main job and the tests:
 |---|---|
 | `make tables` | gm/ID, current and FO4 tables of sg13_lv from ngspice sweeps, into build/tables/ |
 | `make sizes` | first-cut device sizes from the tables, each with its reason |
-| `make read CORNER=ss` | writes the alternating pattern over its inverse, then reads it |
-| `make strike NODE=Qb Q=150f` | one strike on Q, Qb, S0 or S1 at tt (DATA=0 or 1) |
-| `make layout` | not built yet |
+| `make read CORNER=ss` | writes the alternating pattern over its inverse, then reads it (`signoff sim`) |
+| `make strike NODE=Qb Q=150f` | one strike on Q, Qb, S0 or S1 at tt (DATA=0 or 1; `signoff sim`) |
+| `make gds` | draws the PCSA core into build/layout/pcsa_core.gds |
+| `make layout` | draws the core, prints its area, spacings and rule checks, and runs `signoff run signoff/pcsa_core.toml` |
 | `make model` | not built yet |
 | `make selftest` | not built yet |
-| `make test` | pytest, then `signoff run signoff/cresa.toml`, then the pending list |
+| `make test` | pytest, then `signoff run` on signoff/pcsa_core.toml and signoff/cresa.toml, then the pending list |
 
 ## Tools
 
-The project needs ngspice 45, OpenVAF, Python 3 with NumPy and pytest, the
-IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off
-command. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is on the pending list, which is
-the state while parts of the specification are still being built.
+The project needs ngspice 45, OpenVAF, KLayout (its binary for the kit's
+PCells and its Python module from PyPI), Magic and Netgen (for sign-off),
+Python 3 with NumPy, pytest, matplotlib and gdstk, the IHP SG13G2 kit
+under PDK_ROOT, and `signoff`, the project's sign-off command. Its last
+line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, which is the state while
+parts of the specification are still being built.

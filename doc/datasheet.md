@@ -10,10 +10,13 @@ the selected pair. Feedback restoration through the nodes S0 and S1 keeps
 the decision through a particle strike on one node or on Q and QB together,
 and a set-reset latch holds the result on DOUT.
 
-Every figure in this datasheet comes from the schematic, with estimated
-wire loads (the kit's cparasitic) and the MTJ bench model, from
-`signoff run signoff/cresa.toml` at commit 6f8eb72 unless a table says
-otherwise. No block is drawn yet.
+The PCSA core (the PCSA with its tail switch, the SEN and LE buffers and
+the output latch) is drawn. Unless a table says otherwise, every figure in
+this datasheet comes from the fresh-clone CI run at commit 0a81563
+(`signoff run` of signoff/pcsa_core.toml and signoff/cresa.toml), with
+the core simulated from its extracted netlist (capacitance only) and the
+bit cells, decoder and H-bridge from their schematics with estimated wire
+loads (the kit's cparasitic) and the MTJ bench model.
 
 ## 2 Pins
 
@@ -30,8 +33,9 @@ are listed below.
 | DOUT | out | read data, 1 for a stored 1 |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-Instance parameters d0 to d15 preset the stored bits and tmr sets the
-junctions' TMR (1.5 by default) for benches.
+Instance parameters d0 to d15 preset the stored bits, tmr sets the
+junctions' TMR (1.5 by default), and dtmr and dtox shift every junction's
+TMR and barrier thickness by a fraction (zero by default) for benches.
 
 ## 3 Operation
 
@@ -69,6 +73,12 @@ regenerative latch that precharge resets in every cycle, and every other
 node is driven from a rail or from a bench input, so there is no loop to
 compensate and no bias point that could fail to start.
 
+Note that the write has its least margin at slow process, 1.08 V and
+85 C, a range crossing outside the five sign-off corners. There the
+smallest selected strip current is 156.6 uA, so a strip needs 3.5 ns of
+the 4 ns WE pulse (doc/crossings.md, schematic). A user who writes at that
+crossing should keep WE high for at least 4 ns.
+
 ## 4 Characteristics
 
 The table gives the figures at each corner. Read time is from SEN rise at
@@ -78,33 +88,37 @@ VDD of their stored rails and stay there until LE falls.
 
 | Corner | Read time (ns) | Strike recovery, 150 fC (ns) | Double strike recovery, 100 fC (ns) | Smallest selected strip current (uA) | Largest unselected strip current (uA) |
 |---|---|---|---|---|---|
-| tt_1p20V_25C | 0.90 | 0.41 | 0.34 | 470 | 16 |
-| ss_1p08V_m40C | 1.36 | 0.57 | 0.56 | 255 | 10 |
-| ff_1p32V_85C | 0.67 | 0.37 | 0.28 | 640 | 21 |
-| sf_1p08V_85C | 1.12 | 0.52 | 0.46 | 279 | 12 |
-| fs_1p08V_m40C | 1.11 | 0.45 | 0.43 | 361 | 11 |
+| tt_1p20V_25C | 0.79 | 0.47 | 0.34 | 470 | 16 |
+| ss_1p08V_m40C | 1.27 | 0.64 | 0.56 | 252 | 10 |
+| ff_1p32V_85C | 0.57 | 0.41 | 0.29 | 640 | 21 |
+| sf_1p08V_85C | 0.98 | 0.64 | 0.47 | 279 | 12 |
+| fs_1p08V_m40C | 1.01 | 0.55 | 0.42 | 361 | 11 |
 
 The column writes, then reads, the address-parity pattern 0110 1001 1001
 0110 over its inverse with no error at every corner. Every 150 fC strike on
-Q, QB, S0 or S1 and every 100 fC strike on Q and QB leaves the captured bit
-correct at every corner. Forty mismatch samples at tt decide correctly
-between 3.47 and 4.51 kOhm in both orders.
+Q, QB, S0 or S1, every 500 fC strike on one of them, and every 100 fC
+strike on Q and QB leaves the captured bit correct at every corner. Forty
+mismatch samples at tt decide correctly between 3.47 and 4.51 kOhm in both
+orders, with a first-stage split of 138 to 263 mV. At ss_1p08V_m40C the
+same 40 samples gave no error and a split of 42 to 161 mV on the schematic
+(doc/crossings.md).
 
 The table below gives the energy and leakage figures.
 
 | Figure | Value | Corner |
 |---|---|---|
-| Read energy, worse of a 0 and a 1 | 354 fJ | tt_1p20V_25C |
-| Standby leakage, whole column idle | 266 nA | ff_1p32V_85C |
+| Read energy, worse of a 0 and a 1 | 477 fJ | tt_1p20V_25C |
+| Standby leakage, whole column idle | 297 nA | ff_1p32V_85C |
+| SL level in standby | 0.045 mV | ff_1p32V_85C |
 
-The stretch goals are missed. A 500 fC strike on the high S node (S1 with
-data 0, S0 with data 1) flips the bit at every corner, since the node is
-driven far below VSS and its partner's pull-up P5 or P6 turns on. The read
-energy is 354 fJ against the 250 fJ stretch goal.
+The 500 fC stretch goal is met at every corner, since P5 and P6 out-source
+the strike on a high S node. The 250 fJ read energy stretch goal is missed
+(477 fJ), and the stronger P5 and P6 and the faster latch (design notes 13
+and 14) moved it further away.
 
 Figure 1 shows Q, QB, S0, S1 and DOUT through a read of 0 with a 150 fC
-strike on QB and on S1 at 2.7 ns (hand run of benches/strike_one.sp at tt,
-schematic, made by design/plots.py).
+strike on QB and on S1 at 2.7 ns (`signoff sim` of benches/strike_one.sp at
+tt on the extracted core, commit 0a81563, made by design/plots.py).
 
 ![Strike waveforms at tt](strike_tt.png)
 
@@ -121,14 +135,45 @@ holds the netlists to it. The main sizes are listed below.
 | hbridge | SL pull-down | 12/0.13 | keeps the follower's source low |
 | pcsa_core | N2, N3 | 4/0.25 | 1 um2 each for matching |
 | pcsa_core | P2, P3 | 4/0.13 | out-source the 100 fC double-strike peak at ss |
-| pcsa_core | P5, P6 | 6/0.13 | out-source the 150 fC strike peak at ss |
+| pcsa_core | P5, P6 | 24/0.13, 8 fingers | out-source the 500 fC strike peak at ss |
+| pcsa_core | latch stacks, keepers | 2.5/0.13, 1/0.13 | the keeper completes each flip through the latch's wiring |
 | pcsa_core | low-node restore | 2/0.13, two in series | as strong as the cell's access device |
 | decoder | RWL driver PMOS | 3.5/0.20 | SEN to RWL within the read budget at low leakage |
 
-## 6 Status
+## 6 Layout
 
-The whole column meets every transistor row of the specification on the
-schematic. The drawn and extracted PCSA core, the Python model, the march
-self-test logic and its flow, and three of the five planted faults are not
-built yet. They are listed in signoff/pending, and the rows that name the
-extracted core hold on the schematic only until the core is drawn.
+The drawn core is 25.24 x 36.29 um (916 um2), built by layout/pcsa_core.py
+from the kit's PCells with Metal1 to Metal3 wiring. N2 and N3 alternate as
+single fingers across the core's axis between two dummies, and P2/P3,
+P5/P6, P1/P4 and the two restore stacks are mirrored about that axis, with
+S0's devices on the Q side and S1's on the QB side. It passes the kit's
+DRC with no error and matches its schematic in LVS. The table gives the
+drain spacings against charge sharing, the wiring on the matched nodes and
+the two kit rules measured by the project's own scripts.
+
+| Figure | Value | Limit |
+|---|---|---|
+| S0 to QB drain spacing | 3.655 um | at least 1.62 um |
+| S1 to Q drain spacing | 3.655 um | at least 1.62 um |
+| S0 to Q drain spacing | 0.870 um | at least 0.6 um |
+| S1 to QB drain spacing | 0.870 um | at least 0.6 um |
+| Wiring on Q, QB | 11.05, 10.41 fF | |
+| Wiring on S0, S1 | 14.37, 15.31 fF | |
+| Total wiring | 83.9 fF | |
+| Farthest N+ point from a substrate tie (LU.b) | 4.43 um | 20 um |
+| Wide-metal spacing violations | 0 | 0 |
+
+The core alone decides between R_P and R_AP junctions and at 30 % TMR, in
+both orders, at every corner (core_decide): 1.19 ns from SEN to DOUT at
+ss_1p08V_m40C with a split of 85 mV, 0.79 ns at tt.
+
+Figure 2 shows the layout (Metal1 blue, Metal2 violet, Metal3 orange).
+
+![PCSA core layout](pcsa_core_layout.png)
+
+## 7 Status
+
+The whole column meets every transistor row of the specification with
+the core drawn and extracted. The Python model, the march self-test logic
+and its flow, and two of the five planted faults are not built yet. They
+are listed in signoff/pending.
