@@ -45,3 +45,21 @@ The column_rw runs marked with commit b83db1d use the rewritten testbench of tha
 The smallest selected strip current, 156.6 uA at slow process, 1.08 V and 85 C, is the closest that any crossing comes to the 100 uA write threshold, and every junction was still fully switched at the end of the writes. At that current a strip needs 200 fC / (156.6 - 100) uA = 3.5 ns of its 4 ns WE pulse, so the write margin there is about 1.1 times the switching time, against the factor of 2 that the write budget plans at the locked slow corner. No row of the specification judges it, and it is listed in the datasheet's operating notes. At the fast crossings the first stage has already regenerated 0.8 ns after SEN rise, so margin_mv there reads the full swing and not the split.
 
 Not run at the crossings: strike and strike2 at crossings 5 and 6, whose testbenches do not pass dtmr and dtox to the strike slice, and the strike500, energy and leakage testbenches.
+
+## 3 Reruns on the drawn core
+
+The runs above were made on the schematic before the latch and SEN buffer
+were resized (commit cb3d8dc) and the core was drawn. The crossings that
+came closest to a limit were run again with `signoff sim` at commit
+fff3ca1, where every bench simulates the extracted core. The table lists
+them, and every result is met.
+
+| Crossing | Bench | Command | errors | t_valid_ns | recovery_ns | write_errors | strip_ua_min | unselected_ua_max | margin_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| 5 ss, TMR -10 %, barrier +2 % | read | `signoff sim signoff/cresa.toml read --corner ss_1p08V_m40C --at dtmr=-0.1 --at dtox=0.02` | 0 | 1.316 | | | | | |
+| 3 ss, 1.08 V, 85 C | read | `signoff sim signoff/cresa.toml read --corner ss_1p08V_m40C --at temp=85` | 0 | 1.205 | | | | | |
+| 3 ss, 1.08 V, 85 C | strike | `signoff sim signoff/cresa.toml strike --corner ss_1p08V_m40C --at temp=85` | 0 | | 0.675 | | | | |
+| 3 ss, 1.08 V, 85 C | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ss_1p08V_m40C --at temp=85` | 0 | | | 0 | 152.5 | 9.00 | 119.2 |
+| 2 ff, 1.08 V, 85 C | read | `signoff sim signoff/cresa.toml read --corner ff_1p32V_85C --at vdd=1.08` | 0 | 0.782 | | | | | |
+
+The other runs of section 1 were not repeated on the drawn core.
