@@ -75,9 +75,10 @@ compensate and no bias point that could fail to start.
 
 Note that the write has its least margin at slow process, 1.08 V and
 85 C, a range crossing outside the five sign-off corners. There the
-smallest selected strip current is 156.6 uA (152.5 uA with the drawn core), so a strip needs 3.5 ns of
-the 4 ns WE pulse (doc/crossings.md, schematic). A user who writes at that
-crossing should keep WE high for at least 4 ns.
+smallest selected strip current is 152.5 uA with the drawn core, so a
+strip needs 200 fC / 52.5 uA = 3.8 ns of the 4 ns WE pulse
+(doc/crossings.md, section 3). A user who writes at that crossing should
+keep WE high for at least 4 ns.
 
 ## 4 Characteristics
 
