@@ -149,7 +149,8 @@ before.
 
 The first drawn core (commit 16c2cb3, 119.5 fF of wiring) read the column
 in about 1.83 ns at ss_1p08V_m40C against 1.36 ns on the schematic
-(development run of the read bench with the extracted core). The first
+(a development copy of the read bench that also timed the inner nodes,
+run with `signoff sim` on that layout's extraction; not committed). The first
 stage lost only 0.04 ns to the wiring (Q at VDD/2), but q_inv to hold lost
 0.37 ns and hold to DOUT 0.09 ns. In the set-reset latch a stack pulls one
 side down, and only the keeper PMOS pulls the other side up; at
@@ -159,7 +160,8 @@ keepers are now 1/0.13 um, the stacks 2.5 um (they still win at fs and
 slow edge of the SEN pin, which it shares with the decoder. The schematic
 column reads in 1.15 ns at ss (signoff sim read at commit cb3d8dc), and
 1.40 ns with the second layout pass's wiring added as grounded capacitors
-(development run). Read energy at tt rose from 396 fJ to 435 fJ, and
+(the same development bench, schematic). Read energy at tt rose from
+396 fJ to 435 fJ, and
 standby leakage at ff from 266 nA to 298 nA (signoff sim at cb3d8dc).
 A buffer for SEN inside the decoder was tried and dropped: it sharpened
 the SEN pin's edge, which moved the pin's 50 % point, the start of the
@@ -171,17 +173,20 @@ The first drawn core (commit 16c2cb3) dropped every terminal to a Metal2
 track that ran the width of a 33 um row and joined the channels with
 Metal3 risers up to 15 um long. It was DRC clean and LVS matched, but it
 carried 119.5 fF of wiring (Q 14.9 fF, S0 18.9 fF), and the core alone
-decided in 2.17 ns at ss against 1.21 ns on the schematic (core_decide,
-development runs). A second pass in six short rows cut the area from
+decided in 2.17 ns at ss against 1.21 ns on the schematic (`signoff sim`
+of core_decide on its extraction). A second pass in six short rows, never
+committed, cut the area from
 1187.5 to 723.4 um2 but kept the stub, via and track for each terminal, so
-the wiring only fell to 100.8 fF and the decision took 1.74 ns. The
+the wiring only fell to 100.8 fF and the decision took 1.74 ns (same
+bench, extracted). The
 third pass (commit 168cc0e) joins NMOS and PMOS drains with Metal1 straight
 through the gate channel, lets facing devices share one gate, abuts the
 latch and NOR stacks so set_n, reset_n and the NOR feeds need no wiring,
 and puts N4 to N7 beside the first stage. It is 916 um2 with 83.9 fF of
 wiring (Q 11.1, QB 10.4, S0 14.4, S1 15.3 fF). Together with the faster
 latch of note 14 the column reads in 1.27 ns at ss on the extracted core
-(development run of the read bench). During the second pass, Q coupled
+(read_time in the fresh-clone CI run at commit 0a81563). During the
+second pass, Q coupled
 1.16 fF to sen_buf against 0.15 fF for QB, and the split at ss fell to
 2 mV; the pairs are now kept at mirrored places in every track stack, and
 the drawn bench prints the Q-QB and S0-S1 wiring differences.
