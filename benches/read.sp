@@ -64,5 +64,6 @@ let errors = (abs(dout0_end - want0) gt half) + (abs(dout1_end - want1) gt half)
 let t_valid_ns = valid0_ns + (valid1_ns - valid0_ns) * (valid1_ns gt valid0_ns)
 print valid0_ns valid1_ns
 print errors t_valid_ns
+wrdata read_waves.txt v(sen) v(dout0) v(dout1)
 .endc
 .end

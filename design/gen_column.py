@@ -1,13 +1,14 @@
 #---------------------------------------------------------------------------
-# gen_column.py  types out netlist/column.sp
+# gen_column.py  types out the column netlists
 #---------------------------------------------------------------------------
-"""Writes the regular 16-row column netlist; run with --check to compare."""
+"""Writes the regular 16-row column netlists; run with --check to compare."""
 
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "netlist" / "column.sp"
+BLOCKS_OUT = ROOT / "benches" / "column_blocks.sp"
 ROWS = 16
 
 # Every cell takes the column's TMR and barrier deviations (zero in the
@@ -48,14 +49,36 @@ def text():
     return "\n".join(lines)
 
 
+# The energy bench's copy gives the decoder, the write driver and the core
+# their own supply pins, so each block's charge is read from its own source.
+# Every instance and wire load is the column's own.
+def blocks_text():
+    swaps = [
+        ("column.sp  CRESA 16-row read column", "column_blocks.sp  CRESA column with one supply per block"),
+        (".subckt cresa_column A0 A1 A2 A3 WE D SEN LE DOUT VDD VSS",
+         ".subckt cresa_column_blocks A0 A1 A2 A3 WE D SEN LE DOUT VDD_DEC VDD_HB VDD_CORE VSS"),
+        (" VDD VSS decoder", " VDD_DEC VSS decoder"),
+        (" VDD VSS hbridge", " VDD_HB VSS hbridge"),
+        (" VDD VSS pcsa_core", " VDD_CORE VSS pcsa_core"),
+        (".ends cresa_column", ".ends cresa_column_blocks"),
+    ]
+    body = text()
+    for old, new in swaps:
+        assert body.count(old) == 1, old
+        body = body.replace(old, new)
+    return body
+
+
 def main(argv):
+    outputs = {OUT: text(), BLOCKS_OUT: blocks_text()}
     if argv[:1] == ["--check"]:
-        if OUT.read_text() != text():
-            print(f"{OUT.relative_to(ROOT)} differs from what design/gen_column.py writes")
-            return 1
-        return 0
-    OUT.write_text(text())
-    print(f"wrote {OUT.relative_to(ROOT)}")
+        stale = [path for path, body in outputs.items() if path.read_text() != body]
+        for path in stale:
+            print(f"{path.relative_to(ROOT)} differs from what design/gen_column.py writes")
+        return 1 if stale else 0
+    for path, body in outputs.items():
+        path.write_text(body)
+        print(f"wrote {path.relative_to(ROOT)}")
     return 0
 
 

@@ -1,7 +1,7 @@
 #---------------------------------------------------------------------------
 # plots.py  datasheet waveform plots from signoff sim runs
 #---------------------------------------------------------------------------
-"""Writes doc/strike_tt.png: the four core nodes under a 150 fC strike at tt, from signoff sim."""
+"""Writes doc/strike_tt.png and doc/read_corners.png from signoff sim runs."""
 
 import subprocess
 from pathlib import Path
@@ -31,7 +31,41 @@ def strike_waves(node, data, corner="tt_1p20V_25C"):
     return table[:, 0], table[:, 1::2]
 
 
-def main():
+CORNERS = ("tt_1p20V_25C", "ss_1p08V_m40C", "ff_1p32V_85C", "sf_1p08V_85C", "fs_1p08V_m40C")
+
+
+def read_waves(corner):
+    """Time, SEN and both columns' DOUT of one signoff sim read run."""
+    out = PLOTS / f"read_{corner}"
+    command = ["signoff", "sim", "signoff/cresa.toml", "read", "--out", str(out), "--corner", corner]
+    subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
+    found = sorted(out.glob("**/read_waves.txt"))
+    if len(found) != 1:
+        raise FileNotFoundError(f"expected one read_waves.txt under {out}, found {len(found)}")
+    table = np.loadtxt(found[0])
+    return table[:, 0], table[:, 1::2]
+
+
+def plot_reads():
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3), sharey=True)
+    for corner in CORNERS:
+        time, waves = read_waves(corner)
+        for axis, column in zip(axes, (1, 2)):
+            axis.plot(time * 1e9, waves[:, column], label=corner)
+    for axis, title in zip(axes, ("DOUT, read of 0 after a 1", "DOUT, read of 1 after a 0")):
+        axis.axvline(7.05, color="grey", linestyle=":", linewidth=0.8)
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("time (ns)")
+        axis.set_xlim(6.5, 10)
+    axes[0].set_ylabel("V")
+    axes[-1].legend(fontsize=7, loc="center right")
+    figure.tight_layout()
+    out = ROOT / "doc" / "read_corners.png"
+    figure.savefig(out, dpi=90)
+    print(f"wrote {out.relative_to(ROOT)}")
+
+
+def plot_strikes():
     cases = (("qb", 0), ("s1", 0))
     figure, axes = plt.subplots(1, len(cases), figsize=(8, 3), sharey=True)
     for axis, (node, data) in zip(axes, cases):
@@ -48,6 +82,11 @@ def main():
     out = ROOT / "doc" / "strike_tt.png"
     figure.savefig(out, dpi=90)
     print(f"wrote {out.relative_to(ROOT)}")
+
+
+def main():
+    plot_strikes()
+    plot_reads()
 
 
 if __name__ == "__main__":
