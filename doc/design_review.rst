@@ -243,5 +243,8 @@ table gives the sign-off figures of every row.
      - If the self-test lets SEN rise while WE is high, N1 fights the
        H-bridge on SL.
      - for the logic
-     - The engine marks read cycles and the bench gates SEN with them.
-     - Not built yet (march self-test; listed in signoff/pending).
+     - The engine marks read cycles and never marks a cycle both read and
+       write. The bench gates SEN and LE with the read mark and WE with
+       the write mark.
+     - logic_bench: tb/march_tb.sv counts every instant at which SEN and
+       WE are high together as a failure (0 in `signoff run`, bench logic).

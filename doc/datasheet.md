@@ -123,7 +123,50 @@ tt on the extracted core, commit 0a81563, made by design/plots.py).
 
 ![Strike waveforms at tt](strike_tt.png)
 
-## 5 Blocks
+## 5 Read energy per block
+
+The decoder, the write driver and the core each draw from their own supply
+source in benches/energy_blocks.sp, which repeats the energy bench's cycles
+on benches/column_blocks.sp (the column's own instances, typed out by
+design/gen_column.py with one supply pin per block). The table gives the
+read of 0, the worse of the two reads at every corner, in fJ (`signoff sim`
+of energy_blocks at each corner, commit 761d6cb, extracted core). The core
+share holds the SEN and LE buffers, the PCSA with its tail switch, the
+output latch and DOUT's load, because they share the core's one supply pin.
+The bit cells have no supply pin. Their read current is charge that the
+core has already drawn to precharge BL and BLB.
+
+| Corner | Core | Decoder | Write driver | Total |
+|---|---|---|---|---|
+| tt_1p20V_25C | 398 | 79 | 0.006 | 477 |
+| ss_1p08V_m40C | 314 | 59 | 0.004 | 373 |
+| ff_1p32V_85C | 514 | 106 | 0.26 | 620 |
+| sf_1p08V_85C | 326 | 63 | 0.07 | 388 |
+| fs_1p08V_m40C | 316 | 60 | 0.008 | 377 |
+
+The read of 1 costs 442 fJ at tt, because the decoder then switches fewer
+address lines (43 fJ). The total at tt equals the energy bench's figure of
+the sign-off run.
+
+## 6 Strike recovery per node
+
+The table gives the recovery time in ns of every single 150 fC strike, by
+struck node and stored data value, at every corner (design/strike_table.py,
+which runs benches/strike_one.sp through `signoff sim`, commit 761d6cb,
+extracted core). Recovery counts until all four of Q, QB, S0 and S1 are
+back within 10 % of VDD. A strike on a high S node (S0 with data 1, S1
+with data 0) never takes any node out of that band, since P5 and P6
+out-source it, and reads 0.00. No strike changed the captured bit.
+
+| Corner | Q, 0 | Q, 1 | QB, 0 | QB, 1 | S0, 0 | S0, 1 | S1, 0 | S1, 1 |
+|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 0.39 | 0.30 | 0.30 | 0.38 | 0.47 | 0.00 | 0.00 | 0.47 |
+| ss_1p08V_m40C | 0.56 | 0.38 | 0.38 | 0.56 | 0.63 | 0.00 | 0.00 | 0.64 |
+| ff_1p32V_85C | 0.35 | 0.23 | 0.23 | 0.34 | 0.41 | 0.00 | 0.00 | 0.41 |
+| sf_1p08V_85C | 0.53 | 0.33 | 0.33 | 0.53 | 0.63 | 0.00 | 0.00 | 0.64 |
+| fs_1p08V_m40C | 0.45 | 0.36 | 0.36 | 0.45 | 0.54 | 0.00 | 0.00 | 0.55 |
+
+## 7 Blocks
 
 Each block is one subcircuit in netlist/. design/size.py prints every
 device's size with its reason from the tables of `make tables`, and a test
@@ -141,7 +184,7 @@ holds the netlists to it. The main sizes are listed below.
 | pcsa_core | low-node restore | 2/0.13, two in series | as strong as the cell's access device |
 | decoder | RWL driver PMOS | 3.5/0.20 | SEN to RWL within the read budget at low leakage |
 
-## 6 Layout
+## 8 Layout
 
 The drawn core is 25.24 x 36.29 um (916 um2), built by layout/pcsa_core.py
 from the kit's PCells with Metal1 to Metal3 wiring. N2 and N3 alternate as
@@ -172,7 +215,7 @@ Figure 2 shows the layout (Metal1 blue, Metal2 violet, Metal3 orange).
 
 ![PCSA core layout](pcsa_core_layout.png)
 
-## 7 Status
+## 9 Status
 
 The whole column meets every transistor row of the specification with
 the core drawn and extracted. The Python model, the march self-test logic

@@ -190,3 +190,22 @@ second pass, Q coupled
 1.16 fF to sen_buf against 0.15 fF for QB, and the split at ss fell to
 2 mV; the pairs are now kept at mirrored places in every track stack, and
 the drawn bench prints the Q-QB and S0-S1 wiring differences.
+
+## 16 Read energy stretch attempt
+
+The energy per block (datasheet section 5, `signoff sim` of energy_blocks
+at commit 761d6cb, extracted core) puts 398 of the 477 fJ of a read at tt
+in the core and 79 fJ in the decoder. The largest single load in the core
+is P5 and P6 (24 um in eight fingers), whose gates and drains sit on S0
+and S1, one of which discharges and is precharged again in every read. The
+one attempt at the 250 fJ stretch row cut both to 6 um in two fingers, the
+size that still out-sources the 150 fC peak at ss, and rebuilt the drawn
+core from the changed netlist (in a copy of commit 761d6cb, `signoff sim`
+on the extracted core). The read took 438 fJ at tt (core 359 fJ), the read
+time at ss stayed 1.27 ns, and the 150 fC strike rows held at ss and sf
+(0.56 and 0.53 ns), but strike500 gave 2 errors at ss_1p08V_m40C. The
+change was not kept, because it misses 250 fJ by 188 fJ and gives up the
+500 fC stretch row that the design meets. The rest of the core's energy is
+the BL and BLB refill, the first stage and the SEN buffer, which the read
+time and the 150 fC rows size, so 250 fJ stays out of reach with this
+architecture.
