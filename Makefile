@@ -62,8 +62,11 @@ layout: build
 	$(PYTHON) layout/rules.py $(GDS)
 	signoff run signoff/pcsa_core.toml
 
-#--- parts not built yet ---------------------------------------------------------
-model selftest:
+#--- model and self-test -----------------------------------------------------------
+model: build gds
+	$(PYTHON) model/report.py
+
+selftest:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 #--- tests and sign-off ----------------------------------------------------------

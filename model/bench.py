@@ -1,0 +1,244 @@
+#---------------------------------------------------------------------------
+# bench.py  model bench: block runs, model and Q strike
+#---------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "design"))
+sys.path.insert(0, str(ROOT / "model"))
+import spice  # noqa: E402
+import cresa  # noqa: E402
+
+CHARGE = 150e-15
+KICK   = 3e-15      # 2 mA for 1.5 ps, fast against every restore path
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+#--- decks -------------------------------------------------------------------
+
+# The strike benches' column slice, rebuilt here so that the deck takes
+# pcsa_core, bitcell and hbridge from $SIGNOFF_NETLIST alone.
+SLICE = """
+.subckt model_slice sen_in le_in rwl_in DOUT VDD VBENCH data=0
+xsen     sen   sen_in  VBENCH  0  sg13g2_buf_1
+xle      le    le_in   VBENCH  0  sg13g2_buf_1
+xrwl     rwl   rwl_in  VBENCH  0  sg13g2_buf_1
+xcore    sen le bl blb sl DOUT VDD 0  pcsa_core
+xbridge  0 0 wbl sl VDD 0  hbridge
+xrow0    bl blb wbl sl rwl 0 0  bitcell  data={data} tmr=1.5
+""" + "".join(f"xrow{row:<4} bl blb wbl sl 0   0 0  bitcell  data={{data}} tmr=1.5\n" for row in range(1, 16)) + """\
+xcbl     bl    0  cparasitic  c=10f
+xcblb    blb   0  cparasitic  c=10f
+xcsl     sl    0  cparasitic  c=12f
+xcwbl    wbl   0  cparasitic  c=12f
+xload    load  DOUT  VDD  0  sg13g2_inv_1
+xcout    DOUT  0  cparasitic  c=5f
+.ends model_slice
+
+vdd     vdd     0  {vdd}
+vbench  vbench  0  {vdd}
+vsen    sen_in  0  pwl(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0)
+vle     le_in   0  pwl(0 0 0.95n 0 1.05n {vdd} 4.65n {vdd} 4.75n 0)
+vrwl    rwl_in  0  pwl(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0)
+x0  sen_in le_in rwl_in dout0 vdd vbench  model_slice  data={data}
+"""
+
+
+def deck(title, data, body):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return (f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{spice.stdcells(SLICE)}\n"
+            f".param data={data}\n{SLICE}\n{body}\n.end\n")
+
+
+def strike_body(data):
+    # Away from the stored value, 1.7 ns after SEN; recovered means inside the
+    # band from the last miss until the latch closes at 4.7 ns.
+    direction = "0 x0.xcore.q" if data == 0 else "x0.xcore.q 0"
+    return f"""
+istrike {direction} exp(0 {{{CHARGE}/100p}} 2.7n 50p 2.7n 150p)
+.control
+save v(vdd) v(x0.xcore.q) v(x0.xcore.qb) v(x0.bl) v(x0.xcore.s0) v(x0.xcore.s1)
+tran 2p 4.8n 0 5p
+let supply = vecmax(v(vdd))
+let rail   = {data} * supply
+let window = (time ge 2.7n) and (time le 4.7n)
+let miss   = abs(v(x0.xcore.q) - rail) gt (0.1 * supply)
+let last   = vecmax(miss * window * (time - 2.7n))
+let tran_recovery_s = last
+print tran_recovery_s
+wrdata strike_waves.txt v(x0.xcore.q) v(x0.xcore.qb) v(x0.bl) v(x0.xcore.s0) v(x0.xcore.s1)
+.endc
+"""
+
+
+def blocks_body(data):
+    # Three runs of one read. Q is switched onto a source at the far rail,
+    # then at the band edge, 2.7 ns in, for I_D, V_BL and I_band. The third
+    # run kicks Q and then BL with a small charge for C_Q and C_BL, and
+    # times the first stage from SEN to a 90 % split for T_F.
+    away = 1 - 2 * data
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    full = (1 - data) * vdd
+    band = data * vdd + away * 0.1 * vdd
+    return f"""
+.param force_level=0 force_on=1
+.model model_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+vclose  close  0  pwl(0 0 2.7n 0 2.71n {{force_on}})
+vforce  force  0  {{force_level}}
+sforce  force  x0.xcore.q  close 0  model_switch
+ikickq  0  x0.xcore.q  pwl(0 0 2.9n 0 2.9005n {{2m*{away}*(1-force_on)}} 2.9015n {{2m*{away}*(1-force_on)}} 2.902n 0)
+ikickb  0  x0.bl       pwl(0 0 3.4n 0 3.4005n {{2m*{away}*(1-force_on)}} 3.4015n {{2m*{away}*(1-force_on)}} 3.402n 0)
+.control
+save v(vdd) v(x0.xcore.q) v(x0.xcore.qb) v(x0.bl) v(x0.sen) i(vforce)
+alterparam force_level={full}
+reset
+tran 1p 3.0n 0 5p
+let supply = vecmax(v(vdd))
+meas tran id_full_a avg i(vforce) from=2.8n to=2.95n
+meas tran vbl_full_v avg v(x0.bl) from=2.8n to=2.95n
+alterparam force_level={band}
+reset
+tran 1p 3.0n 0 5p
+meas tran id_band_a avg i(vforce) from=2.8n to=2.95n
+meas tran vbl_band_v avg v(x0.bl) from=2.8n to=2.95n
+alterparam force_on=0
+reset
+tran 1p 3.6n 0 5p
+let supply = vecmax(v(vdd))
+meas tran vq_before find v(x0.xcore.q) at=2.9n
+meas tran vq_after  find v(x0.xcore.q) at=2.902n
+meas tran vbl_before find v(x0.bl) at=3.4n
+meas tran vbl_after  find v(x0.bl) at=3.402n
+let half = 0.5 * supply
+let split = 0.9 * supply
+let gap = abs(v(x0.xcore.q) - v(x0.xcore.qb))
+meas tran tf_start when v(x0.sen)=half rise=1
+meas tran tf_end when gap=split rise=1
+.endc
+"""
+
+
+#--- runs --------------------------------------------------------------------
+
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    # A failed measure or a stalled step leaves a log line, not an exit code.
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"(?i)\berror\b|fatal|timestep too small|singular matrix|failed", line)]
+    if done.returncode or bad:
+        raise BenchError(f"{name}: {(bad or ['ngspice exit ' + str(done.returncode)])[0].strip()}")
+    return log
+
+
+def measures(log, names, source):
+    """The named measures of a log; every one must be there and finite."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", log)
+        if len(hits) != 1:
+            raise BenchError(f"{source}: measure {name} found {len(hits)} times")
+        try:
+            value = float(hits[0])
+        except ValueError:
+            raise BenchError(f"{source}: measure {name} is not a number: {hits[0]}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{source}: measure {name} is {hits[0]}")
+        found[name] = value
+    return found
+
+
+BLOCK_MEASURES = ("id_full_a", "vbl_full_v", "id_band_a", "vbl_band_v", "vq_before", "vq_after",
+                  "vbl_before", "vbl_after", "tf_start", "tf_end")
+
+
+def block_figures(values, data, vdd):
+    """Model parameters from one data value's block runs."""
+    away = 1 - 2 * data
+    swing_q = (values["vq_after"] - values["vq_before"]) * away
+    swing_bl = (values["vbl_after"] - values["vbl_before"]) * away
+    if swing_q <= 0 or swing_bl <= 0:
+        raise BenchError(f"data {data}: the charge kick moved Q or BL the wrong way")
+    return {
+        "c_q":    KICK / swing_q,
+        "c_bl":   KICK / swing_bl,
+        "v_bl":   values["vbl_full_v"],
+        "i_d":    abs(values["id_full_a"]),
+        "i_band": abs(values["id_band_a"]),
+        "t_f":    values["tf_end"] - values["tf_start"],
+        "vdd":    vdd,
+    }
+
+
+def predicted(figures, data):
+    return cresa.recovery_time(figures["c_q"], figures["c_bl"], figures["v_bl"], figures["i_d"],
+                               figures["i_band"], figures["vdd"], stored_high=bool(data))
+
+
+def summary(model, tran):
+    """Worst of the data values: recovery times in ns, disagreement in %."""
+    if set(model) != set(tran) or not model:
+        raise BenchError("model and transistor runs cover different data values")
+    for value in (*model.values(), *tran.values()):
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"recovery time {value!r} is not a positive number")
+    errors = [abs(model[data] - tran[data]) / tran[data] * 100 for data in model]
+    return {
+        "model_recovery_ns": 1e9 * max(model.values()),
+        "tran_recovery_ns":  1e9 * max(tran.values()),
+        "recovery_err_pct":  max(errors),
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spice.spiceinit(folder)
+
+    #--- block runs, model and strike per data value
+    model, tran, fitted = {}, {}, {}
+    for data in (0, 1):
+        name = f"blocks_d{data}"
+        log = run(folder, name, deck(f"model block runs, data {data}", data, blocks_body(data)))
+        fitted[data] = block_figures(measures(log, BLOCK_MEASURES, name), data, vdd)
+        model[data] = predicted(fitted[data], data)
+
+        name = f"strike_d{data}"
+        log = run(folder, name, deck(f"model Q strike, data {data}", data, strike_body(data)))
+        tran[data] = measures(log, ("tran_recovery_s",), name)["tran_recovery_s"]
+        if tran[data] <= 0:
+            raise BenchError(f"{name}: the strike never moved Q out of the band")
+
+    #--- figures
+    lines = summary(model, tran)
+    for data in (0, 1):
+        lines[f"model_recovery{data}_ns"] = 1e9 * model[data]
+        lines[f"tran_recovery{data}_ns"]  = 1e9 * tran[data]
+        lines[f"c_q{data}_ff"]            = 1e15 * fitted[data]["c_q"]
+        lines[f"i_d{data}_ua"]            = 1e6 * fitted[data]["i_d"]
+        lines[f"i_band{data}_ua"]         = 1e6 * fitted[data]["i_band"]
+        lines[f"t_f{data}_ns"]            = 1e9 * fitted[data]["t_f"]
+    lines["c_bl_ff"] = 1e15 * fitted[0]["c_bl"]
+    lines["v_bl_v"]  = fitted[0]["v_bl"]
+    for key, value in lines.items():
+        print(f"{key} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, cresa.ModelError, KeyError, OSError, ValueError) as problem:
+        print(f"model bench: {problem}", file=sys.stderr)
+        sys.exit(1)
