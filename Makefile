@@ -66,8 +66,9 @@ layout: build
 model: build gds
 	$(PYTHON) model/report.py
 
-selftest:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# About 15 CPU-minutes: 160 operations of the whole column through d_cosim.
+selftest: build gds
+	bash benches/selftest.sh
 
 #--- tests and sign-off ----------------------------------------------------------
 test: build gds pytest signoff pending
