@@ -250,3 +250,51 @@ def pair_error(sigma_offset, r_p=R_P, tmr=TMR):
     r_ap = r_p * (1 + tmr)
     return error_probability(r_p, r_ap, sigma_offset,
                              junction_sigma(r_p, tmr, False), junction_sigma(r_p, tmr, True))
+
+
+def read_error(r_low, r_high, offset_mean, sigma_offset, sigma_low=0.0, sigma_high=0.0):
+    """Read error averaged over data 0 and 1 when the offset has a mean.
+    A positive mean is an offset towards data 1, so it helps one data value
+    and hurts the other."""
+    _positive(r_low=r_low, r_high=r_high)
+    _check(offset_mean=offset_mean, sigma_offset=sigma_offset, sigma_low=sigma_low, sigma_high=sigma_high)
+    if r_high <= r_low:
+        raise ModelError("r_high must exceed r_low")
+    sigma = math.sqrt(sigma_offset ** 2 + sigma_low ** 2 + sigma_high ** 2)
+    gap = r_high - r_low
+    if sigma <= 0:
+        return 0.5 * (float(offset_mean >= gap) + float(-offset_mean >= gap))
+    def tail(margin):
+        return 0.5 * math.erfc(margin / (sigma * math.sqrt(2)))
+    return 0.5 * (tail(gap - offset_mean) + tail(gap + offset_mean))
+
+
+def pair_read_error(offset_mean, sigma_offset, r_p=R_P, tmr=TMR):
+    """read_error between a parallel and an antiparallel junction with spread."""
+    r_ap = r_p * (1 + tmr)
+    return read_error(r_p, r_ap, offset_mean, sigma_offset,
+                      junction_sigma(r_p, tmr, False), junction_sigma(r_p, tmr, True))
+
+
+def offset_sigma(offset, noise):
+    """Offset and noise sigma in quadrature."""
+    _check(offset=offset, noise=noise)
+    return math.hypot(offset, noise)
+
+
+def shot_noise_ohm(current, band, resistance=R_P):
+    """Shot noise of the two read junctions, each carrying current, over band,
+    as an input-referred load difference (dR = R dI / I)."""
+    _positive(current=current, band=band, resistance=resistance)
+    sigma_current = math.sqrt(2 * 2 * ELEMENTARY * current * band)
+    return resistance * sigma_current / current
+
+
+def sample_statistics(values):
+    """Mean and sample sigma of a list of figures."""
+    if len(values) < 2:
+        raise ModelError(f"need at least two samples, got {len(values)}")
+    _check(**{f"sample{index}": value for index, value in enumerate(values)})
+    mean = sum(values) / len(values)
+    variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
+    return mean, math.sqrt(variance)

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import spice  # noqa: E402
 import cresa  # noqa: E402
 import bench  # noqa: E402
+import report  # noqa: E402
 
 
 #--- strike current ------------------------------------------------------------
@@ -140,6 +141,63 @@ def test_barrier_spread_moves_r_p_as_the_device_model():
 
 def test_pair_error_grows_with_offset():
     assert cresa.pair_error(200.0) < cresa.pair_error(2000.0) < 0.5
+
+
+def test_read_error_without_mean_is_the_plain_tail():
+    assert cresa.read_error(3.47e3, 4.51e3, 0.0, 300.0) == pytest.approx(cresa.error_probability(3.47e3, 4.51e3, 300.0))
+    assert cresa.pair_read_error(0.0, 300.0) == pytest.approx(cresa.pair_error(300.0))
+
+
+def test_offset_mean_raises_the_read_error_either_way():
+    plain = cresa.read_error(3.47e3, 4.51e3, 0.0, 300.0)
+    assert cresa.read_error(3.47e3, 4.51e3, 200.0, 300.0) > plain
+    assert cresa.read_error(3.47e3, 4.51e3, -200.0, 300.0) == pytest.approx(cresa.read_error(3.47e3, 4.51e3, 200.0, 300.0))
+    # A mean past the gap reads one data value wrong every time.
+    assert cresa.read_error(3.47e3, 4.51e3, 1100.0, 0.0) == 0.5
+
+
+def test_offset_and_noise_add_in_quadrature():
+    assert cresa.offset_sigma(3.0, 4.0) == pytest.approx(5.0)
+
+
+def test_shot_noise_as_a_load_difference():
+    # 2 x 2qIB for 100 uA over 1 GHz is 8 nA rms, or 8e-5 of the read current.
+    assert cresa.shot_noise_ohm(100e-6, 1e9, 1e3) == pytest.approx(1e3 * math.sqrt(4 * 1.602176634e-19 * 1e9 / 100e-6))
+
+
+def test_sample_statistics_and_too_few_samples():
+    mean, sigma = cresa.sample_statistics([1.0, 2.0, 3.0])
+    assert (mean, sigma) == (pytest.approx(2.0), pytest.approx(1.0))
+    with pytest.raises(cresa.ModelError):
+        cresa.sample_statistics([1.0])
+    with pytest.raises(cresa.ModelError):
+        cresa.sample_statistics([1.0, float("nan")])
+
+
+#--- report --------------------------------------------------------------------------
+
+def test_report_strike_settings_hit_one_node():
+    assert report.strike_settings("s1", 0, 1500.0) == ["charge=1500.0f", "data=0", "hit_q=0", "hit_qb=0",
+                                                       "hit_s0=0", "hit_s1=1"]
+
+
+def test_report_model_charge_without_restore():
+    row = {"c_q0_ff": 30.0, "i_d0_ua": 100.0, "t_f0_ns": 0.5}
+    assert report.model_charge(row, 0, 1.2) == pytest.approx(86.0)
+    assert report.model_charge(row, 0, 1.2, 10.0) == pytest.approx(96.0)
+
+
+def test_report_missing_figure_fails():
+    with pytest.raises(report.ReportError):
+        report.figure({"tt_1p20V_25C": {}}, "tt_1p20V_25C", "offset_ohm")
+    with pytest.raises(report.ReportError):
+        report.figure({}, "tt_1p20V_25C", "offset_ohm")
+
+
+def test_report_fails_on_a_config_that_signoff_cannot_read():
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "report.py"), "--config", "build/nokit.toml"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
 
 
 #--- missing and garbled inputs ----------------------------------------------------
