@@ -213,6 +213,15 @@ def fit_restore_charge(qc_measured, c_node, vdd, i_d, t_flip):
     return qc_measured - critical_charge(c_node, vdd, i_d, t_flip, 0.0)
 
 
+def corner_charges(blocks, qc_measured, fitted_at):
+    """Q_R fitted at one corner, and Qc predicted with it at every corner.
+    blocks maps a corner to its (c_node, vdd, i_d, t_flip)."""
+    if fitted_at not in blocks:
+        raise ModelError(f"no block figures at {fitted_at}")
+    q_restore = fit_restore_charge(qc_measured, *blocks[fitted_at])
+    return q_restore, {corner: critical_charge(*figures, q_restore) for corner, figures in blocks.items()}
+
+
 #--- read error ------------------------------------------------------------------
 
 def barrier_slope(tox=TOX, phi=PHI):

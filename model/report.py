@@ -5,8 +5,9 @@
 
 Runs through signoff sim, into build/model/: the model bench at every corner,
 the offset trim search (40 samples at tt, or at each of --offset-corners),
-the first-stage noise bench at every corner and the critical-charge search
-of strike_one at tt. Prints the recovery, read error and critical charge per
+the first-stage noise bench at every corner, the critical-charge search
+of strike_one at tt, the S-node block runs at every corner and the search on
+S0 at ss and ff. Prints the recovery, read error and critical charge per
 corner, and draws doc/model_recovery.png and doc/model_error.png. Exits 1
 when a run fails."""
 
@@ -36,6 +37,8 @@ CHARGE_STEPS = 9                 # bisection steps, about 6 fC at 3 pC
 STRUCK_NODES = ("q", "qb", "s0", "s1")
 MODEL_FIGURES = ("model_recovery0_ns", "model_recovery1_ns", "tran_recovery0_ns", "tran_recovery1_ns",
                  "c_q0_ff", "c_q1_ff", "c_bl_ff", "i_d0_ua", "i_d1_ua", "t_f0_ns", "t_f1_ns")
+SNODE_FIGURES = ("c_n_ff", "i_d_ua", "t_f_ns")
+SNODE_SEARCHED = ("ss_1p08V_m40C", "ff_1p32V_85C")   # corners of the S0 bisection besides tt
 
 
 class ReportError(RuntimeError):
@@ -86,6 +89,11 @@ def model_figures(config, jobs):
     return {corner: {name: figure(runs, corner, name) for name in MODEL_FIGURES} for corner in CORNERS}
 
 
+def snode_figures(config, jobs):
+    runs = simulate(config, "snode", "build/model/snode", CORNERS, jobs)
+    return {corner: {name: figure(runs, corner, name) for name in SNODE_FIGURES} for corner in CORNERS}
+
+
 #--- offset and noise ----------------------------------------------------------------
 
 def offset_statistics(config, jobs, corner):
@@ -114,9 +122,9 @@ def strike_settings(node, data, charge_fc):
     return [f"charge={charge_fc:.1f}f", f"data={data}", *flags]
 
 
-def flips(config, node, data, charge_fc, step):
-    out = f"build/model/qc/{node}_d{data}_{step}"
-    runs = simulate(config, "strike_one", out, (TYPICAL,), 1, strike_settings(node, data, charge_fc))
+def flips(config, node, data, charge_fc, step, corner=TYPICAL, folder="build/model/qc"):
+    out = f"{folder}/{node}_d{data}_{step}" if corner == TYPICAL else f"{folder}/{corner}/{node}_d{data}_{step}"
+    runs = simulate(config, "strike_one", out, (corner,), 1, strike_settings(node, data, charge_fc))
     if len(runs) != 1:
         raise ReportError(f"strike_one: {len(runs)} runs in {out}")
     errors = next(iter(runs.values())).get("errors")
@@ -125,30 +133,42 @@ def flips(config, node, data, charge_fc, step):
     return errors == 1.0
 
 
+def bisect_charge(config, node, data, corner=TYPICAL, folder="build/model/qc"):
+    """Smallest charge that flips the captured bit, or None where the bound
+    does not flip it."""
+    if not flips(config, node, data, CHARGE_MAX, "bound", corner, folder):
+        return None
+    low, high = 0.0, float(CHARGE_MAX)
+    for step in range(CHARGE_STEPS):
+        middle = 0.5 * (low + high)
+        if flips(config, node, data, middle, step, corner, folder):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
 def critical_charge_search(config):
-    """Smallest charge that flips the captured bit, per node and data, at tt;
-    None where the bound does not flip it."""
-    found = {}
-    for node in STRUCK_NODES:
-        for data in (0, 1):
-            if not flips(config, node, data, CHARGE_MAX, "bound"):
-                found[node, data] = None
-                continue
-            low, high = 0.0, float(CHARGE_MAX)
-            for step in range(CHARGE_STEPS):
-                middle = 0.5 * (low + high)
-                if flips(config, node, data, middle, step):
-                    high = middle
-                else:
-                    low = middle
-            found[node, data] = high
-    return found
+    """bisect_charge per node and data at tt."""
+    return {(node, data): bisect_charge(config, node, data) for node in STRUCK_NODES for data in (0, 1)}
 
 
 def model_charge(row, data, vdd, q_restore=0.0):
     """Qc of Q in fC from the model bench's block figures."""
     return 1e15 * cresa.critical_charge(row[f"c_q{data}_ff"] * 1e-15, vdd, row[f"i_d{data}_ua"] * 1e-6,
                                         row[f"t_f{data}_ns"] * 1e-9, q_restore * 1e-15)
+
+
+def snode_fit(blocks, measured):
+    """Q_R of S0 (data 1) fitted at tt, and Qc in fC predicted at every corner."""
+    if measured is None:
+        raise ReportError(f"S0 does not flip below {CHARGE_MAX} fC at {TYPICAL}, so Q_R cannot be fitted")
+    figures = {}
+    for corner in blocks:
+        c_node, i_d, t_flip = (figure(blocks, corner, name) for name in SNODE_FIGURES)
+        figures[corner] = (c_node * 1e-15, corner_vdd(corner), i_d * 1e-6, t_flip * 1e-9)
+    q_restore, charges = cresa.corner_charges(figures, measured * 1e-15, TYPICAL)
+    return 1e15 * q_restore, {corner: 1e15 * charge for corner, charge in charges.items()}
 
 
 def corner_vdd(corner):
@@ -218,6 +238,10 @@ def main():
     offset = offsets[TYPICAL]
     noise = noise_figures(options.config, options.jobs)
     charges = critical_charge_search(options.config)
+    snode = snode_figures(options.config, options.jobs)
+    snode_tran = {TYPICAL: charges["s0", 1]}
+    for corner in SNODE_SEARCHED:
+        snode_tran[corner] = bisect_charge(options.config, "s0", 1, corner)
 
     #--- recovery
     print("1 Recovery of Q after 150 fC (ns), worst of data 0 and 1")
@@ -284,6 +308,24 @@ def main():
         else:
             tran = "not run"
         print(f"{corner:<15} {cells[0]:>12} {cells[1]:>12} {tran:>10}")
+
+    #--- S-node fit
+    q_restore, predicted = snode_fit(snode, snode_tran[TYPICAL])
+    print()
+    print("Qc of S0, data 1 (fC) = C_N VDD + I_D T_F + Q_R, from the snode bench's block runs")
+    print("(I_D with S0 and S1 held at 0 V, T_F from SEN rise to a 90 % split of S0 and S1)")
+    print(f"Q_R = {q_restore:.0f} fC, fitted at {TYPICAL}")
+    print(f"{'corner':<15} {'C_N (fF)':>9} {'I_D (uA)':>9} {'T_F (ns)':>9} {'Qc model':>9} {'Qc tran':>9} {'diff':>7}")
+    for corner, row in snode.items():
+        tran = snode_tran.get(corner)
+        if corner not in snode_tran:
+            shown, diff = "not run", ""
+        elif tran is None:
+            shown, diff = f"> {CHARGE_MAX}", ""
+        else:
+            shown, diff = f"{tran:.0f}", f"{100 * (predicted[corner] - tran) / tran:+.0f} %"
+        print(f"{corner:<15} {row['c_n_ff']:9.1f} {row['i_d_ua']:9.0f} {row['t_f_ns']:9.3f}"
+              f" {predicted[corner]:9.0f} {shown:>9} {diff:>7}")
 
     plot_recovery(table, ROOT / "doc" / "model_recovery.png")
     plot_error(means, sigmas, searched, ROOT / "doc" / "model_error.png")

@@ -125,6 +125,21 @@ def test_critical_charge_sums_its_terms():
     assert cresa.fit_restore_charge(96e-15, 30e-15, 1.2, 100e-6, 0.5e-9) == pytest.approx(10e-15)
 
 
+def test_corner_charges_fit_at_one_corner_and_predict_the_rest():
+    blocks = {"tt": (30e-15, 1.2, 100e-6, 0.5e-9), "ss": (30e-15, 1.08, 50e-6, 1.0e-9)}
+    q_restore, charges = cresa.corner_charges(blocks, 96e-15, "tt")
+    assert q_restore == pytest.approx(10e-15)
+    assert charges["tt"] == pytest.approx(96e-15)
+    assert charges["ss"] == pytest.approx(32.4e-15 + 50e-15 + 10e-15)
+
+
+def test_corner_charges_need_the_fitted_corner():
+    with pytest.raises(cresa.ModelError):
+        cresa.corner_charges({"ss": (30e-15, 1.08, 50e-6, 1.0e-9)}, 96e-15, "tt")
+    with pytest.raises(cresa.ModelError):
+        cresa.corner_charges({"tt": (30e-15, 1.2, None, 0.5e-9)}, 96e-15, "tt")
+
+
 def test_error_probability_at_one_sigma():
     assert cresa.error_probability(3.47e3, 4.51e3, 1.04e3) == pytest.approx(0.158655, rel=1e-4)
     assert cresa.error_probability(3.47e3, 4.51e3, 0.0) == 0.0
@@ -185,6 +200,24 @@ def test_report_model_charge_without_restore():
     row = {"c_q0_ff": 30.0, "i_d0_ua": 100.0, "t_f0_ns": 0.5}
     assert report.model_charge(row, 0, 1.2) == pytest.approx(86.0)
     assert report.model_charge(row, 0, 1.2, 10.0) == pytest.approx(96.0)
+
+
+def test_report_snode_fit_in_femtocoulomb():
+    blocks = {"tt_1p20V_25C": {"c_n_ff": 30.0, "i_d_ua": 100.0, "t_f_ns": 0.5},
+              "ss_1p08V_m40C": {"c_n_ff": 30.0, "i_d_ua": 50.0, "t_f_ns": 1.0}}
+    q_restore, predicted = report.snode_fit(blocks, 96.0)
+    assert q_restore == pytest.approx(10.0)
+    assert predicted["ss_1p08V_m40C"] == pytest.approx(92.4)
+
+
+def test_report_snode_fit_fails_without_a_flip_or_a_figure():
+    blocks = {"tt_1p20V_25C": {"c_n_ff": 30.0, "i_d_ua": 100.0, "t_f_ns": 0.5}}
+    with pytest.raises(report.ReportError):
+        report.snode_fit(blocks, None)
+    with pytest.raises(report.ReportError):
+        report.snode_fit({"tt_1p20V_25C": {"c_n_ff": 30.0, "i_d_ua": 100.0}}, 96.0)
+    with pytest.raises(cresa.ModelError):
+        report.snode_fit({"ss_1p08V_m40C": blocks["tt_1p20V_25C"]}, 96.0)
 
 
 def test_report_missing_figure_fails():

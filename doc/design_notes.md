@@ -209,3 +209,42 @@ change was not kept, because it misses 250 fJ by 188 fJ and gives up the
 the BL and BLB refill, the first stage and the SEN buffer, which the read
 time and the 150 fC rows size, so 250 fJ stays out of reach with this
 architecture.
+
+## 17 Recovery model of a high node
+
+The first form of model/cresa.py followed the constant-current picture for
+both stored values: the struck node is held at the far rail while the
+strike exceeds the restore current I_D, then steps back at I_D. For Q
+stored high it gave 0.09 ns against 0.31 ns from the transistors at tt
+(the model bench, `signoff sim` on the extracted core during development),
+an error far past 20 %. The cause is that P2 gives 840 uA at tt against a
+strike peak of 577 uA, so Q never reaches the far rail. It dips to about
+0.86 V and follows the strike's tail, and the time outside the band is set
+by the tail against P2's current near the band edge, not by a full step.
+The model now takes the later of two estimates. The drive-limited one
+keeps the three parts (time above I_D, step, and for a low node the joint
+decay with BL) but lets the step work against the strike's remaining tail,
+with a high node's current falling from I_D to I_band as P2 leaves
+saturation. The tail-limited one treats the node as an RC, with R the band
+deviation over I_band, driven by the double exponential. The step's form
+was changed once more after the restore_pmos fault run, where the first
+drive-limited form gave 0.93 ns against 1.36 ns at ss. These are changes of
+form, and nothing is fitted to the strike runs. The model agrees within
+16 % at every corner (datasheet section 7).
+
+## 18 Critical charge of an S node
+
+The critical charge Qc = C_N VDD + I_D T_F + Q_R could not be fitted on Q
+or QB, which did not flip under strikes up to 30 pC at tt (strike_one
+through `signoff sim`, extracted core). It was fitted on S0 with data 1,
+which flips at 1055 fC at tt, with T_F taken as the time from SEN rise to
+a 90 % split of S0 and S1 (benches/snode.sp). The fit gives Q_R = -2665 fC
+and predicts Qc within -43 % to +42 % of the transistors' bisection at the
+other corners (datasheet section 7). The cause is the choice of T_F. P5
+sources about 5 mA at tt, so I_D T_F is 3.6 pC, more than three times Qc,
+and any change of T_F between corners passes straight into the
+prediction. The split time after SEN is not the time for which a struck
+S node must hold, which is set by the strike's own width and the
+regeneration of the S stage. The form is kept as it stands, because no
+limit rests on it. A better T_F would be the strike's duration above I_D,
+as in the recovery model, and has not been tried.
