@@ -22,15 +22,20 @@ which is a Verilog-A bench model compiled with OpenVAF. The PCSA core is
 drawn by layout/pcsa_core.py from the kit's PCells; signoff/pcsa_core.toml
 judges its DRC, LVS and extraction, and every bench of signoff/cresa.toml
 simulates its extracted netlist, with the other blocks (bit cells, decoder,
-H-bridge) as schematics with estimated wire loads. The design is described
-in doc/datasheet.md, its design failures in doc/design_notes.md, the range
-crossings in doc/crossings.md and the reviews in doc/design_review.rst.
+H-bridge) as schematics with estimated wire loads. The Python model
+(model/cresa.py) predicts the strike recovery, the critical charge and the
+read error from block runs at each corner, and a March C- self-test in
+SystemVerilog (rtl/march_bist.sv) is routed through the kit's stock
+OpenROAD flow (flow/). The design is described in doc/datasheet.md, its
+timing parameters in doc/timing.md, its design failures in
+doc/design_notes.md, the range crossings in doc/crossings.md and the
+reviews in doc/design_review.rst.
 
 ## Results
 
 The table gives each row of the specification with its worst figure over
 the corners that the row covers, from the fresh-clone CI run (`bash
-.ci/run`, both configurations) at commit 0a81563 on 2026-12-24. Rows
+.ci/run`, both configurations) at commit 05eb77f on 2026-12-24. Rows
 marked "extracted core" simulate the drawn core's extraction (capacitance
 only) inside the schematic column. signoff prints such rows as met "on the
 schematic", because it names the cells of each bench that have no layout
@@ -59,15 +64,26 @@ signoff/pending.
 | s0_q_spacing, s1_qb_spacing (pcsa_core.toml) | at least 0.6 um | 0.870 um | drawn core | layout |
 | latchup_ties (LU.b), wide_metal_space (pcsa_core.toml) | 0 | 0 (farthest N+ 4.43 um from a tie) | drawn core | layout |
 | DRC and LVS of the drawn core | 0 errors, match | 0, match | pcsa_core | layout |
-| model_agreement | 20 % | not built | | |
-| logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routed | | not built | | |
+| model_agreement: model against transistors, Q recovery after 150 fC | 20 % | 15.6 % | fs_1p08V_m40C | model, parameters from the extracted core |
+| model_recovery: the model's Q recovery (project row) | 1.0 ns | 0.564 ns | ss_1p08V_m40C | model, parameters from the extracted core |
+| logic_bench: self-checking bench around the column model | 0 failures | 0 | Icarus | RTL |
+| logic_reset: reset test in Icarus | 0 unknown outputs | 0 | Icarus | RTL |
+| logic_setup_slack: routed, slow and fast, 5 % derate | at least 0 | 7.084 ns | ORFS slow and fast | routed layout |
+| logic_hold_slack | at least 0 | 0.182 ns | ORFS slow and fast | routed layout |
+| logic_routed: route violations | 0 | 0 | ORFS | routed layout |
 
-The same run found all three planted faults: a swapped keeper gate fails
-strike_single, a decoder with A1 tied low fails rw_typical, and the S
-precharge devices drawn on each other's side fail s0_qb_spacing. It
-ended SIGNOFF PASS for pcsa_core and SIGNOFF OPEN for cresa, with only the
-pending rows open. The drawn core is 25.24 x 36.29 um (916 um2) with
-83.9 fF of wiring.
+The same run found all five planted faults: a swapped keeper gate fails
+strike_single, a decoder with A1 tied low fails rw_typical, P2 drawn at a
+sixth of its width moves the model's recovery to 1.172 ns and fails
+model_recovery, a descending March element run upwards fails logic_bench
+with 240 escapes, and the S precharge devices drawn on each other's side
+fail s0_qb_spacing. It ended SIGNOFF PASS for both configurations, with
+signoff/pending empty. The whole run took about 17 minutes on 8 cores. The
+drawn core is 25.24 x 36.29 um (916 um2) with 83.9 fF of wiring.
+
+`make selftest` (the March engine on the transistor column through
+d_cosim at tt) and `make model` are not part of CI. Their last runs are
+given in the datasheet, sections 7 and 8.
 
 ## Set-up
 
@@ -86,16 +102,17 @@ Two commands cover the main job and the tests:
 | `make strike NODE=Qb Q=150f` | one strike on Q, Qb, S0 or S1 at tt (DATA=0 or 1; `signoff sim`) |
 | `make gds` | draws the PCSA core into build/layout/pcsa_core.gds |
 | `make layout` | draws the core, prints its area, spacings and rule checks, and runs `signoff run signoff/pcsa_core.toml` |
-| `make model` | not built yet |
-| `make selftest` | not built yet |
+| `make model` | model figures per corner: recovery against the transistors, PCSA offset (40-sample trim search at tt), read error, critical charge at tt; draws doc/model_*.png (about 8 minutes on 3 cores, runs in build/model/) |
+| `make selftest` | the March C- engine drives the transistor column at tt through ngspice's d_cosim and Icarus, and prints PASS or FAIL (about 15 CPU-minutes) |
 | `make test` | pytest, then `signoff run` on signoff/pcsa_core.toml and signoff/cresa.toml, then the pending list |
 
 ## Tools
 
 The project needs ngspice 45, OpenVAF, KLayout (its binary for the kit's
 PCells and its Python module from PyPI), Magic and Netgen (for sign-off),
-Python 3 with NumPy, pytest, matplotlib and gdstk, the IHP SG13G2 kit
-under PDK_ROOT, and `signoff`, the project's sign-off command. Its last
+Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under
+FLOW_HOME (for the self-test and its flow), Python 3 with NumPy, pytest,
+matplotlib and gdstk, the IHP SG13G2 kit under PDK_ROOT, and `signoff`,
+the project's sign-off command. Its last
 line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, which is the state while
-parts of the specification are still being built.
+everything that failed is on the pending list.
