@@ -366,8 +366,8 @@ after synthesis.
 through d_cosim (Icarus): the clock and strobes come from bench sources,
 the marks gate them through kit AND gates, and DOUT returns through an
 ADC bridge. It passed with 80 reads and 80 writes, done and no fail, in
-920 s of CPU for 978 ns of column (working tree of commit 41a8daf, core
-extracted). No faulty column was run through d_cosim.
+1012 s of CPU for 978 ns of column (make selftest in a fresh clone of
+commit 05eb77f, core extracted). No faulty column was run through d_cosim.
 
 ## 9 Blocks
 
