@@ -49,7 +49,6 @@ xcol  a0 a1 a2 a3 we d sen le dout vdd 0 cresa_column
 + d8={alt} d9={1-alt} d10=1 d11=0 d12=1 d13=0 d14={alt} d15={1-alt}
 + dtmr={dtmr} dtox={dtox}
 xload dout_b dout vdd 0 sg13g2_inv_1
-cdout dout 0 5f
 
 .include ../netlist/column.sp
 

@@ -24,7 +24,9 @@ xrwl3   rwl3     rwl3_in  vbench  0  sg13g2_buf_1
 *--- core and its four loads ----------------------------------------------------
 * WBL is held at VSS, so the write select stays off and the strips carry no
 * current.
-xcore   sen le bl blb sl dout vdd 0  pcsa_core
+xcore   sen le bl blb sl dout strobe vdd 0  pcsa_core
+* The decoder's four read group gates and their wire
+xcstrobe strobe 0  cparasitic  c=9f
 xrow0   bl blb 0 sl rwl0 0 0  bitcell  data=0 tmr=1.5
 xrow1   bl blb 0 sl rwl1 0 0  bitcell  data=1 tmr=1.5
 xrow2   bl blb 0 sl rwl2 0 0  bitcell  data=0 tmr=0.3

@@ -29,7 +29,6 @@ xble  le  le_raw  vbench 0 sg13g2_buf_1
 xcol  a0 a1 a2 a3 we d sen le dout vdd 0 cresa_column
 + d1=1 d2=1 d4=1 d7=1 d8=1 d11=1 d13=1 d14=1
 xload dout_b dout vdd 0 sg13g2_inv_1
-cdout dout 0 5f
 
 .include ../netlist/column.sp
 

@@ -32,10 +32,8 @@ xble  le  le_raw  vbench 0 sg13g2_buf_1
 *--- columns and their loads -----------------------------------------------------
 xcol0  a0 a1 a2 a3 we d sen le dout0 vdd 0 cresa_column d14={1-row15} d15={row15} dtmr={dtmr} dtox={dtox}
 xload0 dout0_b dout0 vdd 0 sg13g2_inv_1
-cdout0 dout0 0 5f
 xcol1  a0 a1 a2 a3 we d sen le dout1 vdd 0 cresa_column d14={row15} d15={1-row15} dtmr={dtmr} dtox={dtox}
 xload1 dout1_b dout1 vdd 0 sg13g2_inv_1
-cdout1 dout1 0 5f
 
 *--- expected DOUT of the measured reads -----------------------------------------
 vexpect0 expect0 0 {vdd*row15}

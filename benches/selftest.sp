@@ -58,7 +58,6 @@ xgle  le   read_mark le_strobe  vbench 0 sg13g2_and2_1
 xcol  a0 a1 a2 a3 we d sen le dout vdd 0 cresa_column
 + d0=1 d1=1 d2=1 d3=1 d4=1 d5=1 d6=1 d7=1 d8=1 d9=1 d10=1 d11=1 d12=1 d13=1 d14=1 d15=1
 xload dout_b dout vdd 0 sg13g2_inv_1
-cdout dout 0 5f
 
 .include ../netlist/column.sp
 

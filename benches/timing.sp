@@ -105,7 +105,6 @@ xble  le   le_raw    vbench 0 sg13g2_buf_1
 *--- column -------------------------------------------------------------------
 xcol  a0 a1 a2 a3 we d sen le dout vdd 0 cresa_column d6=1 d9=1
 xload dout_b dout vdd 0 sg13g2_inv_1
-cdout dout 0 5f
 
 .include ../netlist/column.sp
 

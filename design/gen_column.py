@@ -16,7 +16,9 @@ ROWS = 16
 
 # Wire loads, fF. Column lines run 16 cell pitches of about 2.5 um on
 # Metal2 (about 0.2 fF/um) plus the run to the core; wordlines cross one cell.
-LINE_FF = {"bl": 10, "blb": 10, "sl": 12, "wbl": 12}
+# The core's buffered SEN runs about 20 um to the decoder's group gates, and
+# DOUT leaves the core on about 25 um of wire.
+LINE_FF = {"bl": 10, "blb": 10, "sl": 12, "wbl": 12, "sen_buf": 4, "DOUT": 5}
 WORDLINE_FF = 5
 
 
@@ -31,16 +33,17 @@ def text():
         "*" + "-" * 75,
         f".subckt cresa_column A0 A1 A2 A3 WE D SEN LE DOUT VDD VSS {params} tmr=1.5 dtmr=0 dtox=0",
         "",
-        "*--- decoder and write driver " + "-" * 46,
-        f"xdec   A0 A1 A2 A3 WE SEN {rwl} {wwl} VDD VSS decoder",
-        "xhb    WE D wbl sl VDD VSS hbridge",
+        "*--- input buffers, decoder and write driver " + "-" * 31,
+        "xpin   WE D we_i d_i VDD VSS pinbuf",
+        f"xdec   A0 A1 A2 A3 we_i sen_buf {rwl} {wwl} VDD VSS decoder",
+        "xhb    we_i d_i wbl sl VDD VSS hbridge",
         "",
         "*--- bit cells " + "-" * 61,
     ]
     lines += [f"xrow{row:<2} bl blb wbl sl rwl{row} wwl{row} VSS bitcell data={{d{row}}} tmr={{tmr}}"
               " dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}" for row in rows]
     lines += ["", "*--- sense amplifier and latch " + "-" * 45,
-              "xcore  SEN LE bl blb sl DOUT VDD VSS pcsa_core", "",
+              "xcore  SEN LE bl blb sl DOUT sen_buf VDD VSS pcsa_core", "",
               "*--- estimated wire loads " + "-" * 50]
     lines += [f"xw{net:<4} {net:<5} VSS cparasitic c={farads}f" for net, farads in LINE_FF.items()]
     lines += [f"xwr{row:<2} rwl{row:<3} VSS cparasitic c={WORDLINE_FF}f" for row in rows]
@@ -56,7 +59,8 @@ def blocks_text():
     swaps = [
         ("column.sp  CRESA 16-row read column", "column_blocks.sp  CRESA column with one supply per block"),
         (".subckt cresa_column A0 A1 A2 A3 WE D SEN LE DOUT VDD VSS",
-         ".subckt cresa_column_blocks A0 A1 A2 A3 WE D SEN LE DOUT VDD_DEC VDD_HB VDD_CORE VSS"),
+         ".subckt cresa_column_blocks A0 A1 A2 A3 WE D SEN LE DOUT VDD_PIN VDD_DEC VDD_HB VDD_CORE VSS"),
+        (" VDD VSS pinbuf", " VDD_PIN VSS pinbuf"),
         (" VDD VSS decoder", " VDD_DEC VSS decoder"),
         (" VDD VSS hbridge", " VDD_HB VSS hbridge"),
         (" VDD VSS pcsa_core", " VDD_CORE VSS pcsa_core"),

@@ -698,6 +698,8 @@ def main():
     for net in ("SEN", "LE", "BL", "BLB", "SL", "DOUT", "q", "qb", "s0", "s1"):
         x, y = stubs[net][0]
         top.add(gdstk.Label(net, (x, y), layer=M1_TEXT[0], texttype=M1_TEXT[1]))
+    x, y = stubs["sen_buf"][0]
+    top.add(gdstk.Label("SEN_BUF", (x, y), layer=M1_TEXT[0], texttype=M1_TEXT[1]))
     for net, tap in (("VDD", "ntap_high"), ("VSS", "ptap_low")):
         top.add(gdstk.Label(net, (0.0, tap_y[tap] + TAP_H / 2), layer=M1_TEXT[0], texttype=M1_TEXT[1]))
 

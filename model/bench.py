@@ -31,7 +31,8 @@ SLICE = """
 xsen     sen   sen_in  VBENCH  0  sg13g2_buf_1
 xle      le    le_in   VBENCH  0  sg13g2_buf_1
 xrwl     rwl   rwl_in  VBENCH  0  sg13g2_buf_1
-xcore    sen le bl blb sl DOUT VDD 0  pcsa_core
+xcore    sen le bl blb sl DOUT strobe VDD 0  pcsa_core
+xcstrobe strobe 0  cparasitic  c=9f
 xbridge  0 0 wbl sl VDD 0  hbridge
 xrow0    bl blb wbl sl rwl 0 0  bitcell  data={data} tmr=1.5
 """ + "".join(f"xrow{row:<4} bl blb wbl sl 0   0 0  bitcell  data={{data}} tmr=1.5\n" for row in range(1, 16)) + """\

@@ -2,68 +2,83 @@
 * decoder.sp  4-to-16 decoder with read and write wordline drivers
 *---------------------------------------------------------------------------
 
-*--- 2-to-4 predecoder, active-low outputs ------------------------------------
-.subckt decoder_predecode high low sel0b sel1b sel2b sel3b vdd vss
+*--- address pin buffer: one gate at the pin ------------------------------------
+.subckt decoder_pin pin true comp vdd vss
+XPP   comp  pin   vdd  vdd  sg13_lv_pmos  w=0.40u  l=0.15u  ng=1
+XNP   comp  pin   vss  vss  sg13_lv_nmos  w=0.22u  l=0.13u  ng=1
+XPT   true  comp  vdd  vdd  sg13_lv_pmos  w=0.40u  l=0.15u  ng=1
+XNT   true  comp  vss  vss  sg13_lv_nmos  w=0.22u  l=0.13u  ng=1
+.ends decoder_pin
 
-* complements
-XPI1  highb  high   vdd  vdd  sg13_lv_pmos  w=0.50u  l=0.18u  ng=1
-XNI1  highb  high   vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-XPI2  lowb   low    vdd  vdd  sg13_lv_pmos  w=0.50u  l=0.18u  ng=1
-XNI2  lowb   low    vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+*--- 2-to-4 predecoder, active-high NOR outputs ---------------------------------
+* A NOR of complements selects: sel0 = NOR(high, low) and so on. The
+* parallel NMOS deselect the old line fast, which keeps the old row's
+* wordline from opening under a WE that follows the address by 0.5 ns.
+.subckt decoder_nor out a b vdd vss
+XPA   mid   a     vdd  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
+XPB   out   b     mid  vdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1
+XNA   out   a     vss  vss  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1
+XNB   out   b     vss  vss  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1
+.ends decoder_nor
 
-* selects
-* The L = 0.18 um pull-ups let a deselected row drop out within the 0.5 ns
-* from address to WE at ss, and there are only a few of them to leak.
-XP01  sel0b  highb  vdd  vdd  sg13_lv_pmos  w=0.80u  l=0.18u  ng=1
-XP02  sel0b  lowb   vdd  vdd  sg13_lv_pmos  w=0.80u  l=0.18u  ng=1
-XN01  sel0b  highb  n0   vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-XN02  n0     lowb   vss  vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-
-XP11  sel1b  highb  vdd  vdd  sg13_lv_pmos  w=0.80u  l=0.18u  ng=1
-XP12  sel1b  low    vdd  vdd  sg13_lv_pmos  w=0.80u  l=0.18u  ng=1
-XN11  sel1b  highb  n1   vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-XN12  n1     low    vss  vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-
-XP21  sel2b  high   vdd  vdd  sg13_lv_pmos  w=0.80u  l=0.18u  ng=1
-XP22  sel2b  lowb   vdd  vdd  sg13_lv_pmos  w=0.80u  l=0.18u  ng=1
-XN21  sel2b  high   n2   vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-XN22  n2     lowb   vss  vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-
-XP31  sel3b  high   vdd  vdd  sg13_lv_pmos  w=0.80u  l=0.18u  ng=1
-XP32  sel3b  low    vdd  vdd  sg13_lv_pmos  w=0.80u  l=0.18u  ng=1
-XN31  sel3b  high   n3   vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-XN32  n3     low    vss  vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-
+.subckt decoder_predecode high low sel0 sel1 sel2 sel3 vdd vss
+XHIGH  high  hight  highb  vdd vss  decoder_pin
+XLOW   low   lowt   lowb   vdd vss  decoder_pin
+XS0    sel0  hight  lowt   vdd vss  decoder_nor
+XS1    sel1  hight  lowb   vdd vss  decoder_nor
+XS2    sel2  highb  lowt   vdd vss  decoder_nor
+XS3    sel3  highb  lowb   vdd vss  decoder_nor
 .ends decoder_predecode
 
-*--- one row: select, read and write wordlines --------------------------------
-.subckt decoder_row colb groupb sen we rwl wwl vdd vss
+*--- group strobes --------------------------------------------------------------
+* SEN and WE qualify the four group lines, not the sixteen rows, so a strobe
+* charges four small gates and one group line. The strobe sits next to the
+* NAND output because it arrives last.
+.subckt decoder_group group strobe line lineb vdd vss
+XPG   lineb  group   vdd    vdd  sg13_lv_pmos  w=0.30u  l=0.15u  ng=1
+XPS   lineb  strobe  vdd    vdd  sg13_lv_pmos  w=0.30u  l=0.15u  ng=1
+XNS   lineb  strobe  mid    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
+XNG   mid    group   vss    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
+XPL   line   lineb   vdd    vdd  sg13_lv_pmos  w=1.20u  l=0.13u  ng=1
+XNL   line   lineb   vss    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
+.ends decoder_group
+
+* The read group line is the supply of its four RWL drivers, so its
+* pull-up carries the selected wordline.
+.subckt decoder_read_group group strobe line lineb vdd vss
+XPG   lineb  group   vdd    vdd  sg13_lv_pmos  w=0.30u  l=0.15u  ng=1
+XPS   lineb  strobe  vdd    vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ng=1
+XNS   lineb  strobe  mid    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
+XNG   mid    group   vss    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
+XPL   line   lineb   vdd    vdd  sg13_lv_pmos  w=3.00u  l=0.13u  ng=2
+XNL   line   lineb   vss    vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
+.ends decoder_read_group
+
+*--- one row: read and write wordlines ------------------------------------------
+.subckt decoder_row col group rline rlineb wgroup rwl wwl vdd vss
 
 * row select
-XPS1  ns     colb    vdd  vdd  sg13_lv_pmos  w=0.80u  l=0.18u  ng=1
-XPS2  sel    groupb  ns   vdd  sg13_lv_pmos  w=0.80u  l=0.18u  ng=1
-XNS1  sel    colb    vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-XNS2  sel    groupb  vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-
-* read gate
-* SEN sits next to the output because it arrives last, and its devices are
-* kept small because SEN reaches all 16 rows.
-XPR1  rwlb   sen     vdd  vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ng=1
-XPR2  rwlb   sel     vdd  vdd  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
-XNR1  rwlb   sen     nr   vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
-XNR2  nr     sel     vss  vss  sg13_lv_nmos  w=2.00u  l=0.13u  ng=1
+* Static from the address, so the SEN path to RWL is the group strobe and
+* one pass device.
+XPR1  rselb  group   vdd  vdd  sg13_lv_pmos  w=0.22u  l=0.15u  ng=1
+XPR2  rselb  col     vdd  vdd  sg13_lv_pmos  w=0.22u  l=0.15u  ng=1
+XNR1  rselb  group   nr   vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+XNR2  nr     col     vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
 * read driver
-* L = 0.2 um gives the same off current as 5 um at 0.25 um with less gate
-* load, so the SEN-to-RWL path is faster for the same standby leakage.
-XPR3  rwl    rwlb    vdd  vdd  sg13_lv_pmos  w=3.50u  l=0.20u  ng=2
-XNR3  rwl    rwlb    vss  vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
+* The pull-up's source is the read group line, which is low outside a
+* read, so the driver leaks nothing in standby. The second NMOS holds RWL
+* at VSS while the line is low, where the pull-up alone would stop at
+* |Vtp|.
+XPR3  rwl    rselb   rline  vdd  sg13_lv_pmos  w=1.60u  l=0.13u  ng=1
+XNR3  rwl    rselb   vss    vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+XNR4  rwl    rlineb  vss    vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
 * write gate
-XPW1  wwlb   we      vdd  vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ng=1
-XPW2  wwlb   sel     vdd  vdd  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
-XNW1  wwlb   we      nw   vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
-XNW2  nw     sel     vss  vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
+XPW1  wwlb   wgroup  vdd  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  ng=1
+XPW2  wwlb   col     vdd  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  ng=1
+XNW1  wwlb   wgroup  nw   vss  sg13_lv_nmos  w=0.40u  l=0.13u  ng=1
+XNW2  nw     col     vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
 * write driver
 * L = 0.35 um keeps the pull-up's off current low, and the write edge has
@@ -82,25 +97,55 @@ XNW3  wwl    wwlb    vss  vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
 + VDD VSS
 
 * predecoders
-XCOL   A1 A0 C0B C1B C2B C3B  VDD VSS  decoder_predecode
-XGRP   A3 A2 G0B G1B G2B G3B  VDD VSS  decoder_predecode
+XCOL   A1 A0 C0 C1 C2 C3  VDD VSS  decoder_predecode
+XGRP   A3 A2 G0 G1 G2 G3  VDD VSS  decoder_predecode
+
+* group lines
+XRG0   G0 SEN RG0 RGB0  VDD VSS  decoder_read_group
+XRG1   G1 SEN RG1 RGB1  VDD VSS  decoder_read_group
+XRG2   G2 SEN RG2 RGB2  VDD VSS  decoder_read_group
+XRG3   G3 SEN RG3 RGB3  VDD VSS  decoder_read_group
+XWG0   G0 WE  WG0 WGB0  VDD VSS  decoder_group
+XWG1   G1 WE  WG1 WGB1  VDD VSS  decoder_group
+XWG2   G2 WE  WG2 WGB2  VDD VSS  decoder_group
+XWG3   G3 WE  WG3 WGB3  VDD VSS  decoder_group
 
 * rows
-XR0    C0B G0B SEN WE RWL0  WWL0   VDD VSS  decoder_row
-XR1    C1B G0B SEN WE RWL1  WWL1   VDD VSS  decoder_row
-XR2    C2B G0B SEN WE RWL2  WWL2   VDD VSS  decoder_row
-XR3    C3B G0B SEN WE RWL3  WWL3   VDD VSS  decoder_row
-XR4    C0B G1B SEN WE RWL4  WWL4   VDD VSS  decoder_row
-XR5    C1B G1B SEN WE RWL5  WWL5   VDD VSS  decoder_row
-XR6    C2B G1B SEN WE RWL6  WWL6   VDD VSS  decoder_row
-XR7    C3B G1B SEN WE RWL7  WWL7   VDD VSS  decoder_row
-XR8    C0B G2B SEN WE RWL8  WWL8   VDD VSS  decoder_row
-XR9    C1B G2B SEN WE RWL9  WWL9   VDD VSS  decoder_row
-XR10   C2B G2B SEN WE RWL10 WWL10  VDD VSS  decoder_row
-XR11   C3B G2B SEN WE RWL11 WWL11  VDD VSS  decoder_row
-XR12   C0B G3B SEN WE RWL12 WWL12  VDD VSS  decoder_row
-XR13   C1B G3B SEN WE RWL13 WWL13  VDD VSS  decoder_row
-XR14   C2B G3B SEN WE RWL14 WWL14  VDD VSS  decoder_row
-XR15   C3B G3B SEN WE RWL15 WWL15  VDD VSS  decoder_row
+XR0    C0 G0 RG0 RGB0 WG0 RWL0  WWL0   VDD VSS  decoder_row
+XR1    C1 G0 RG0 RGB0 WG0 RWL1  WWL1   VDD VSS  decoder_row
+XR2    C2 G0 RG0 RGB0 WG0 RWL2  WWL2   VDD VSS  decoder_row
+XR3    C3 G0 RG0 RGB0 WG0 RWL3  WWL3   VDD VSS  decoder_row
+XR4    C0 G1 RG1 RGB1 WG1 RWL4  WWL4   VDD VSS  decoder_row
+XR5    C1 G1 RG1 RGB1 WG1 RWL5  WWL5   VDD VSS  decoder_row
+XR6    C2 G1 RG1 RGB1 WG1 RWL6  WWL6   VDD VSS  decoder_row
+XR7    C3 G1 RG1 RGB1 WG1 RWL7  WWL7   VDD VSS  decoder_row
+XR8    C0 G2 RG2 RGB2 WG2 RWL8  WWL8   VDD VSS  decoder_row
+XR9    C1 G2 RG2 RGB2 WG2 RWL9  WWL9   VDD VSS  decoder_row
+XR10   C2 G2 RG2 RGB2 WG2 RWL10 WWL10  VDD VSS  decoder_row
+XR11   C3 G2 RG2 RGB2 WG2 RWL11 WWL11  VDD VSS  decoder_row
+XR12   C0 G3 RG3 RGB3 WG3 RWL12 WWL12  VDD VSS  decoder_row
+XR13   C1 G3 RG3 RGB3 WG3 RWL13 WWL13  VDD VSS  decoder_row
+XR14   C2 G3 RG3 RGB3 WG3 RWL14 WWL14  VDD VSS  decoder_row
+XR15   C3 G3 RG3 RGB3 WG3 RWL15 WWL15  VDD VSS  decoder_row
+
+* estimated wire loads
+* Column selects run the decoder's height (16 rows of about 2.5 um on
+* Metal2); group selects and strobed group lines run four rows.
+XWC0   C0   VSS  cparasitic  c=8f
+XWC1   C1   VSS  cparasitic  c=8f
+XWC2   C2   VSS  cparasitic  c=8f
+XWC3   C3   VSS  cparasitic  c=8f
+XWRG0  RG0  VSS  cparasitic  c=3f
+XWRG1  RG1  VSS  cparasitic  c=3f
+XWRG2  RG2  VSS  cparasitic  c=3f
+XWRG3  RG3  VSS  cparasitic  c=3f
+XWWG0  WG0  VSS  cparasitic  c=3f
+XWWG1  WG1  VSS  cparasitic  c=3f
+XWWG2  WG2  VSS  cparasitic  c=3f
+XWWG3  WG3  VSS  cparasitic  c=3f
+XWG0   G0   VSS  cparasitic  c=3f
+XWG1   G1   VSS  cparasitic  c=3f
+XWG2   G2   VSS  cparasitic  c=3f
+XWG3   G3   VSS  cparasitic  c=3f
 
 .ends decoder

@@ -1,16 +1,16 @@
 *---------------------------------------------------------------------------
 * pcsa_core.sp  hardened PCSA with tail switch and output latch
 *---------------------------------------------------------------------------
-.subckt pcsa_core SEN LE BL BLB SL DOUT VDD VSS
+.subckt pcsa_core SEN LE BL BLB SL DOUT SEN_BUF VDD VSS
 
 *--- SEN buffer ---------------------------------------------------------------
-* The SEN pin is shared with the decoder and has a slow edge, so the first
-* stage is skewed low and the output pull-up is wide: sen_buf rises before
-* RWL does.
-XSENBN  sen_b    SEN      VSS      VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1
-XSENBP  sen_b    SEN      VDD      VDD  sg13_lv_pmos  w=0.8u   l=0.13u  ng=1
-XSENN   sen_buf  sen_b    VSS      VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
-XSENP   sen_buf  sen_b    VDD      VDD  sg13_lv_pmos  w=6u     l=0.13u  ng=2
+* The rising edge starts the evaluation, so both stages are skewed for it.
+* sen_buf also strobes the decoder's read group gates, so the selected RWL
+* always rises after the tail switch is on.
+XSENBN  sen_b    SEN      VSS      VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1
+XSENBP  sen_b    SEN      VDD      VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
+XSENN   sen_buf  sen_b    VSS      VSS  sg13_lv_nmos  w=0.8u   l=0.13u  ng=1
+XSENP   sen_buf  sen_b    VDD      VDD  sg13_lv_pmos  w=3u     l=0.13u  ng=2
 
 *--- LE buffer ----------------------------------------------------------------
 XLEBN   le_b     LE       VSS      VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
@@ -24,15 +24,17 @@ XN1     SL       sen_buf  VSS      VSS  sg13_lv_nmos  w=4u     l=0.13u  ng=2
 *--- precharge ----------------------------------------------------------------
 XP1     q        sen_buf  VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 XP4     qb       sen_buf  VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
-XPS0    s0       sen_buf  VDD      VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
-XPS1    s1       sen_buf  VDD      VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
+* The S nodes have all of precharge to rise, and until Q and QB are back
+* up their pull-downs fight these devices, so they are small.
+XPS0    s0       sen_buf  VDD      VDD  sg13_lv_pmos  w=0.22u  l=0.18u  ng=1
+XPS1    s1       sen_buf  VDD      VDD  sg13_lv_pmos  w=0.22u  l=0.18u  ng=1
 
 *--- first stage --------------------------------------------------------------
-* N2 and N3 are 1 um2 each for matching. P2 and P3 are set by current at
-* -40 C with their gate at VSS, against N2 and N3 drawing through the
-* antiparallel junction.
-XN2     q        qb       BL       VSS  sg13_lv_nmos  w=4u     l=0.25u  ng=2
-XN3     qb       q        BLB      VSS  sg13_lv_nmos  w=4u     l=0.25u  ng=2
+* N2 and N3 are 1 um2 each for matching, at a W/L that leaves P2 and P3
+* more than twice theirs. P2 and P3 are set by current at -40 C with their
+* gate at VSS, against N2 and N3 drawing through the antiparallel junction.
+XN2     q        qb       BL       VSS  sg13_lv_nmos  w=3.8u   l=0.26u  ng=2
+XN3     qb       q        BLB      VSS  sg13_lv_nmos  w=3.8u   l=0.26u  ng=2
 XP2     q        s1       VDD      VDD  sg13_lv_pmos  w=4u     l=0.13u  ng=2
 XP3     qb       s0       VDD      VDD  sg13_lv_pmos  w=4u     l=0.13u  ng=2
 
@@ -43,10 +45,11 @@ XNQBA   qb       q        qb_pull  VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=2
 XNQBB   qb_pull  s1_inv   VSS      VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=2
 
 *--- S stage ------------------------------------------------------------------
-* P5 and P6 out-source the 500 fC peak (1.92 mA), so a struck high S node
-* stays above VDD - |Vtp| and its partner's pull-up never turns on.
-XP5     s0       s1       VDD      VDD  sg13_lv_pmos  w=24u    l=0.13u  ng=8
-XP6     s1       s0       VDD      VDD  sg13_lv_pmos  w=24u    l=0.13u  ng=8
+* P5 and P6 out-source the 150 fC peak (0.58 mA) with margin, so a struck
+* high S node stays above VDD - |Vtp| and its partner's pull-up stays off.
+* Each um here costs about 2.5 fJ a read on the S nodes.
+XP5     s0       s1       VDD      VDD  sg13_lv_pmos  w=6u     l=0.13u  ng=3
+XP6     s1       s0       VDD      VDD  sg13_lv_pmos  w=6u     l=0.13u  ng=3
 XP7     s0       q        s0_tail  VDD  sg13_lv_pmos  w=2u     l=0.15u  ng=1
 XP8     s1       qb       s1_tail  VDD  sg13_lv_pmos  w=2u     l=0.15u  ng=1
 XN6     s0       q_inv    s0_tail  VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
@@ -57,22 +60,22 @@ XN5     s1_tail  s0       VSS      VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1
 *--- q and qb inverters -------------------------------------------------------
 * Ratioed for a high threshold, so q_inv rises early on a falling q. The qb
 * inverter is the matched dummy of the latch input.
-XIQN    q_inv    q        VSS      VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
-XIQP    q_inv    q        VDD      VDD  sg13_lv_pmos  w=2.5u   l=0.13u  ng=1
-XIQBN   qb_inv   qb       VSS      VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
-XIQBP   qb_inv   qb       VDD      VDD  sg13_lv_pmos  w=2.5u   l=0.13u  ng=1
+XIQN    q_inv    q        VSS      VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
+XIQP    q_inv    q        VDD      VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1
+XIQBN   qb_inv   qb       VSS      VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
+XIQBP   qb_inv   qb       VDD      VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1
 
 *--- S-node inverters ---------------------------------------------------------
 * A plain inverter of s0 keeps the q restore stack on after a read of data 0,
 * which holds q low against P1 through precharge. Each is a NOR with sen_b.
 XIS0N   s0_inv   s0       VSS      VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
 XIS0C   s0_inv   sen_b    VSS      VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
-XIS0Q   s0_feed  sen_b    VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
-XIS0P   s0_inv   s0       s0_feed  VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
+XIS0Q   s0_feed  sen_b    VDD      VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
+XIS0P   s0_inv   s0       s0_feed  VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
 XIS1N   s1_inv   s1       VSS      VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
 XIS1C   s1_inv   sen_b    VSS      VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
-XIS1Q   s1_feed  sen_b    VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
-XIS1P   s1_inv   s1       s1_feed  VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
+XIS1Q   s1_feed  sen_b    VDD      VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
+XIS1P   s1_inv   s1       s1_feed  VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
 
 *--- output latch -------------------------------------------------------------
 * Set and reset stacks gated by LE. q_inv and qb_inv are both low while q and
@@ -84,9 +87,9 @@ XRSTB   reset_n  q_inv    VSS      VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
 
 * Keeper pair. The PMOS completes each flip, so it is not made weak; the
 * 2.5 um stacks still win at fs and -40 C.
-XKP1    hold     hold_b   VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
+XKP1    hold     hold_b   VDD      VDD  sg13_lv_pmos  w=0.8u   l=0.13u  ng=1
 XKN1    hold     hold_b   VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
-XKP2    hold_b   hold     VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
+XKP2    hold_b   hold     VDD      VDD  sg13_lv_pmos  w=0.8u   l=0.13u  ng=1
 XKN2    hold_b   hold     VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
 XOUTN   DOUT     hold     VSS      VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1
