@@ -95,13 +95,14 @@ def sizes(tables):
     add("hbridge", "XNNS1 XNNS2 XNNW1 XNNW2", 2 * MIN_N, 0.13, "pull-down gate NOR")
 
     #--- PCSA core
-    add("pcsa_core", "XN2 XN3", 1.0 / 0.25, 0.25,
-        "1 um2 each at L = 0.25 um for matching (A_VT about 3.9 mV um)")
+    add("pcsa_core", "XN2 XN3", 3.8, 0.26,
+        "about 1 um2 each for matching (A_VT about 3.9 mV um); W/L 14.6 leaves P2 and P3 at 2.1 times")
     add("pcsa_core", "XP2 XP3", (385 + 35) / half_p, 0.13,
         f"0.42 mA at -40 C with VDD/2 drop ({half_p:.0f} uA/um): the 100 fC double-strike peak "
         "(0.385 mA) plus the N3 cell-path current")
-    add("pcsa_core", "XP5 XP6", 1925 * 1.3 / half_p, 0.13,
-        f"out-source the 500 fC strike peak (1.92 mA) at -40 C with VDD/2 drop ({half_p:.0f} uA/um), 30 % margin")
+    add("pcsa_core", "XP5 XP6", 578 * 1.05 / half_p, 0.13,
+        f"out-source the 150 fC strike peak (0.58 mA) at -40 C with VDD/2 drop ({half_p:.0f} uA/um), 5 % margin; "
+        "each um costs about 2.5 fJ a read")
     add("pcsa_core", "XNQA XNQB XNQBA XNQBB", 2 * up(ron_n / 1000.0), 0.13,
         "low-node restore stack: each device twice T0, so the stack is as strong as the cell's access device")
     add("pcsa_core", "XN1", ron_n / 235.0, 0.13, "tail: under 80 mV at 340 uA at ss")
@@ -111,51 +112,62 @@ def sizes(tables):
         f"S-stage start on a falling q; L = 0.15 um cuts standby leakage "
         f"(between {off_p13:.1f} at 0.13 um and {off_p18:.1f} nA/um at 0.18 um, ff)")
     add("pcsa_core", "XP1 XP4", 1.0, 0.13, "q and qb precharge within 1 ns at ss")
-    add("pcsa_core", "XPS0 XPS1", 0.5, 0.13, "S-node precharge")
-    add("pcsa_core", "XIQN XIQBN", 0.5, 0.13, "q inverter, skewed for a high threshold")
-    add("pcsa_core", "XIQP XIQBP", 2.5, 0.13,
+    add("pcsa_core", "XPS0 XPS1", 0.25, 0.18,
+        "S-node precharge: the S pull-downs fight it until q and qb are back up, and it has all of precharge")
+    add("pcsa_core", "XIQN XIQBN", 0.4, 0.13, "q inverter, skewed for a high threshold")
+    add("pcsa_core", "XIQP XIQBP", 2.0, 0.13,
         "q inverter pull-up, five times the NMOS so q_inv rises early into the latch stack and N6")
     add("pcsa_core", "XIS0N XIS0C XIS1N XIS1C", 2 * MIN_N, 0.13, "S-node NOR with sen_b")
-    add("pcsa_core", "XIS0Q XIS0P XIS1Q XIS1P", 1.0, 0.13, "S-node NOR series pull-up")
-    add("pcsa_core", "XSENBN", 2.0, 0.13,
-        "SEN buffer first stage, skewed low so sen_b falls early on the slow edge of the shared SEN pin")
-    add("pcsa_core", "XSENBP", 0.8, 0.13, "SEN buffer first stage; its input load stays that of a 1/1.5 um inverter")
-    add("pcsa_core", "XSENN", 1.5, 0.13, "SEN buffer output pull-down: precharge starts with the 2 ns of SEN low to spare")
-    add("pcsa_core", "XSENP", 6.0, 0.13,
-        f"SEN buffer output pull-up: N1 and the precharge gates switch before RWL arrives; "
+    add("pcsa_core", "XIS0Q XIS0P XIS1Q XIS1P", 0.6, 0.13, "S-node NOR series pull-up, light on the S nodes")
+    add("pcsa_core", "XSENBN", 1.0, 0.13, "SEN buffer first stage, the column's SEN pin gate, skewed for the rise")
+    add("pcsa_core", "XSENBP", 0.5, 0.13, "SEN buffer first stage")
+    add("pcsa_core", "XSENN", 0.8, 0.13, "SEN buffer output pull-down: precharge starts with the 2 ns of SEN low to spare")
+    add("pcsa_core", "XSENP", 3.0, 0.13,
+        f"SEN buffer output pull-up into N1, the precharge gates and the decoder's four group gates; "
         f"{off_p13:.1f} nA/um off at ff")
     add("pcsa_core", "XLEBN XLEN", 2 * MIN_N, 0.13, "LE buffer, latch gates only")
     add("pcsa_core", "XLEBP", 0.5, 0.13, "LE buffer")
     add("pcsa_core", "XLEP", 0.5, 0.15, "LE buffer output, off in standby")
     add("pcsa_core", "XSETA XSETB XRSTA XRSTB", 2.5, 0.13,
         "latch set and reset stacks: two in series overpower the 1 um keeper PMOS at fs and -40 C")
-    add("pcsa_core", "XKP1 XKP2", 1.0, 0.13,
+    add("pcsa_core", "XKP1 XKP2", 0.8, 0.13,
         "latch keeper: completes the flip after a stack pulls the other side down, so it sets the latch delay")
     add("pcsa_core", "XKN1 XKN2", MIN_N, 0.13, "latch keeper")
     add("pcsa_core", "XOUTN", 1.0, 0.13, "DOUT driver into an inverter and 5 fF")
     add("pcsa_core", "XOUTP", 1.5, 0.13, "DOUT driver")
 
     #--- decoder
-    off_p20 = tables.value(FF, PMOS, 0.25, "off_na_per_um")
-    add("decoder", "XNI1 XNI2", 2 * MIN_N, 0.13, "address complement")
-    add("decoder", "XPI1 XPI2", 0.5, 0.18, "address complement, PMOS at L = 0.18 um for standby leakage")
-    add("decoder", "XN01 XN02 XN11 XN12 XN21 XN22 XN31 XN32", 4 * MIN_N, 0.13,
-        "predecode NAND stack, drives eight row selects")
-    add("decoder", "XP01 XP02 XP11 XP12 XP21 XP22 XP31 XP32", 0.8, 0.18,
-        "predecode NAND pull-up: a deselected row drops out within the 0.5 ns from address to WE at ss")
-    add("decoder", "XNS1 XNS2", 2 * MIN_N, 0.13, "row select NOR")
-    add("decoder", "XPS1 XPS2", 0.8, 0.18, "row select NOR series pull-up")
-    add("decoder", "XNR1", 1.0, 0.13, "read NAND, SEN input: kept small since SEN reaches all 16 rows")
-    add("decoder", "XNR2", 2.0, 0.13, "read NAND, select input, twice the SEN device so SEN sees the fast stack")
-    add("decoder", "XPR1", 0.4, 0.13, "read NAND pull-up on SEN")
-    add("decoder", "XPR2 XPW2", MIN_P, 0.13, "NAND pull-up on the row select")
-    add("decoder", "XPR3", 3.5, 0.20,
-        f"RWL driver: two read devices and 5 fF; L = 0.20 um for standby leakage ({off_p20:.1f} nA/um at L = 0.25 um)")
-    add("decoder", "XNR3", 0.5, 0.13, "RWL pull-down, off only in reads")
-    add("decoder", "XNW1 XNW2", 1.0, 0.13, "write NAND stack")
-    add("decoder", "XPW1", 0.4, 0.13, "write NAND pull-up on WE")
+    add("decoder", "XNP XNT", 0.2, 0.13, "address pin buffer: the pin sees one small gate")
+    add("decoder", "XPP XPT", 0.4, 0.15, "address pin buffer, PMOS at L = 0.15 um for standby leakage")
+    add("decoder", "XNA XNB", 0.2, 0.13, "predecode NOR: parallel NMOS deselect the old line fast")
+    add("decoder", "XPA XPB", 0.5, 0.13, "predecode NOR series pull-up, select has the 1 ns address setup")
+    add("decoder", "XNS XNG", 0.6, 0.13, "write group NAND stack")
+    add("decoder", "XPG XPS", MIN_P, 0.15, "write group NAND pull-up")
+    add("decoder", "XPL", 1.2, 0.13, "write group line driver into four row gates and 3 fF")
+    add("decoder", "XNL", 0.6, 0.13, "write group line pull-down")
+    add("decoder", "XNRS XNRG", 0.6, 0.13, "read group NAND stack, on the core's sen_buf")
+    add("decoder", "XPRG", MIN_P, 0.15, "read group NAND pull-up on the group select")
+    add("decoder", "XPRS", 0.4, 0.13, "read group NAND pull-up on the strobe: RWL falls soon after sen_buf")
+    add("decoder", "XPRL", 3.0, 0.13, "read group line: the supply of four RWL drivers, carries the selected RWL")
+    add("decoder", "XNRL", 0.5, 0.13, "read group line pull-down")
+    add("decoder", "XNR1 XNR2", 2 * MIN_N, 0.13, "row select NAND, static from the address")
+    add("decoder", "XPR1 XPR2", 0.2, 0.15, "row select NAND pull-up")
+    add("decoder", "XPR3", 1.6, 0.13,
+        "RWL pass from the read group line: two read devices and 5 fF; its source is low in standby, so no leakage")
+    add("decoder", "XNR3 XNR4", 2 * MIN_N, 0.13, "RWL pull-downs: deselected row, and any row outside a read")
+    add("decoder", "XNW1", 0.4, 0.13, "write NAND stack")
+    add("decoder", "XNW2", MIN_N * 2, 0.13, "write NAND stack, column-select device, light on the long column line")
+    add("decoder", "XPW1 XPW2", 0.2, 0.13, "write NAND pull-up")
     add("decoder", "XPW3", 3.0, 0.35, "WWL driver into the 10 um write select; L = 0.35 um, the write edge has time to spare")
     add("decoder", "XNW3", 1.0, 0.13, "WWL pull-down, holds 16 write selects off")
+
+    #--- input buffers
+    add("pinbuf", "XWN1 XDN1", 2 * MIN_N, 0.13, "pin gate")
+    add("pinbuf", "XWP1 XDP1", 0.5, 0.15, "pin gate, PMOS at L = 0.15 um for standby leakage")
+    add("pinbuf", "XWN2", 1.0, 0.13, "WE driver into the H-bridge and the four write group gates")
+    add("pinbuf", "XWP2", 2.0, 0.15, "WE driver")
+    add("pinbuf", "XDN2", 0.8, 0.13, "D driver into the H-bridge gates")
+    add("pinbuf", "XDP2", 1.5, 0.15, "D driver")
     return out
 
 

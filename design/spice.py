@@ -106,7 +106,7 @@ def inline(path, seen=()):
     return "\n".join(out)
 
 
-LEAVES = ("bitcell", "decoder", "hbridge", "pcsa_core")
+LEAVES = ("pinbuf", "bitcell", "decoder", "hbridge", "pcsa_core")
 
 
 def leaves(text):

@@ -5,9 +5,9 @@
 *--- address pin buffer: one gate at the pin ------------------------------------
 .subckt decoder_pin pin true comp vdd vss
 XPP   comp  pin   vdd  vdd  sg13_lv_pmos  w=0.40u  l=0.15u  ng=1
-XNP   comp  pin   vss  vss  sg13_lv_nmos  w=0.22u  l=0.13u  ng=1
+XNP   comp  pin   vss  vss  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1
 XPT   true  comp  vdd  vdd  sg13_lv_pmos  w=0.40u  l=0.15u  ng=1
-XNT   true  comp  vss  vss  sg13_lv_nmos  w=0.22u  l=0.13u  ng=1
+XNT   true  comp  vss  vss  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1
 .ends decoder_pin
 
 *--- 2-to-4 predecoder, active-high NOR outputs ---------------------------------
@@ -46,12 +46,12 @@ XNL   line   lineb   vss    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
 * The read group line is the supply of its four RWL drivers, so its
 * pull-up carries the selected wordline.
 .subckt decoder_read_group group strobe line lineb vdd vss
-XPG   lineb  group   vdd    vdd  sg13_lv_pmos  w=0.30u  l=0.15u  ng=1
-XPS   lineb  strobe  vdd    vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ng=1
-XNS   lineb  strobe  mid    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-XNG   mid    group   vss    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-XPL   line   lineb   vdd    vdd  sg13_lv_pmos  w=3.00u  l=0.13u  ng=2
-XNL   line   lineb   vss    vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
+XPRG  lineb  group   vdd    vdd  sg13_lv_pmos  w=0.30u  l=0.15u  ng=1
+XPRS  lineb  strobe  vdd    vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ng=1
+XNRS  lineb  strobe  mid    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
+XNRG  mid    group   vss    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
+XPRL  line   lineb   vdd    vdd  sg13_lv_pmos  w=3.00u  l=0.13u  ng=2
+XNRL  line   lineb   vss    vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
 .ends decoder_read_group
 
 *--- one row: read and write wordlines ------------------------------------------
@@ -60,8 +60,8 @@ XNL   line   lineb   vss    vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
 * row select
 * Static from the address, so the SEN path to RWL is the group strobe and
 * one pass device.
-XPR1  rselb  group   vdd  vdd  sg13_lv_pmos  w=0.22u  l=0.15u  ng=1
-XPR2  rselb  col     vdd  vdd  sg13_lv_pmos  w=0.22u  l=0.15u  ng=1
+XPR1  rselb  group   vdd  vdd  sg13_lv_pmos  w=0.20u  l=0.15u  ng=1
+XPR2  rselb  col     vdd  vdd  sg13_lv_pmos  w=0.20u  l=0.15u  ng=1
 XNR1  rselb  group   nr   vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 XNR2  nr     col     vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
@@ -75,8 +75,8 @@ XNR3  rwl    rselb   vss    vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 XNR4  rwl    rlineb  vss    vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
 * write gate
-XPW1  wwlb   wgroup  vdd  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  ng=1
-XPW2  wwlb   col     vdd  vdd  sg13_lv_pmos  w=0.22u  l=0.13u  ng=1
+XPW1  wwlb   wgroup  vdd  vdd  sg13_lv_pmos  w=0.20u  l=0.13u  ng=1
+XPW2  wwlb   col     vdd  vdd  sg13_lv_pmos  w=0.20u  l=0.13u  ng=1
 XNW1  wwlb   wgroup  nw   vss  sg13_lv_nmos  w=0.40u  l=0.13u  ng=1
 XNW2  nw     col     vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 

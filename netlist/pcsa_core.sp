@@ -26,8 +26,8 @@ XP1     q        sen_buf  VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 XP4     qb       sen_buf  VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 * The S nodes have all of precharge to rise, and until Q and QB are back
 * up their pull-downs fight these devices, so they are small.
-XPS0    s0       sen_buf  VDD      VDD  sg13_lv_pmos  w=0.22u  l=0.18u  ng=1
-XPS1    s1       sen_buf  VDD      VDD  sg13_lv_pmos  w=0.22u  l=0.18u  ng=1
+XPS0    s0       sen_buf  VDD      VDD  sg13_lv_pmos  w=0.25u  l=0.18u  ng=1
+XPS1    s1       sen_buf  VDD      VDD  sg13_lv_pmos  w=0.25u  l=0.18u  ng=1
 
 *--- first stage --------------------------------------------------------------
 * N2 and N3 are 1 um2 each for matching, at a W/L that leaves P2 and P3
@@ -58,8 +58,8 @@ XN4     s0_tail  s1       VSS      VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1
 XN5     s1_tail  s0       VSS      VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1
 
 *--- q and qb inverters -------------------------------------------------------
-* Ratioed for a high threshold, so q_inv rises early on a falling q. The qb
-* inverter is the matched dummy of the latch input.
+* Ratioed for a high threshold, so q_inv rises early on a falling q. Each
+* drives one S pull-down and one latch stack.
 XIQN    q_inv    q        VSS      VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
 XIQP    q_inv    q        VDD      VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1
 XIQBN   qb_inv   qb       VSS      VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
@@ -85,8 +85,8 @@ XSETB   set_n    qb_inv   VSS      VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
 XRSTA   hold_b   le_buf   reset_n  VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
 XRSTB   reset_n  q_inv    VSS      VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
 
-* Keeper pair. The PMOS completes each flip, so it is not made weak; the
-* 2.5 um stacks still win at fs and -40 C.
+* Keeper pair. The PMOS completes each flip, so it sets the latch delay;
+* at 0.8 um it fights the stacks less for a small cost in read time.
 XKP1    hold     hold_b   VDD      VDD  sg13_lv_pmos  w=0.8u   l=0.13u  ng=1
 XKN1    hold     hold_b   VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XKP2    hold_b   hold     VDD      VDD  sg13_lv_pmos  w=0.8u   l=0.13u  ng=1
