@@ -111,7 +111,8 @@ def sizes(tables):
     add("pcsa_core", "XP7 XP8", 2.0, 0.15,
         f"S-stage start on a falling q; L = 0.15 um cuts standby leakage "
         f"(between {off_p13:.1f} at 0.13 um and {off_p18:.1f} nA/um at 0.18 um, ff)")
-    add("pcsa_core", "XP1 XP4", 1.0, 0.13, "q and qb precharge within 1 ns at ss")
+    add("pcsa_core", "XP1 XP4", 1.5, 0.13,
+        "q and qb precharge: until q and qb are back up the S pull-downs fight the S precharge")
     add("pcsa_core", "XPS0 XPS1", 0.25, 0.18,
         "S-node precharge: the S pull-downs fight it until q and qb are back up, and it has all of precharge")
     add("pcsa_core", "XIQN XIQBN", 0.4, 0.13, "q inverter, skewed for a high threshold")

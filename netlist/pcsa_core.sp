@@ -22,8 +22,8 @@ XLEP    le_buf   le_b     VDD      VDD  sg13_lv_pmos  w=0.5u   l=0.15u  ng=1
 XN1     SL       sen_buf  VSS      VSS  sg13_lv_nmos  w=4u     l=0.13u  ng=2
 
 *--- precharge ----------------------------------------------------------------
-XP1     q        sen_buf  VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
-XP4     qb       sen_buf  VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
+XP1     q        sen_buf  VDD      VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ng=1
+XP4     qb       sen_buf  VDD      VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ng=1
 * The S nodes have all of precharge to rise, and until Q and QB are back
 * up their pull-downs fight these devices, so they are small.
 XPS0    s0       sen_buf  VDD      VDD  sg13_lv_pmos  w=0.25u  l=0.18u  ng=1

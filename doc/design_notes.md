@@ -248,3 +248,71 @@ S node must hold, which is set by the strike's own width and the
 regeneration of the S stage. The form is kept as it stands, because no
 limit rests on it. A better T_F would be the strike's duration above I_D,
 as in the recovery model, and has not been tried.
+
+## 19 The energy bench read the cheapest address change
+
+The energy bench read row 15 after row 13 and row 14 after row 15, so one
+or two address bits changed, and each measured window ended 0.5 ns before
+the next SEN rise, which put each address change into the window of the
+read before it. It drove SEN, the address and LE from kit buffers on the
+bench's own supply, so the charge into the SEN pin (about 35 fF across the
+sixteen row gates of the decoder), the address pins and LE was never
+counted. The bench now reads row 15 after row 0 and row 0 after row 15,
+every window runs from 0.1 ns before its own address change to 0.1 ns
+before the next one, and a 0 V source in series with every pin counts the
+charge that flows into the column from the bench's drivers. On the design
+of commit a48e90b the new bench gave 593 fJ at tt (extracted core; 495 fJ
+from VDD and 98 fJ into the pins), against the 477 fJ that the old bench
+had signed off (`signoff sim` of the new bench on that design's working
+tree, not committed).
+
+The energy came back in four steps, each a development run of `signoff
+sim` on an uncommitted working tree:
+
+| Step | Read energy at tt | Read time at ss |
+|---|---|---|
+| Design of commit a48e90b on the honest bench | 593 fJ (extracted) | 1.27 ns (extracted) |
+| Address buffered at the pin, SEN qualified at the four group lines, P5 and P6 at 8 um, smaller SEN buffer | 533 fJ (schematic) | |
+| SEN pin into the core alone, the decoder strobed from the core's sen_buf | 503 fJ (extracted) | 1.52 ns (extracted) |
+| Read group line as the supply of its four RWL drivers (note 20) | 524 fJ (extracted) | 1.40 ns (extracted) |
+| Trimmed decoder, NOR pull-ups and S precharge; P5 and P6 at 6 um; q inverters and latch keepers trimmed | 465 fJ (extracted) | 1.48 ns (extracted) |
+
+The extraction adds about 45 fJ to the schematic's figure, mostly the
+wiring on the S node, Q or QB, sen_b and sen_buf that switches in every
+read (12.3, 11.1, 8.8 and 5.7 fF).
+
+## 20 SEN at the group lines cost read time
+
+With SEN qualifying the four group lines, the first decoder reached RWL
+through a group NAND, an inverter, the row NAND and the RWL driver. At
+ss_1p08V_m40C RWL rose 350 ps after sen_buf and the read took 1.52 ns on
+the extracted core, above the 1.5 ns limit (a copy of the read bench that
+prints the inner nodes, `signoff sim` during development, not committed).
+The row select is now static from the address, and the read group line is
+the source of its four RWL pull-ups, so SEN reaches RWL through the group
+NAND, the group line driver and one pass device, which gave 1.40 ns. The
+trims of note 19 brought it back to 1.48 ns. Larger group devices gave
+1.43 ns for 16 fJ more a read, and a decoder strobe taken from the core's
+sen_b through its own inverter gave no gain (sen_b then carried the
+inverter and slowed by 20 ps), so neither was kept. The decoder now takes
+its strobe from the core's sen_buf, which also makes the selected RWL rise
+after the tail switch is on by construction.
+
+## 21 Precharge through the cell and the S-node fight
+
+RWL falls about two stages after sen_buf, so for 50 to 200 ps P1 precharges
+Q and BL while the selected cell still conducts. A SEN buffer in the
+column that let the core's SEN fall four stages late put RWL low before
+precharge and saved 8 fJ of P1's charge, but its delay chain and gate cost
+about 20 fJ, so it was dropped. In precharge the S pull-downs stay on until
+Q and QB are back up and fight the S precharge devices (104 uA for about
+0.4 ns with 0.5 um devices at tt). The devices are now 0.25/0.18 um, since
+the S nodes have the whole precharge to rise.
+
+## 22 A weaker latch keeper slowed the read of 0
+
+The keeper PMOS completes each flip of the output latch (note 14). At
+0.6 um it saved about 5 fJ a read but the read of 0, in which DOUT falls
+only once the keeper has lifted hold, took 1.51 ns at ss_1p08V_m40C
+(development run, extracted). The keepers are 0.8 um, which reads in
+1.48 ns.
