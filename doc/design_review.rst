@@ -5,8 +5,9 @@ CRESA design review of the column plan
 1 Scope
 =======
 
-The plan of the read column was reviewed twice before design work, and the first cut once after it landed. The
-first review worked concrete cases through the PCSA, the write path, the
+The plan of the read column was reviewed twice before design work, the
+first cut once after it landed, and the built specification and the plan
+of its later work once each. The first review worked concrete cases through the PCSA, the write path, the
 budgets and the test plan. The second review added four cases on standby,
 restore, write disturb and the S-node pull-ups. No limit of the
 specification was eased. Each finding below names the test or run that
@@ -66,14 +67,16 @@ design carries and the covering test or run.
        transistors' figure.
      - serious
      - The model adds the step to the bit-line level and the joint decay.
-     - Not built yet (model bench; listed in signoff/pending).
+     - model_agreement at every corner (model bench, command
+       model/bench.py); tests/test_model.py compares the model with an
+       ngspice run of a clamped node.
    * - R6
      - A planted slip on the restore device moves model and transistors
        together, so the agreement row cannot catch it.
      - serious
      - The slip cuts the restoring PMOS to a sixth and is judged on the
        model's own recovery row.
-     - Not built yet (model and its fault; listed in signoff/pending).
+     - [[fault]] restore_pmos fails the project row model_recovery.
    * - R7
      - The write select is a source follower for data 1, and an SL edge
        drives C_W dV/dt through every unselected strip.
@@ -112,7 +115,7 @@ design carries and the covering test or run.
      - minor
      - The logic bench injects all four coupling kinds, aggressor above
        and below.
-     - Not built yet (march self-test; listed in signoff/pending).
+     - logic_bench (tb/march_tb.sv); [[fault]] march_up fails it.
    * - R12
      - Recovery measured against a node's own pre-strike level hides an S
        node resting mid-rail.
@@ -248,3 +251,200 @@ table gives the sign-off figures of every row.
        the write mark.
      - logic_bench: tb/march_tb.sv counts every instant at which SEN and
        WE are high together as a failure (0 in `signoff run`, bench logic).
+
+5 Findings of the review of the built specification
+===================================================
+
+The built design was read block by block, its extraction net by net, and
+rerun with benches kept outside the project. The table uses the same
+columns. Findings whose part is not built yet say so and stand in
+signoff/pending. No S-stage topology was changed in answer to them (the
+S stage kept its devices and nets and only P5 and P6 were resized), so no
+new failure hunt of the S stage was needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The output latch flips with 22 fC on a hold node at ss, and a
+       150 fC strike on qb_inv just before LE falls captures the wrong bit.
+     - serious
+     - A DICE latch with a guard gate on DOUT.
+     - Not built yet; listed in signoff/pending (latch_hardening).
+   * - W2
+     - The energy row was met only on a one-bit address change, with the
+       pin charge from the bench's drivers left out and each address
+       change in the window of the read before it.
+     - serious
+     - benches/energy.sp reads row 15 after row 0 and row 0 after row 15,
+       each window holds its own address change, and a 0 V source in
+       series with every pin counts the charge into the column. Every pin
+       is one gate: the address is buffered in the decoder, SEN enters the
+       core alone, WE and D pass the pin buffers (netlist/pinbuf.sp).
+     - read_energy on the new bench; energy_blocks prints the split by
+       block and pin group on the same pattern (design note 19).
+   * - W3
+     - P5 and P6 at 24 um spent the energy margin on the 500 fC stretch.
+     - serious
+     - P5 and P6 at 6 um, sized for the 150 fC rows, with no topology
+       change; SEN strobes the four decoder group lines instead of the
+       sixteen rows; buffers, predecode and drivers trimmed (notes 19
+       to 22). strike_500fc, a stretch row, is missed and printed.
+     - read_energy, strike, strike2 and strike500 at every corner;
+       strike_one on the high S node (S1, data 0) holds 200 fC and flips
+       by 250 fC at ss, sf and fs.
+   * - W4
+     - P2 and P3 had 1.92 times the W/L of N2 and N3.
+     - serious
+     - N2 and N3 at 3.8/0.26 um (about 1 um2), so the W/L ratio is 2.1.
+       The drive-current ratio stays below 1 at every corner, because the
+       PMOS carries less current per W/L than the NMOS; it is printed.
+     - Project row restore_wl_ratio on the drive bench
+       (benches/drive_ratio.py), which also prints id_ratio at every
+       corner; tests/test_drive_ratio.py.
+   * - W5
+     - The critical-charge fit uses the sensing time as T_F.
+     - serious
+     - T_F as the S-stage flip time, Q_R fitted at five corners.
+     - Not built yet; listed in signoff/pending (model_qc).
+   * - W6
+     - The read error probability uses the tt offset at every corner, and
+       the offset, noise and S-node benches have no row.
+     - serious
+     - Each corner's own offset, rows on those benches.
+     - Not built yet; listed in signoff/pending (model_qc).
+   * - W7
+     - The flow is constrained at a 10 ns clock with no output delay, so
+       its slack rows are vacuous.
+     - serious
+     - Constraints at the column's cycle and timing parameters.
+     - Not built yet; listed in signoff/pending (logic_flow).
+   * - W8
+     - The datasheet's write-margin note at ss and 85 C gave a strip 3.8 ns
+       of a 4 ns pulse.
+     - minor
+     - The note now gives the charge that the timing bench delivers above
+       threshold at that crossing.
+     - The timing bench at ss_1p08V_m40C with temp = 85 and t_we = 4 and
+       2.5 ns (datasheet section 3).
+   * - W9
+     - The mismatch margin is a split at a fixed time.
+     - minor
+     - The mismatch bench also bisects the BLB load at which each sample's
+       decision flips and prints offset_ohm and margin_ohm.
+     - mismatch_decisions, 40 samples.
+   * - W10
+     - SEN and the predecode lines carry no wire load, and DOUT is loaded
+       by an ideal capacitor.
+     - minor
+     - The kit's cparasitic on the core's sen_buf run to the decoder
+       (4 fF), the column selects (8 fF), the group selects and group lines
+       (3 fF) and DOUT (5 fF); the ideal capacitors are gone from the
+       benches.
+     - Every bench of the whole column.
+   * - W11
+     - Document slips: the keeper size, the status section, the SEN pin
+       edge, and R5, R6 and R11 listed as not built.
+     - minor
+     - Mended in the datasheet and in this table.
+     - The datasheet and section 2 above.
+   * - W12
+     - The model's high-node recovery form was tuned on the compared
+       figure, and the ff bench of the high-node case errors.
+     - minor
+     - A second charge in the agreement.
+     - Not built yet; listed in signoff/pending (model_qc).
+   * - W13
+     - The logic bench always resets first; flow/run.sh uses a fixed
+       folder and two cores; document counts are off.
+     - minor
+     - A case without reset, signoff's run folder, one core.
+     - Not built yet; listed in signoff/pending (logic_flow).
+   * - W14
+     - The drawn wiring, not the devices, sets most of the offset.
+     - serious
+     - A redrawn core with rows on the Q-QB and S0-S1 wiring differences.
+     - Not built yet; listed in signoff/pending (layout_redraw).
+   * - W15
+     - The matching of the plan is not drawn.
+     - serious
+     - Common-centroid and interdigitated pairs with dummies.
+     - Not built yet; listed in signoff/pending (layout_redraw).
+   * - W16
+     - The layout script is a netlist-driven generator with a router.
+     - serious
+     - A short literal layout script.
+     - Not built yet; listed in signoff/pending (layout_redraw).
+   * - W17
+     - Layout details: unmatched risers and loads, empty tracks.
+     - minor
+     - Mended in the redrawn core.
+     - Not built yet; listed in signoff/pending (layout_redraw).
+
+6 Findings of the review of the plan's later work
+=================================================
+
+The plan of the hardened read path, the honest read energy, the hardened
+write path and the eight-column word was reviewed with short schematic
+slices. The table uses the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A DICE fed from a Q-side and an S-side input misses the read time.
+     - serious
+     - Two inputs of each pair that arrive together.
+     - Not built yet; listed in signoff/pending (latch_hardening). The
+       column now reads in 1.49 ns at ss, so the latch must win back
+       time (design note 20).
+   * - X2
+     - The honest energy was about 619 fJ, and a two-source DICE adds more.
+     - serious
+     - The pin, SEN and sizing changes of W2 and W3.
+     - read_energy on the honest bench and energy_blocks (design
+       note 19); the DICE's share is not built yet.
+   * - X3
+     - A write-path limit of 100 fC per strike lets two strikes flip a bit.
+     - serious
+     - No over-threshold charge into an idle strip under one strike.
+     - Not built yet; listed in signoff/pending (write_path).
+   * - X4
+     - A full write-path sweep would triple the CI time.
+     - serious
+     - A reduced slice at most 5 CPU-minutes a corner.
+     - Not built yet; listed in signoff/pending (write_path).
+   * - X5
+     - With a balanced SEN tree RWL arrives first at the nearest column.
+     - minor
+     - Check RWL after sen_buf there. In the column the decoder's strobe
+       is the core's sen_buf, so RWL follows it by construction.
+     - Not built yet for the word; listed in signoff/pending (word).
+   * - X6
+     - The DICE pairs to space are the same-value pairs.
+     - minor
+     - Spacing rows on those pairs.
+     - Not built yet; listed in signoff/pending (latch_hardening).
+   * - X7
+     - A latch-node strike moves the floating DOUT by about 0.3 V.
+     - minor
+     - A limit of 40 % of VDD on the excursion.
+     - Not built yet; listed in signoff/pending (latch_hardening).
+   * - X8
+     - A strike on the bridge's pull-up gate mid-pulse drops the write
+       ratio to 2.3 at ss.
+     - minor
+     - The ss corner at 85 C as a crossing.
+     - Not built yet; listed in signoff/pending (write_path).

@@ -71,3 +71,53 @@ def test_decoder_walks_all_addresses(tmp_path):
     assert figures["errors"] == 0
     assert figures["unselected_max_pct"] < 10
     assert figures["selected_min_pct"] > 90
+
+
+#--- energy bench measures on a stand-in column --------------------------------------
+
+def energy_deck(folder, address_falls_first=False):
+    """The energy bench with its column swapped for tests/cases/energy_standin.sp."""
+    text = (ROOT / "benches" / "energy.sp").read_text()
+    assert text.count(".include ../netlist/column.sp") == 1
+    text = text.replace(".include ../netlist/column.sp", f".include {ROOT / 'tests' / 'cases' / 'energy_standin.sp'}")
+    text = re.sub(r"(?m)^xload .*$", "", text)
+    if address_falls_first:
+        rising = "pwl(0 0 {ta1} 0 {ta1+0.1n} {vdd} {ta2} {vdd} {ta2+0.1n} 0)"
+        assert text.count(rising) == 1
+        text = text.replace(rising, "pwl(0 {vdd} {ta1} {vdd} {ta1+0.1n} 0 {ta2} 0 {ta2+0.1n} {vdd})")
+    deck = Path(folder) / "energy_standin.sp"
+    deck.write_text(text)
+    return deck
+
+
+# At 1.2 V: 1 uA for 6 ns is 7.2 fJ, and a 10 fF pin charged once is 14.4 fJ.
+# In the read of row 15 the four address pins, SEN and LE rise; in the read
+# of row 0 only SEN and LE do. The kit buffers' SEN and LE edges couple
+# about 4 fJ more into each window, so the four address pins are checked as
+# the difference between the windows.
+def test_energy_counts_rising_pins_and_the_supply(tmp_path):
+    body = spice.inline(energy_deck(tmp_path))
+    figures = spice.figures(spice.run(body, tmp_path, "energy_standin", {"corner": "tt"}, mtj=False))
+    assert figures["column_fj0"] == pytest.approx(7.2, rel=0.02)
+    assert figures["pin_fj0"] - figures["pin_fj1"] == pytest.approx(4 * 14.4, rel=0.05)
+    assert figures["pin_fj1"] == pytest.approx(2 * 14.4, rel=0.2)
+    assert figures["errors"] == 0
+    assert figures["fj_per_bit"] == pytest.approx(figures["fj0"])
+
+
+def test_energy_takes_the_larger_read_in_both_orders(tmp_path):
+    body = spice.inline(energy_deck(tmp_path, address_falls_first=True))
+    figures = spice.figures(spice.run(body, tmp_path, "energy_standin", {"corner": "tt"}, mtj=False))
+    assert figures["pin_fj1"] - figures["pin_fj0"] == pytest.approx(4 * 14.4, rel=0.05)
+    assert figures["pin_fj0"] == pytest.approx(2 * 14.4, rel=0.2)
+    assert figures["fj_per_bit"] == pytest.approx(figures["fj1"])
+    assert figures["fj_per_bit"] > figures["fj0"]
+
+
+def test_energy_without_the_column_fails(tmp_path):
+    text = energy_deck(tmp_path).read_text()
+    text = re.sub(r"(?m)^\.include .*energy_standin\.sp$", "", text)
+    deck = tmp_path / "energy_missing.sp"
+    deck.write_text(text)
+    with pytest.raises(spice.SpiceError):
+        spice.run(spice.inline(deck), tmp_path, "energy_missing", {"corner": "tt"}, mtj=False)
