@@ -131,7 +131,7 @@ def sizes(tables):
     add("pcsa_core", "XLEP", 0.5, 0.15, "LE buffer output, off in standby")
     add("pcsa_core", "XSETA XSETB XRSTA XRSTB", 2.5, 0.13,
         "latch set and reset stacks: two in series overpower the 1 um keeper PMOS at fs and -40 C")
-    add("pcsa_core", "XKP1 XKP2", 0.8, 0.13,
+    add("pcsa_core", "XKP1 XKP2", 1.0, 0.13,
         "latch keeper: completes the flip after a stack pulls the other side down, so it sets the latch delay")
     add("pcsa_core", "XKN1 XKN2", MIN_N, 0.13, "latch keeper")
     add("pcsa_core", "XOUTN", 1.0, 0.13, "DOUT driver into an inverter and 5 fF")
@@ -146,7 +146,7 @@ def sizes(tables):
     add("decoder", "XPG XPS", MIN_P, 0.15, "write group NAND pull-up")
     add("decoder", "XPL", 1.2, 0.13, "write group line driver into four row gates and 3 fF")
     add("decoder", "XNL", 0.6, 0.13, "write group line pull-down")
-    add("decoder", "XNRS XNRG", 0.6, 0.13, "read group NAND stack, on the core's sen_buf")
+    add("decoder", "XNRS XNRG", 0.8, 0.13, "read group NAND stack, on the core's sen_buf: it starts the RWL edge")
     add("decoder", "XPRG", MIN_P, 0.15, "read group NAND pull-up on the group select")
     add("decoder", "XPRS", 0.4, 0.13, "read group NAND pull-up on the strobe: RWL falls soon after sen_buf")
     add("decoder", "XPRL", 3.0, 0.13, "read group line: the supply of four RWL drivers, carries the selected RWL")

@@ -48,8 +48,8 @@ XNL   line   lineb   vss    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
 .subckt decoder_read_group group strobe line lineb vdd vss
 XPRG  lineb  group   vdd    vdd  sg13_lv_pmos  w=0.30u  l=0.15u  ng=1
 XPRS  lineb  strobe  vdd    vdd  sg13_lv_pmos  w=0.40u  l=0.13u  ng=1
-XNRS  lineb  strobe  mid    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
-XNRG  mid    group   vss    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
+XNRS  lineb  strobe  mid    vss  sg13_lv_nmos  w=0.80u  l=0.13u  ng=1
+XNRG  mid    group   vss    vss  sg13_lv_nmos  w=0.80u  l=0.13u  ng=1
 XPRL  line   lineb   vdd    vdd  sg13_lv_pmos  w=3.00u  l=0.13u  ng=2
 XNRL  line   lineb   vss    vss  sg13_lv_nmos  w=0.50u  l=0.13u  ng=1
 .ends decoder_read_group

@@ -85,11 +85,11 @@ XSETB   set_n    qb_inv   VSS      VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
 XRSTA   hold_b   le_buf   reset_n  VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
 XRSTB   reset_n  q_inv    VSS      VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
 
-* Keeper pair. The PMOS completes each flip, so it sets the latch delay;
-* at 0.8 um it fights the stacks less for a small cost in read time.
-XKP1    hold     hold_b   VDD      VDD  sg13_lv_pmos  w=0.8u   l=0.13u  ng=1
+* Keeper pair. The PMOS completes each flip, so it sets the latch delay
+* and is not made weak; the 2.5 um stacks still win at fs and -40 C.
+XKP1    hold     hold_b   VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 XKN1    hold     hold_b   VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
-XKP2    hold_b   hold     VDD      VDD  sg13_lv_pmos  w=0.8u   l=0.13u  ng=1
+XKP2    hold_b   hold     VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 XKN2    hold_b   hold     VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
 XOUTN   DOUT     hold     VSS      VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1

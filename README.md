@@ -8,21 +8,25 @@ S1, leave a struck node in high impedance while the others hold the state
 and pull it back. A static latch holds the result on DOUT.
 
 ```
- A[3:0] WE SEN --> decoder --- RWL[15:0] WWL[15:0] -->+---------------------+
-                                                      | 16 x bitcell 3T2MTJ |
- WE D ----------> hbridge ------ WBL --------------->|                     |
-                        +------- SL (read return) -->+--BL----BLB-----SL---+
-                                                         |      |      |
- SEN LE -------------------------------------------> pcsa_core (PCSA, tail N1,
-                                                     S precharge, latch) --> DOUT
+ A[3:0] ------------> decoder --- RWL[15:0] WWL[15:0] -->+---------------------+
+ WE D --> pinbuf --+    ^ sen_buf                        | 16 x bitcell 3T2MTJ |
+                   +--> hbridge ------ WBL ------------->|                     |
+                            +--------- SL (read return) ->+--BL----BLB-----SL---+
+                                                              |      |      |
+ SEN LE ------------------------------------------------> pcsa_core (PCSA, tail N1,
+                                                          S precharge, latch) --> DOUT
 ```
+
+Each input pin drives one gate. The core buffers SEN and hands sen_buf to
+the decoder, which strobes its four read group lines with it, so the
+selected RWL rises only after the tail switch is on.
 
 Every block is transistors on the kit's sg13_lv devices, except the MTJ,
 which is a Verilog-A bench model compiled with OpenVAF. The PCSA core is
 drawn by layout/pcsa_core.py from the kit's PCells; signoff/pcsa_core.toml
 judges its DRC, LVS and extraction, and every bench of signoff/cresa.toml
-simulates its extracted netlist, with the other blocks (bit cells, decoder,
-H-bridge) as schematics with estimated wire loads. The Python model
+simulates its extracted netlist, with the other blocks (pin buffers, bit
+cells, decoder, H-bridge) as schematics with estimated wire loads. The Python model
 (model/cresa.py) predicts the strike recovery, the critical charge and the
 read error from block runs at each corner, and a March C- self-test in
 SystemVerilog (rtl/march_bist.sv) is routed through the kit's stock
@@ -35,55 +39,58 @@ reviews in doc/design_review.rst.
 
 The table gives each row of the specification with its worst figure over
 the corners that the row covers, from the fresh-clone CI run (`bash
-.ci/run`, both configurations) at commit 05eb77f on 2026-12-24. Rows
+.ci/run`, both configurations) at commit c9d0ff9 on 2026-12-24. Rows
 marked "extracted core" simulate the drawn core's extraction (capacitance
 only) inside the schematic column. signoff prints such rows as met "on the
 schematic", because it names the cells of each bench that have no layout
-(the bit cells, decoder and H-bridge, which the specification does not
-ask to draw, and the bench's kit buffers). Rows still open are listed in
-signoff/pending.
+(the pin buffers, bit cells, decoder and H-bridge, which the specification
+does not ask to draw, and the bench's kit buffers). Parts not built yet
+are listed in signoff/pending.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | rw_typical: write, then read, 16 bits | 0 errors | 0 | tt_1p20V_25C | extracted core |
 | rw_every_corner | 0 errors | 0 | all five corners | extracted core |
-| read_time: SEN rise to valid DOUT | 1.5 ns | 1.27 ns | ss_1p08V_m40C | extracted core |
-| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 (split 138 to 263 mV) | 40 samples at tt | extracted core |
+| read_time: SEN rise to valid DOUT | 1.5 ns | 1.49 ns | ss_1p08V_m40C | extracted core |
+| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 (split 168 to 273 mV, offset -212 to +309 Ohm) | 40 samples at tt | extracted core |
 | strike_single: 150 fC on Q, QB, S0 or S1 | 0 errors | 0 | all five corners | extracted core |
-| strike_single_recovery | 1.0 ns | 0.64 ns | ss_1p08V_m40C | extracted core |
+| strike_single_recovery | 1.0 ns | 0.56 ns | ss_1p08V_m40C | extracted core |
 | strike_double: 100 fC on Q and QB | 0 errors | 0 | all five corners | extracted core |
-| strike_double_recovery | 1.5 ns | 0.56 ns | ss_1p08V_m40C | extracted core |
-| read_energy | 500 fJ | 477 fJ | tt_1p20V_25C | extracted core |
-| standby_leakage | 400 nA | 297 nA | ff_1p32V_85C | extracted core |
-| strike_500fc (stretch) | 0 errors | 0 | all five corners | extracted core |
-| read_energy_stretch (stretch) | 250 fJ | 477 fJ, missed | tt_1p20V_25C | extracted core |
-| write_disturb (project row) | 100 uA | 21 uA | ff_1p32V_85C | extracted core |
+| strike_double_recovery | 1.5 ns | 0.57 ns | ss_1p08V_m40C | extracted core |
+| read_energy: worst address transition, pins counted | 500 fJ | 466 fJ | tt_1p20V_25C | extracted core |
+| standby_leakage | 400 nA | 294 nA | ff_1p32V_85C | extracted core |
+| strike_500fc (stretch) | 0 errors | 2, missed | all five corners | extracted core |
+| read_energy_stretch (stretch) | 250 fJ | 466 fJ, missed | tt_1p20V_25C | extracted core |
+| write_disturb (project row) | 100 uA | 24 uA | fs_1p08V_m40C | extracted core |
 | sl_standby: SL level in standby (project row) | 10 mV | 0.045 mV | ff_1p32V_85C | extracted core |
+| restore_wl_ratio: P2, P3 against N2, N3 (project row) | at least 2 | 2.105 | all five corners | netlist of the extracted core |
 | core_decisions: core alone (pcsa_core.toml) | 0 errors | 0 | all five corners | extracted layout |
-| s0_qb_spacing, s1_q_spacing (pcsa_core.toml) | at least 1.62 um | 3.655 um | drawn core | layout |
-| s0_q_spacing, s1_qb_spacing (pcsa_core.toml) | at least 0.6 um | 0.870 um | drawn core | layout |
+| s0_qb_spacing, s1_q_spacing (pcsa_core.toml) | at least 1.62 um | 3.192 um | drawn core | layout |
+| s0_q_spacing, s1_qb_spacing (pcsa_core.toml) | at least 0.6 um | 0.950 um | drawn core | layout |
 | latchup_ties (LU.b), wide_metal_space (pcsa_core.toml) | 0 | 0 (farthest N+ 4.43 um from a tie) | drawn core | layout |
 | DRC and LVS of the drawn core | 0 errors, match | 0, match | pcsa_core | layout |
-| model_agreement: model against transistors, Q recovery after 150 fC | 20 % | 15.6 % | fs_1p08V_m40C | model, parameters from the extracted core |
-| model_recovery: the model's Q recovery (project row) | 1.0 ns | 0.564 ns | ss_1p08V_m40C | model, parameters from the extracted core |
+| model_agreement: model against transistors, Q recovery after 150 fC | 20 % | 16.1 % | ss_1p08V_m40C | model, parameters from the extracted core |
+| model_recovery: the model's Q recovery (project row) | 1.0 ns | 0.554 ns | ss_1p08V_m40C | model, parameters from the extracted core |
 | logic_bench: self-checking bench around the column model | 0 failures | 0 | Icarus | RTL |
 | logic_reset: reset test in Icarus | 0 unknown outputs | 0 | Icarus | RTL |
 | logic_setup_slack: routed, slow and fast, 5 % derate | at least 0 | 7.084 ns | ORFS slow and fast | routed layout |
 | logic_hold_slack | at least 0 | 0.182 ns | ORFS slow and fast | routed layout |
 | logic_routed: route violations | 0 | 0 | ORFS | routed layout |
 
-The same run found all five planted faults: a swapped keeper gate fails
-strike_single, a decoder with A1 tied low fails rw_typical, P2 drawn at a
-sixth of its width moves the model's recovery to 1.172 ns and fails
-model_recovery, a descending March element run upwards fails logic_bench
-with 240 escapes, and the S precharge devices drawn on each other's side
-fail s0_qb_spacing. It ended SIGNOFF PASS for both configurations, with
-signoff/pending empty. The whole run took about 17 minutes on 8 cores. The
-drawn core is 25.24 x 36.29 um (916 um2) with 83.9 fF of wiring.
+The read energy is taken on row 15 after row 0 and row 0 after row 15,
+with every address bit changing, each window holding its own address
+change, and the charge that the bench's drivers put into the pins counted
+with the column's own (datasheet, sections 4 and 5). The same run found
+all five planted faults: a swapped keeper gate fails strike_single, a
+decoder with A1 tied low fails rw_typical, P2 drawn at a sixth of its
+width fails model_recovery, a descending March element run upwards fails
+logic_bench, and the S precharge devices drawn on each other's side fail
+s0_qb_spacing. It ended SIGNOFF PASS for both configurations and took
+about 13 minutes on 8 cores. The drawn core is 25.24 x 33.29 um (840 um2).
 
 `make selftest` (the March engine on the transistor column through
-d_cosim at tt) and `make model` are not part of CI. Their last runs are
-given in the datasheet, sections 7 and 8.
+d_cosim at tt) and `make model` are not part of CI, and were last run on
+the column of commit 05eb77f (datasheet, sections 7 and 8).
 
 ## Set-up
 

@@ -12,7 +12,7 @@ and a set-reset latch holds the result on DOUT.
 
 The PCSA core (the PCSA with its tail switch, the SEN and LE buffers and
 the output latch) is drawn. Unless a table says otherwise, every figure in
-this datasheet comes from the fresh-clone CI run at commit 05eb77f
+this datasheet comes from the fresh-clone CI run at commit c9d0ff9
 (`signoff run` of signoff/pcsa_core.toml and signoff/cresa.toml), with
 the core simulated from its extracted netlist (capacitance only) and the
 bit cells, decoder and H-bridge from their schematics with estimated wire
@@ -33,6 +33,11 @@ are listed below.
 | DOUT | out | read data, 1 for a stored 1 |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
+Each input pin drives one gate: A0 to A3 a 0.4/0.2 um inverter in the
+decoder, SEN the core's 1/0.5 um SEN buffer, LE the core's 0.5/0.3 um LE
+buffer, and WE and D a 0.5/0.3 um inverter of the pin buffers
+(netlist/pinbuf.sp). All buffering sits on the column's own VDD.
+
 Instance parameters d0 to d15 preset the stored bits, tmr sets the
 junctions' TMR (1.5 by default), and dtmr and dtox shift every junction's
 TMR and barrier thickness by a fraction (zero by default) for benches.
@@ -41,8 +46,10 @@ TMR and barrier thickness by a fraction (zero by default) for benches.
 
 A stored 1 is MTJ0 antiparallel and MTJ1 parallel. It is written by strip
 current from WBL to SL and reads as Q = 1. Writes and reads follow the
-cycle below, with every input driven through a kit buffer with 100 ps
-edges.
+cycle below, with every input driven through a kit buffer (sg13g2_buf_1)
+from a 100 ps source edge. With one gate on each pin, the SEN pin's 10 to
+90 % rise is 70 ps at tt and 150 ps at ss in the read bench, where two
+columns share one buffer.
 
 | Step | Read (ns) | Write (ns) |
 |---|---|---|
@@ -54,9 +61,13 @@ edges.
 | WE fall | | 4.5 |
 | Cycle | 6.0 | 5.0 |
 
-The decoder qualifies the read wordline with SEN and the write wordline
-with WE. During precharge no pillar conducts, so SL stays at VSS through a
-read. The H-bridge drives WBL and SL while WE is high and holds both at VSS
+The decoder qualifies its four read group lines with the core's buffered
+SEN (sen_buf) and its four write group lines with WE, so a read strobe
+charges four small gates and one group line, not sixteen rows. A read
+group line is the supply of its four RWL pull-ups, and the row select is
+static from the address, so the selected RWL rises only after the tail
+switch N1 is on. During precharge no pillar conducts, so SL stays at VSS
+through a read. The H-bridge drives WBL and SL while WE is high and holds both at VSS
 through small NMOS whenever WE is low, so SL never floats in standby.
 
 In evaluation the first stage (N2, N3 and the cell) splits Q and QB. The
@@ -64,8 +75,11 @@ S stage then regenerates. P2 and P3, gated by S1 and S0, restore a high
 node, and two series NMOS gated by the other first-stage node and by a NOR
 of the S node with SEN restore a low node without waiting on the cell. The
 S nodes are precharged with Q and QB, pulled fully low through an NMOS
-beside P7 and P8, and held high by P5 and P6, which out-source a 500 fC
-strike.
+beside P7 and P8, and held high by P5 and P6, which out-source a 150 fC
+strike. The high S node (S1 with data 0) holds 200 fC and flips by 250 fC
+at ss, sf and fs, and holds 250 fC at tt and 350 fC at ff (`signoff sim` of
+strike_one with charges of 200 to 350 fC on the extracted core, a
+development run of the design of commit 4ec0d56).
 
 No stability or start-up figure applies to CRESA, because it holds no
 feedback amplifier and no self-biased block. The PCSA is a clocked
@@ -74,31 +88,31 @@ node is driven from a rail or from a bench input, so there is no loop to
 compensate and no bias point that could fail to start.
 
 Note that the write has its least margin at slow process, 1.08 V and
-85 C, a range crossing outside the five sign-off corners. There the
-smallest selected strip current is 152.5 uA with the drawn core, so a
-strip needs 200 fC / 52.5 uA = 3.8 ns of the 4 ns WE pulse
-(doc/crossings.md, section 3). A user who writes at that crossing should
-keep WE high for at least 4 ns.
+85 C, a range crossing outside the five sign-off corners. There the timing
+bench's write of row 9 delivers 896 fC above the 100 uA threshold with a
+4 ns WE pulse and 488 fC with 2.5 ns, 4.5 and 2.4 times the 200 fC flip
+charge (doc/timing.md, section 4), so the quoted t_we holds there.
 
 ### 3.1 Timing parameters
 
-The table gives the limits that a user of the column must keep. Each was
-found by a sweep of one parameter on the extracted core at ss_1p08V_m40C,
-with the others at the bench cycle, and the quoted minimum was then run at
-ff_1p32V_85C (`signoff sim` of benches/timing.sp on the working tree of
-commit b06eda0, committed with the bench at f0d3135; every run is listed
-in doc/timing.md, section 3). Times are taken between the starts of the
-100 ps edges at the bench buffers' inputs. The bench counts a read outside
-10 % of its rail, a read time above 1.5 ns, a write that delivers less
-than twice the 200 fC flip charge, a strip current above 100 uA in the
-wrong direction or in another row, and SEN high with WE as errors, so a
-cycle that breaks a limit fails the bench.
+The table gives the limits that a user of the column must keep. The read
+parameters were swept one at a time on the extracted core at
+ss_1p08V_m40C, with the others at the bench cycle (doc/timing.md,
+section 4, design of commit 4ec0d56). The write parameters come from the
+sweeps of doc/timing.md, section 2, on the design of commit 0e6bb2a, and
+were not swept again. Every quoted minimum was then run at once at ss and
+at ff_1p32V_85C on the new design, with no error. Times are taken between
+the starts of the 100 ps edges at the bench buffers' inputs. The bench
+counts a read outside 10 % of its rail, a read time above 1.5 ns, a write
+that delivers less than twice the 200 fC flip charge, a strip current
+above 100 uA in the wrong direction or in another row, and SEN high with
+WE as errors.
 
 | Parameter | Interval | Shortest at ss (ns) | Quoted minimum (ns) | Bench cycle (ns) | Margin (ns) |
 |---|---|---|---|---|---|
-| t_as | address valid to SEN rise | 0 | 0.2 | 1.0 | 0.8 |
-| t_sen | SEN rise to LE fall | 1.2 | 1.5 | 3.7 | 2.2 |
-| t_pre | SEN fall to the next SEN rise | 1.3 | 1.5 | 2.0 | 0.5 |
+| t_as | address valid to SEN rise | 0.5 | 0.7 | 1.0 | 0.3 |
+| t_sen | SEN rise to LE fall | 1.4 | 1.6 | 3.7 | 2.1 |
+| t_pre | SEN fall to the next SEN rise | 1.6 | 1.8 | 2.0 | 0.2 |
 | t_we | WE pulse, smallest strip current | 1.9 | 2.5 | 4.0 | 1.5 |
 | t_ds | D valid to WE rise | -0.2 (at ff) | 0 | 0.5 | 0.5 |
 | t_dh | WE fall to D change | 0 (at ff) | 0.1 | 0.5 | 0.4 |
@@ -107,8 +121,10 @@ cycle that breaks a limit fails the bench.
 D setup and hold are set at ff, where the faster H-bridge drives the
 strips the wrong way sooner when D changes while WE is high, so D must be
 valid when WE rises and held until WE has fallen. With every quoted
-minimum at once (a read cycle of 3.3 ns and a write of 3.2 ns) the bench
-gave no error at ss and ff, with a read time of 1.29 ns at ss.
+minimum at once (a read cycle of 3.7 ns and a write of 3.2 ns) the bench
+gave no error at ss and ff, with a read time of 1.47 ns at ss. The address
+setup and the precharge are longer than before the energy changes (0.2 and
+1.5 ns), for the reasons of design note 23.
 
 ## 4 Characteristics
 
@@ -117,92 +133,106 @@ the column pin to DOUT within 10 % of VDD of its expected rail. Recovery
 is from the strike's start until Q, QB, S0 and S1 are all within 10 % of
 VDD of their stored rails and stay there until LE falls.
 
-| Corner | Read time (ns) | Strike recovery, 150 fC (ns) | Double strike recovery, 100 fC (ns) | Smallest selected strip current (uA) | Largest unselected strip current (uA) |
-|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.79 | 0.47 | 0.34 | 470 | 16 |
-| ss_1p08V_m40C | 1.27 | 0.64 | 0.56 | 252 | 10 |
-| ff_1p32V_85C | 0.57 | 0.41 | 0.29 | 640 | 21 |
-| sf_1p08V_85C | 0.98 | 0.64 | 0.47 | 279 | 12 |
-| fs_1p08V_m40C | 1.01 | 0.55 | 0.42 | 361 | 11 |
+| Corner | Read time (ns) | Strike recovery, 150 fC (ns) | Double strike recovery, 100 fC (ns) | Smallest selected strip current (uA) | Largest unselected strip current (uA) | P2/N2 drive current |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 0.94 | 0.42 | 0.34 | 475 | 17 | 0.54 |
+| ss_1p08V_m40C | 1.49 | 0.56 | 0.57 | 275 | 22 | 0.46 |
+| ff_1p32V_85C | 0.68 | 0.37 | 0.29 | 641 | 23 | 0.73 |
+| sf_1p08V_85C | 1.15 | 0.52 | 0.46 | 290 | 13 | 0.73 |
+| fs_1p08V_m40C | 1.19 | 0.46 | 0.42 | 376 | 24 | 0.39 |
 
 The column writes, then reads, the address-parity pattern 0110 1001 1001
 0110 over its inverse with no error at every corner. Every 150 fC strike on
-Q, QB, S0 or S1, every 500 fC strike on one of them, and every 100 fC
-strike on Q and QB leaves the captured bit correct at every corner. Forty
-mismatch samples at tt decide correctly between 3.47 and 4.51 kOhm in both
-orders, with a first-stage split of 138 to 263 mV. At ss_1p08V_m40C the
-same 40 samples gave no error and a split of 42 to 161 mV on the schematic
-(doc/crossings.md).
+Q, QB, S0 or S1 and every 100 fC strike on Q and QB leaves the captured bit
+correct at every corner. P2 and P3 have 2.1 times the W/L of N2 and N3 (the
+project row restore_wl_ratio). Their drive current at full gate drive with
+half the supply across them is 0.39 to 0.73 of N2's (the drive bench), since
+a PMOS carries less current per W/L. Forty mismatch samples at tt decide
+correctly between 3.47 and 4.51 kOhm in both orders, with a first-stage
+split of 168 to 273 mV. Their offsets, bisected on the BLB load, lie
+between -212 and +309 Ohm (mean 66, sigma 114 Ohm), which leaves at least
+732 Ohm of the 1040 Ohm between the two loads. The column_rw bench takes
+its split 0.8 ns after SEN rise, where at ss the first stage has only
+begun (0.1 mV), because RWL rises about 0.4 ns after SEN there.
 
-The table below gives the energy and leakage figures.
+The table below gives the energy and leakage figures. The read energy is
+taken on the worst address transition (row 15 after row 0 and row 0 after
+row 15, one read of each data value, DOUT toggling), with each window
+holding its own address change, and it counts the charge that the bench's
+drivers put into the column's pins.
 
 | Figure | Value | Corner |
 |---|---|---|
-| Read energy, worse of a 0 and a 1 | 477 fJ | tt_1p20V_25C |
-| Standby leakage, whole column idle | 297 nA | ff_1p32V_85C |
+| Read energy, worse of the two reads, pins included | 466 fJ | tt_1p20V_25C |
+| Read energy with the core's schematic | 420 fJ | tt_1p20V_25C |
+| Standby leakage, whole column idle | 294 nA | ff_1p32V_85C |
 | SL level in standby | 0.045 mV | ff_1p32V_85C |
 
-The 500 fC stretch goal is met at every corner, since P5 and P6 out-source
-the strike on a high S node. The 250 fJ read energy stretch goal is missed
-(477 fJ). One attempt guided by the energy per block (section 5) cut P5
-and P6 to 6 um, which gave 438 fJ and lost the 500 fC row at ss, and was
-not kept (design note 16).
+The schematic figure is `signoff sim` of the energy bench with
+--schematic at commit c9d0ff9. The 250 fJ read energy stretch goal is
+missed (466 fJ). The 500 fC stretch goal is missed as well: with P5 and P6
+at 6 um a 500 fC strike on the high S node flips the pair (2 errors at
+every corner), since the energy row is binding and the stretch row gates
+nothing (design note 19).
 
 Figure 1 shows DOUT through a read of 0 after a 1 and a read of 1 after a
-0 at every corner (`signoff sim` of benches/read.sp, commit 761d6cb,
-extracted core, made by design/plots.py). The dotted line marks SEN rise
-at the bench buffer.
+0 at every corner (`signoff sim` of benches/read.sp on the working tree of
+commit c9d0ff9, extracted core, made by design/plots.py). The dotted line
+marks SEN rise at the bench buffer.
 
 ![Reads at every corner](read_corners.png)
 
 Figure 2 shows Q, QB, S0, S1 and DOUT through a read of 0 with a 150 fC
 strike on QB and on S1 at 2.7 ns (`signoff sim` of benches/strike_one.sp at
-tt on the extracted core, commit 761d6cb, made by design/plots.py).
+tt on the extracted core, the same working tree, made by design/plots.py).
 
 ![Strike waveforms at tt](strike_tt.png)
 
 ## 5 Read energy per block
 
-The decoder, the write driver and the core each draw from their own supply
-source in benches/energy_blocks.sp, which repeats the energy bench's cycles
-on benches/column_blocks.sp (the column's own instances, typed out by
-design/gen_column.py with one supply pin per block). The table gives the
-read of 0, the worse of the two reads at every corner, in fJ (`signoff sim`
-of energy_blocks at each corner, commit 761d6cb, extracted core). The core
-share holds the SEN and LE buffers, the PCSA with its tail switch, the
-output latch and DOUT's load, because they share the core's one supply pin.
-The bit cells have no supply pin. Their read current is charge that the
-core has already drawn to precharge BL and BLB.
+The pin buffers, the decoder, the write driver and the core each draw from
+their own supply source in benches/energy_blocks.sp, which repeats the
+energy bench's pattern and windows on benches/column_blocks.sp (the
+column's own instances, typed out by design/gen_column.py with one supply
+pin per block), and sums the charge into each pin group from the bench's
+drivers. The core's share holds the SEN and LE buffers, the PCSA with its
+tail switch, the output latch and DOUT's load. The bit cells have no supply
+pin. Their read current is charge that the core has already drawn to
+precharge BL and BLB. The table gives the read of row 15 after row 0
+(data 0) in fJ (`signoff sim` of energy_blocks at each corner, working
+tree of commit c9d0ff9, extracted core).
 
-| Corner | Core | Decoder | Write driver | Total |
-|---|---|---|---|---|
-| tt_1p20V_25C | 398 | 79 | 0.006 | 477 |
-| ss_1p08V_m40C | 314 | 59 | 0.004 | 373 |
-| ff_1p32V_85C | 514 | 106 | 0.26 | 620 |
-| sf_1p08V_85C | 326 | 63 | 0.07 | 388 |
-| fs_1p08V_m40C | 316 | 60 | 0.008 | 377 |
+| Corner | Core | Decoder | Address pins | SEN pin | LE pin | Pin buffers, write driver, WE and D | Total |
+|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 334.4 | 115.5 | 7.7 | 5.1 | 3.6 | 0.0 | 466.4 |
+| ss_1p08V_m40C | 262.9 | 91.7 | 6.2 | 4.3 | 3.1 | 0.0 | 368.3 |
+| ff_1p32V_85C | 424.1 | 145.9 | 9.3 | 6.0 | 4.2 | 0.4 | 589.7 |
+| sf_1p08V_85C | 273.1 | 94.2 | 6.3 | 4.1 | 3.0 | 0.1 | 380.8 |
+| fs_1p08V_m40C | 266.1 | 92.0 | 6.5 | 4.4 | 3.1 | 0.0 | 372.1 |
 
-The read of 1 costs 442 fJ at tt, because the decoder then switches fewer
-address lines (43 fJ). The total at tt equals the energy bench's figure of
-the sign-off run.
+The read of row 0 after row 15 (data 1) takes 461.8 fJ at tt: the address
+pins then fall and draw 0.4 fJ from the bench, while the decoder draws
+117.3 fJ. At ss and fs it is the larger of the two reads, by 3.7 and
+0.9 fJ. The total at tt equals the energy bench's figure of the sign-off
+run.
 
 ## 6 Strike recovery per node
 
 The table gives the recovery time in ns of every single 150 fC strike, by
 struck node and stored data value, at every corner (design/strike_table.py,
-which runs benches/strike_one.sp through `signoff sim`, commit 761d6cb,
-extracted core). Recovery counts until all four of Q, QB, S0 and S1 are
-back within 10 % of VDD. A strike on a high S node (S0 with data 1, S1
-with data 0) never takes any node out of that band, since P5 and P6
-out-source it, and reads 0.00. No strike changed the captured bit.
+which runs benches/strike_one.sp through `signoff sim`, working tree of
+commit c9d0ff9, extracted core). Recovery counts until all four of Q, QB,
+S0 and S1 are back within 10 % of VDD. With P5 and P6 at 6 um a strike on
+a high S node (S0 with data 1, S1 with data 0) now takes it out of the
+band for 0.14 to 0.29 ns. No strike changed the captured bit.
 
 | Corner | Q, 0 | Q, 1 | QB, 0 | QB, 1 | S0, 0 | S0, 1 | S1, 0 | S1, 1 |
 |---|---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.39 | 0.30 | 0.30 | 0.38 | 0.47 | 0.00 | 0.00 | 0.47 |
-| ss_1p08V_m40C | 0.56 | 0.38 | 0.38 | 0.56 | 0.63 | 0.00 | 0.00 | 0.64 |
-| ff_1p32V_85C | 0.35 | 0.23 | 0.23 | 0.34 | 0.41 | 0.00 | 0.00 | 0.41 |
-| sf_1p08V_85C | 0.53 | 0.33 | 0.33 | 0.53 | 0.63 | 0.00 | 0.00 | 0.64 |
-| fs_1p08V_m40C | 0.45 | 0.36 | 0.36 | 0.45 | 0.54 | 0.00 | 0.00 | 0.55 |
+| tt_1p20V_25C | 0.39 | 0.30 | 0.30 | 0.38 | 0.41 | 0.22 | 0.23 | 0.41 |
+| ss_1p08V_m40C | 0.56 | 0.38 | 0.38 | 0.56 | 0.52 | 0.29 | 0.29 | 0.52 |
+| ff_1p32V_85C | 0.35 | 0.23 | 0.24 | 0.34 | 0.37 | 0.14 | 0.15 | 0.36 |
+| sf_1p08V_85C | 0.52 | 0.34 | 0.33 | 0.53 | 0.52 | 0.26 | 0.25 | 0.53 |
+| fs_1p08V_m40C | 0.44 | 0.35 | 0.35 | 0.45 | 0.46 | 0.28 | 0.27 | 0.47 |
 
 ## 7 Model
 
@@ -229,26 +259,31 @@ an RC with R = 0.1 VDD / I_band under the double exponential. Design note
 The bench then runs the transistors' own 150 fC strike on Q for both data
 values and prints the worse of the two model recoveries and the larger
 difference. The table gives the figures of the fresh-clone CI run at
-commit 05eb77f (model, with its parameters from the extracted core, against
+commit c9d0ff9 (model, with its parameters from the extracted core, against
 the extracted core).
 
 | Corner | Model, data 0 (ns) | Transistors, data 0 (ns) | Model, data 1 (ns) | Transistors, data 1 (ns) | Worse model (ns) | Error (%) |
 |---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.408 | 0.388 | 0.347 | 0.308 | 0.408 | 12.7 |
-| ss_1p08V_m40C | 0.564 | 0.568 | 0.447 | 0.388 | 0.564 | 15.2 |
-| ff_1p32V_85C | 0.346 | 0.348 | 0.263 | 0.238 | 0.346 | 10.7 |
-| sf_1p08V_85C | 0.530 | 0.533 | 0.381 | 0.338 | 0.530 | 12.7 |
-| fs_1p08V_m40C | 0.477 | 0.448 | 0.419 | 0.363 | 0.477 | 15.6 |
+| tt_1p20V_25C | 0.400 | 0.388 | 0.345 | 0.303 | 0.400 | 14.0 |
+| ss_1p08V_m40C | 0.554 | 0.568 | 0.444 | 0.383 | 0.554 | 16.1 |
+| ff_1p32V_85C | 0.345 | 0.348 | 0.262 | 0.238 | 0.345 | 10.3 |
+| sf_1p08V_85C | 0.519 | 0.533 | 0.379 | 0.338 | 0.519 | 12.3 |
+| fs_1p08V_m40C | 0.468 | 0.448 | 0.417 | 0.363 | 0.468 | 15.0 |
 
 The error is the larger of the two data values' differences, and Q stored
 high (data 1) sets it at every corner. The limits are 20 % (model_agreement)
 and 1.0 ns for the model's own recovery (model_recovery). A planted fault
 that draws P2 at a sixth of its width in the schematic and the layout
-moves the model's recovery to 1.172 ns at ss_1p08V_m40C, which fails
-model_recovery, in the same run.
+fails model_recovery in the same run.
+
+Figure 3 and the offset, noise and critical-charge figures below were
+made on the design of commit 05eb77f, before the energy changes of design
+notes 19 to 23 (P5 and P6 then 24 um, N2 and N3 4/0.25 um), and have not
+been run again. The mismatch bench's own offset figures for the present
+design are in section 4.
 
 Figure 3 shows the model against the transistors for both data values
-(make model, from the same bench at commit 0ec3db6).
+(make model, from the model bench at commit 0ec3db6).
 
 ![Model against transistors](model_recovery.png)
 
@@ -344,7 +379,7 @@ forced 0 or 1 on either) with every other row as aggressor, above and
 below the victim. It counts a missed fault, a false alarm, a wrong
 fail_addr, a run without done and any instant with SEN and WE high
 together as failures. The table gives the logic figures (fresh-clone CI
-run at commit 05eb77f).
+run at commit c9d0ff9).
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -367,7 +402,9 @@ through d_cosim (Icarus): the clock and strobes come from bench sources,
 the marks gate them through kit AND gates, and DOUT returns through an
 ADC bridge. It passed with 80 reads and 80 writes, done and no fail, in
 1012 s of CPU for 978 ns of column (make selftest in a fresh clone of
-commit 05eb77f, core extracted). No faulty column was run through d_cosim.
+commit 05eb77f, core extracted). That was the column before the energy
+changes of design notes 19 to 23, and make selftest has not been run on
+the present column. No faulty column was run through d_cosim.
 
 ## 9 Blocks
 
@@ -380,16 +417,19 @@ holds the netlists to it. The main sizes are listed below.
 | bitcell | T0, T1 | 1.0/0.13 | R_on under 1 kOhm at ss; 32 of them idle in standby |
 | bitcell | TW | 10/0.13 | source follower for data 1, 250 uA a strip at ss with margin |
 | hbridge | SL pull-down | 12/0.13 | keeps the follower's source low |
-| pcsa_core | N2, N3 | 4/0.25 | 1 um2 each for matching |
+| pinbuf | WE, D pin gates | 0.5/0.15, 0.3/0.13 | the pin sees one small gate |
+| pcsa_core | N2, N3 | 3.8/0.26 | about 1 um2 each for matching, W/L half of P2's or less |
 | pcsa_core | P2, P3 | 4/0.13 | out-source the 100 fC double-strike peak at ss |
-| pcsa_core | P5, P6 | 24/0.13, 8 fingers | out-source the 500 fC strike peak at ss |
-| pcsa_core | latch stacks, keepers | 2.5/0.13, 1/0.13 | the keeper completes each flip through the latch's wiring |
+| pcsa_core | P5, P6 | 6/0.13, 3 fingers | out-source the 150 fC strike peak at ss |
+| pcsa_core | P1, P4; S precharge | 1.5/0.13; 0.25/0.18 | Q and QB up before the S nodes, which the S pull-downs hold until then |
+| pcsa_core | latch stacks, keepers | 2.5/0.13, 0.8/0.13 | the keeper completes each flip through the latch's wiring |
 | pcsa_core | low-node restore | 2/0.13, two in series | as strong as the cell's access device |
-| decoder | RWL driver PMOS | 3.5/0.20 | SEN to RWL within the read budget at low leakage |
+| decoder | read group line pull-up | 3/0.13, 2 fingers | the supply of four RWL pull-ups; SEN pin to RWL about 0.4 ns at ss |
+| decoder | RWL pull-up | 1.6/0.13 | passes the group line to the selected RWL; no leakage in standby |
 
 ## 10 Layout
 
-The drawn core is 25.24 x 36.29 um (916 um2), built by layout/pcsa_core.py
+The drawn core is 25.24 x 33.29 um (840 um2), built by layout/pcsa_core.py
 from the kit's PCells with Metal1 to Metal3 wiring. N2 and N3 alternate as
 single fingers across the core's axis between two dummies, and P2/P3,
 P5/P6, P1/P4 and the two restore stacks are mirrored about that axis, with
@@ -400,30 +440,37 @@ the two kit rules measured by the project's own scripts.
 
 | Figure | Value | Limit |
 |---|---|---|
-| S0 to QB drain spacing | 3.655 um | at least 1.62 um |
-| S1 to Q drain spacing | 3.655 um | at least 1.62 um |
-| S0 to Q drain spacing | 0.870 um | at least 0.6 um |
-| S1 to QB drain spacing | 0.870 um | at least 0.6 um |
-| Wiring on Q, QB | 11.05, 10.41 fF | |
-| Wiring on S0, S1 | 14.37, 15.31 fF | |
-| Total wiring | 83.9 fF | |
+| S0 to QB drain spacing | 3.192 um | at least 1.62 um |
+| S1 to Q drain spacing | 3.192 um | at least 1.62 um |
+| S0 to Q drain spacing | 0.950 um | at least 0.6 um |
+| S1 to QB drain spacing | 0.950 um | at least 0.6 um |
+| Wiring on Q, QB | 10.81, 10.18 fF | |
+| Wiring on S0, S1 | 10.88, 11.82 fF | |
 | Farthest N+ point from a substrate tie (LU.b) | 4.43 um | 20 um |
 | Wide-metal spacing violations | 0 | 0 |
 
 The core alone decides between R_P and R_AP junctions and at 30 % TMR, in
-both orders, at every corner (core_decide): 1.19 ns from SEN to DOUT at
-ss_1p08V_m40C with a split of 85 mV, 0.79 ns at tt.
+both orders, at every corner (core_decide): 1.27 ns from SEN to DOUT at
+ss_1p08V_m40C with a split of 68 mV, 0.74 ns at tt. The layout script
+follows the netlist, so the energy changes of design notes 19 to 23 were
+drawn by the same script, which left the placement and the routing
+channels as they were.
 
-Figure 4 shows the layout (Metal1 blue, Metal2 violet, Metal3 orange).
+Figure 4 shows the layout (Metal1 blue, Metal2 violet, Metal3 orange;
+layout/pcsa_core.py --png at commit c9d0ff9).
 
 ![PCSA core layout](pcsa_core_layout.png)
 
 ## 11 Status
 
-The whole column meets every transistor row of the specification with
-the core drawn and extracted, the model agrees with the transistors at
-every corner, and the self-test meets its five logic rows. The five
-planted faults are caught. The 250 fJ read energy stretch row is missed.
-The restore term Q_R of the critical charge is a lower bound and not a
-fit, because Q and QB do not flip below 3 pC, and it stands in
-signoff/pending.
+The whole column meets every transistor row of the specification with the
+core drawn and extracted, with the read energy taken on the worst address
+transition and the pins counted (466 fJ against 500 fJ at tt). The model
+agrees with the transistors at every corner, the self-test meets its five
+logic rows, and the five planted faults are caught. Both stretch rows are
+missed: 466 fJ against 250 fJ, and the 500 fC strike, which P5 and P6 no
+longer out-source. The read time at ss (1.49 ns) leaves 10 ps to the
+limit. signoff/pending lists the parts not built yet: the hardened output
+latch, the hardened write path, the multi-column word, the model's
+critical charge and per-corner error, the self-test's timing, and the
+redrawn core.

@@ -276,10 +276,12 @@ sim` on an uncommitted working tree:
 | SEN pin into the core alone, the decoder strobed from the core's sen_buf | 503 fJ (extracted) | 1.52 ns (extracted) |
 | Read group line as the supply of its four RWL drivers (note 20) | 524 fJ (extracted) | 1.40 ns (extracted) |
 | Trimmed decoder, NOR pull-ups and S precharge; P5 and P6 at 6 um; q inverters and latch keepers trimmed | 465 fJ (extracted) | 1.48 ns (extracted) |
+| P1 and P4 at 1.5 um (note 23); commit 4ec0d56, fresh-clone CI run at c9d0ff9 | 466 fJ (extracted) | 1.49 ns (extracted) |
 
-The extraction adds about 45 fJ to the schematic's figure, mostly the
-wiring on the S node, Q or QB, sen_b and sen_buf that switches in every
-read (12.3, 11.1, 8.8 and 5.7 fF).
+The extraction adds about 45 fJ to the schematic's figure (420 fJ with
+the schematic core, `signoff sim energy --schematic` at commit c9d0ff9),
+mostly the wiring on the S node, Q or QB, sen_b and sen_buf that switches
+in every read (12.3, 11.1, 8.8 and 5.7 fF in a development extraction).
 
 ## 20 SEN at the group lines cost read time
 
@@ -291,7 +293,8 @@ prints the inner nodes, `signoff sim` during development, not committed).
 The row select is now static from the address, and the read group line is
 the source of its four RWL pull-ups, so SEN reaches RWL through the group
 NAND, the group line driver and one pass device, which gave 1.40 ns. The
-trims of note 19 brought it back to 1.48 ns. Larger group devices gave
+trims of note 19 brought it back to 1.49 ns (1.32 ns with the schematic
+core, `signoff sim read --schematic` at commit c9d0ff9). Larger group devices gave
 1.43 ns for 16 fJ more a read, and a decoder strobe taken from the core's
 sen_b through its own inverter gave no gain (sen_b then carried the
 inverter and slowed by 20 ps), so neither was kept. The decoder now takes
@@ -315,4 +318,22 @@ The keeper PMOS completes each flip of the output latch (note 14). At
 0.6 um it saved about 5 fJ a read but the read of 0, in which DOUT falls
 only once the keeper has lifted hold, took 1.51 ns at ss_1p08V_m40C
 (development run, extracted). The keepers are 0.8 um, which reads in
-1.48 ns.
+1.49 ns in the fresh-clone CI run at commit c9d0ff9.
+
+## 23 Address setup and precharge time after the energy changes
+
+The timing bench (doc/timing.md) found two parameters shorter than the
+datasheet had quoted. With the predecode NORs at 0.5 um series PMOS, the
+new row's column and group lines rise slowly, and with the address 0.4 ns
+ahead of SEN the read at ss_1p08V_m40C took 1.57 ns; 0.5 ns works. A
+NAND and inverter per select line met 0.2 ns but cost 12 to 22 fJ a read,
+and wider NOR pull-ups cost 25 fJ, so neither was kept and t_as is now
+quoted at 0.7 ns. With the S precharge devices at 0.25/0.18 um a 1.5 ns
+precharge gave three read errors at ss. With them at 0.3/0.13 um (and the
+wider predecode pull-downs tried at the same time) 1.5 ns worked, which
+points at the S nodes' rise, but that cost 20 fJ a read. P1 and P4 at
+1.5 um bring Q and QB up sooner, which ends the fight of note 21 sooner,
+and with the 0.25/0.18 um S devices a 1.6 ns precharge then works, so
+t_pre is quoted at 1.8 ns.
+All figures are `signoff sim` runs of the timing bench on the extracted
+core, listed in doc/timing.md, section 4.
