@@ -408,8 +408,8 @@ slices. The table uses the same columns.
      - serious
      - Two inputs of each pair that arrive together.
      - Not built yet; listed in signoff/pending (latch_hardening). The
-       column now reads in 1.49 ns at ss, so the latch must win back
-       time (design note 20).
+       column now reads in 1.44 ns at ss (1.49 ns with junction spread
+       at crossing 5), so the latch must win back time (design note 20).
    * - X2
      - The honest energy was about 619 fJ, and a two-source DICE adds more.
      - serious

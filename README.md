@@ -39,7 +39,7 @@ reviews in doc/design_review.rst.
 
 The table gives each row of the specification with its worst figure over
 the corners that the row covers, from the fresh-clone CI run (`bash
-.ci/run`, both configurations) at commit c9d0ff9 on 2026-12-24. Rows
+.ci/run`, both configurations) at commit b1ac190 on 2026-12-24. Rows
 marked "extracted core" simulate the drawn core's extraction (capacitance
 only) inside the schematic column. signoff prints such rows as met "on the
 schematic", because it names the cells of each bench that have no layout
@@ -51,16 +51,16 @@ are listed in signoff/pending.
 |---|---|---|---|---|
 | rw_typical: write, then read, 16 bits | 0 errors | 0 | tt_1p20V_25C | extracted core |
 | rw_every_corner | 0 errors | 0 | all five corners | extracted core |
-| read_time: SEN rise to valid DOUT | 1.5 ns | 1.49 ns | ss_1p08V_m40C | extracted core |
-| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 (split 168 to 273 mV, offset -212 to +309 Ohm) | 40 samples at tt | extracted core |
+| read_time: SEN rise to valid DOUT | 1.5 ns | 1.44 ns | ss_1p08V_m40C | extracted core |
+| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 (split 168 to 273 mV, offset -204 to +299 Ohm) | 40 samples at tt | extracted core |
 | strike_single: 150 fC on Q, QB, S0 or S1 | 0 errors | 0 | all five corners | extracted core |
 | strike_single_recovery | 1.0 ns | 0.56 ns | ss_1p08V_m40C | extracted core |
 | strike_double: 100 fC on Q and QB | 0 errors | 0 | all five corners | extracted core |
 | strike_double_recovery | 1.5 ns | 0.57 ns | ss_1p08V_m40C | extracted core |
-| read_energy: worst address transition, pins counted | 500 fJ | 466 fJ | tt_1p20V_25C | extracted core |
-| standby_leakage | 400 nA | 294 nA | ff_1p32V_85C | extracted core |
+| read_energy: worst address transition, pins counted | 500 fJ | 473 fJ | tt_1p20V_25C | extracted core |
+| standby_leakage | 400 nA | 295 nA | ff_1p32V_85C | extracted core |
 | strike_500fc (stretch) | 0 errors | 2, missed | all five corners | extracted core |
-| read_energy_stretch (stretch) | 250 fJ | 466 fJ, missed | tt_1p20V_25C | extracted core |
+| read_energy_stretch (stretch) | 250 fJ | 473 fJ, missed | tt_1p20V_25C | extracted core |
 | write_disturb (project row) | 100 uA | 24 uA | fs_1p08V_m40C | extracted core |
 | sl_standby: SL level in standby (project row) | 10 mV | 0.045 mV | ff_1p32V_85C | extracted core |
 | restore_wl_ratio: P2, P3 against N2, N3 (project row) | at least 2 | 2.105 | all five corners | netlist of the extracted core |
@@ -85,8 +85,8 @@ all five planted faults: a swapped keeper gate fails strike_single, a
 decoder with A1 tied low fails rw_typical, P2 drawn at a sixth of its
 width fails model_recovery, a descending March element run upwards fails
 logic_bench, and the S precharge devices drawn on each other's side fail
-s0_qb_spacing. It ended SIGNOFF PASS for both configurations and took
-about 13 minutes on 8 cores. The drawn core is 25.24 x 33.29 um (840 um2).
+s0_qb_spacing. It ended SIGNOFF PASS for both configurations, with 155
+tests passed, and took about 17 minutes on 8 cores. The drawn core is 25.24 x 33.29 um (840 um2).
 
 `make selftest` (the March engine on the transistor column through
 d_cosim at tt) and `make model` are not part of CI, and were last run on

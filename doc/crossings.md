@@ -63,3 +63,28 @@ them, and every result is met.
 | 2 ff, 1.08 V, 85 C | read | `signoff sim signoff/cresa.toml read --corner ff_1p32V_85C --at vdd=1.08` | 0 | 0.782 | | | | | |
 
 The other runs of section 1 were not repeated on the drawn core.
+
+## 4 Reruns after the read-energy changes
+
+The decoder, the pin buffers and the core changed to meet the read energy
+on the worst address transition (design notes 19 to 23), so the crossings
+of the read, the strikes and the write were run again with `signoff sim`
+on the working tree of commit b1ac190, extracted core. The table lists
+them, and every result is met. At crossing 5 the design of commit c9d0ff9
+read in 1.53 ns and missed the 1.5 ns limit; design note 22 gives the
+change that mends it.
+
+| Crossing | Bench | Command | errors | t_valid_ns | recovery_ns | write_errors | strip_ua_min | unselected_ua_max |
+|---|---|---|---|---|---|---|---|---|
+| 2 ff, 1.08 V, 85 C | read | `signoff sim signoff/cresa.toml read --corner ff_1p32V_85C --at vdd=1.08` | 0 | 0.904 | | | | |
+| 2 ff, 1.08 V, 85 C | strike | `signoff sim signoff/cresa.toml strike --corner ff_1p32V_85C --at vdd=1.08` | 0 | | 0.471 | | | |
+| 2 ff, 1.08 V, 85 C | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ff_1p32V_85C --at vdd=1.08` | 0 | | | 0 | 393.6 | 14.2 |
+| 3 ss, 1.08 V, 85 C | read | `signoff sim signoff/cresa.toml read --corner ss_1p08V_m40C --at temp=85` | 0 | 1.413 | | | | |
+| 3 ss, 1.08 V, 85 C | strike | `signoff sim signoff/cresa.toml strike --corner ss_1p08V_m40C --at temp=85` | 0 | | 0.575 | | | |
+| 3 ss, 1.08 V, 85 C | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ss_1p08V_m40C --at temp=85` | 0 | | | 0 | 157.1 | 20.8 |
+| 4 ff, 1.32 V, -40 C | read | `signoff sim signoff/cresa.toml read --corner ff_1p32V_85C --at temp=-40` | 0 | 0.642 | | | | |
+| 5 ss, TMR -10 %, barrier +2 % | read | `signoff sim signoff/cresa.toml read --corner ss_1p08V_m40C --at dtmr=-0.1 --at dtox=0.02` | 0 | 1.487 | | | | |
+
+The strike2, mismatch and strike_one runs of section 1 and the crossing-4
+strike and write runs were not repeated. Crossing 5 leaves 13 ps to the
+read-time limit.

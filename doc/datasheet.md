@@ -12,7 +12,7 @@ and a set-reset latch holds the result on DOUT.
 
 The PCSA core (the PCSA with its tail switch, the SEN and LE buffers and
 the output latch) is drawn. Unless a table says otherwise, every figure in
-this datasheet comes from the fresh-clone CI run at commit c9d0ff9
+this datasheet comes from the fresh-clone CI run at commit b1ac190
 (`signoff run` of signoff/pcsa_core.toml and signoff/cresa.toml), with
 the core simulated from its extracted netlist (capacitance only) and the
 bit cells, decoder and H-bridge from their schematics with estimated wire
@@ -77,9 +77,9 @@ of the S node with SEN restore a low node without waiting on the cell. The
 S nodes are precharged with Q and QB, pulled fully low through an NMOS
 beside P7 and P8, and held high by P5 and P6, which out-source a 150 fC
 strike. The high S node (S1 with data 0) holds 200 fC and flips by 250 fC
-at ss, sf and fs, and holds 250 fC at tt and 350 fC at ff (`signoff sim` of
-strike_one with charges of 200 to 350 fC on the extracted core, a
-development run of the design of commit 4ec0d56).
+at ss, sf and fs, holds 250 fC and flips by 300 fC at tt, and holds 350 fC
+at ff (`signoff sim` of strike_one with charges of 200 to 350 fC on the
+extracted core, working tree of commit b1ac190).
 
 No stability or start-up figure applies to CRESA, because it holds no
 feedback amplifier and no self-biased block. The PCSA is a clocked
@@ -96,9 +96,9 @@ charge (doc/timing.md, section 4), so the quoted t_we holds there.
 ### 3.1 Timing parameters
 
 The table gives the limits that a user of the column must keep. The read
-parameters were swept one at a time on the extracted core at
-ss_1p08V_m40C, with the others at the bench cycle (doc/timing.md,
-section 4, design of commit 4ec0d56). The write parameters come from the
+parameters were swept on the extracted core at ss_1p08V_m40C, with the
+others at the bench cycle (doc/timing.md, section 4, design of commit
+b1ac190). The write parameters come from the
 sweeps of doc/timing.md, section 2, on the design of commit 0e6bb2a, and
 were not swept again. Every quoted minimum was then run at once at ss and
 at ff_1p32V_85C on the new design, with no error. Times are taken between
@@ -111,7 +111,7 @@ WE as errors.
 | Parameter | Interval | Shortest at ss (ns) | Quoted minimum (ns) | Bench cycle (ns) | Margin (ns) |
 |---|---|---|---|---|---|
 | t_as | address valid to SEN rise | 0.5 | 0.7 | 1.0 | 0.3 |
-| t_sen | SEN rise to LE fall | 1.4 | 1.6 | 3.7 | 2.1 |
+| t_sen | SEN rise to LE fall | 1.3 or less | 1.6 | 3.7 | 2.1 |
 | t_pre | SEN fall to the next SEN rise | 1.6 | 1.8 | 2.0 | 0.2 |
 | t_we | WE pulse, smallest strip current | 1.9 | 2.5 | 4.0 | 1.5 |
 | t_ds | D valid to WE rise | -0.2 (at ff) | 0 | 0.5 | 0.5 |
@@ -122,7 +122,7 @@ D setup and hold are set at ff, where the faster H-bridge drives the
 strips the wrong way sooner when D changes while WE is high, so D must be
 valid when WE rises and held until WE has fallen. With every quoted
 minimum at once (a read cycle of 3.7 ns and a write of 3.2 ns) the bench
-gave no error at ss and ff, with a read time of 1.47 ns at ss. The address
+gave no error at ss and ff, with a read time of 1.42 ns at ss. The address
 setup and the precharge are longer than before the energy changes (0.2 and
 1.5 ns), for the reasons of design note 23.
 
@@ -135,11 +135,11 @@ VDD of their stored rails and stay there until LE falls.
 
 | Corner | Read time (ns) | Strike recovery, 150 fC (ns) | Double strike recovery, 100 fC (ns) | Smallest selected strip current (uA) | Largest unselected strip current (uA) | P2/N2 drive current |
 |---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.94 | 0.42 | 0.34 | 475 | 17 | 0.54 |
-| ss_1p08V_m40C | 1.49 | 0.56 | 0.57 | 275 | 22 | 0.46 |
-| ff_1p32V_85C | 0.68 | 0.37 | 0.29 | 641 | 23 | 0.73 |
-| sf_1p08V_85C | 1.15 | 0.52 | 0.46 | 290 | 13 | 0.73 |
-| fs_1p08V_m40C | 1.19 | 0.46 | 0.42 | 376 | 24 | 0.39 |
+| tt_1p20V_25C | 0.91 | 0.42 | 0.34 | 475 | 17 | 0.54 |
+| ss_1p08V_m40C | 1.44 | 0.56 | 0.57 | 275 | 22 | 0.46 |
+| ff_1p32V_85C | 0.67 | 0.37 | 0.29 | 641 | 23 | 0.73 |
+| sf_1p08V_85C | 1.12 | 0.52 | 0.46 | 290 | 13 | 0.73 |
+| fs_1p08V_m40C | 1.16 | 0.46 | 0.42 | 376 | 24 | 0.39 |
 
 The column writes, then reads, the address-parity pattern 0110 1001 1001
 0110 over its inverse with no error at every corner. Every 150 fC strike on
@@ -150,10 +150,10 @@ half the supply across them is 0.39 to 0.73 of N2's (the drive bench), since
 a PMOS carries less current per W/L. Forty mismatch samples at tt decide
 correctly between 3.47 and 4.51 kOhm in both orders, with a first-stage
 split of 168 to 273 mV. Their offsets, bisected on the BLB load, lie
-between -212 and +309 Ohm (mean 66, sigma 114 Ohm), which leaves at least
-732 Ohm of the 1040 Ohm between the two loads. The column_rw bench takes
+between -204 and +299 Ohm (mean 68, sigma 114 Ohm), which leaves at least
+742 Ohm of the 1040 Ohm between the two loads. The column_rw bench takes
 its split 0.8 ns after SEN rise, where at ss the first stage has only
-begun (0.1 mV), because RWL rises about 0.4 ns after SEN there.
+begun (8 mV), because RWL rises about 0.4 ns after SEN there.
 
 The table below gives the energy and leakage figures. The read energy is
 taken on the worst address transition (row 15 after row 0 and row 0 after
@@ -163,21 +163,21 @@ drivers put into the column's pins.
 
 | Figure | Value | Corner |
 |---|---|---|
-| Read energy, worse of the two reads, pins included | 466 fJ | tt_1p20V_25C |
-| Read energy with the core's schematic | 420 fJ | tt_1p20V_25C |
-| Standby leakage, whole column idle | 294 nA | ff_1p32V_85C |
+| Read energy, worse of the two reads, pins included | 473 fJ | tt_1p20V_25C |
+| Read energy with the core's schematic | 427 fJ | tt_1p20V_25C |
+| Standby leakage, whole column idle | 295 nA | ff_1p32V_85C |
 | SL level in standby | 0.045 mV | ff_1p32V_85C |
 
 The schematic figure is `signoff sim` of the energy bench with
---schematic at commit c9d0ff9. The 250 fJ read energy stretch goal is
-missed (466 fJ). The 500 fC stretch goal is missed as well: with P5 and P6
+--schematic at commit b1ac190. The 250 fJ read energy stretch goal is
+missed (473 fJ). The 500 fC stretch goal is missed as well: with P5 and P6
 at 6 um a 500 fC strike on the high S node flips the pair (2 errors at
 every corner), since the energy row is binding and the stretch row gates
 nothing (design note 19).
 
 Figure 1 shows DOUT through a read of 0 after a 1 and a read of 1 after a
 0 at every corner (`signoff sim` of benches/read.sp on the working tree of
-commit c9d0ff9, extracted core, made by design/plots.py). The dotted line
+commit b1ac190, extracted core, made by design/plots.py). The dotted line
 marks SEN rise at the bench buffer.
 
 ![Reads at every corner](read_corners.png)
@@ -200,20 +200,20 @@ tail switch, the output latch and DOUT's load. The bit cells have no supply
 pin. Their read current is charge that the core has already drawn to
 precharge BL and BLB. The table gives the read of row 15 after row 0
 (data 0) in fJ (`signoff sim` of energy_blocks at each corner, working
-tree of commit c9d0ff9, extracted core).
+tree of commit b1ac190, extracted core).
 
 | Corner | Core | Decoder | Address pins | SEN pin | LE pin | Pin buffers, write driver, WE and D | Total |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 334.4 | 115.5 | 7.7 | 5.1 | 3.6 | 0.0 | 466.4 |
-| ss_1p08V_m40C | 262.9 | 91.7 | 6.2 | 4.3 | 3.1 | 0.0 | 368.3 |
-| ff_1p32V_85C | 424.1 | 145.9 | 9.3 | 6.0 | 4.2 | 0.4 | 589.7 |
-| sf_1p08V_85C | 273.1 | 94.2 | 6.3 | 4.1 | 3.0 | 0.1 | 380.8 |
-| fs_1p08V_m40C | 266.1 | 92.0 | 6.5 | 4.4 | 3.1 | 0.0 | 372.1 |
+| tt_1p20V_25C | 340.0 | 116.8 | 7.7 | 5.1 | 3.6 | 0.0 | 473.2 |
+| ss_1p08V_m40C | 268.2 | 92.7 | 6.2 | 4.3 | 3.1 | 0.0 | 374.5 |
+| ff_1p32V_85C | 430.8 | 147.4 | 9.3 | 6.0 | 4.2 | 0.3 | 597.9 |
+| sf_1p08V_85C | 278.3 | 95.2 | 6.3 | 4.1 | 3.0 | 0.1 | 387.0 |
+| fs_1p08V_m40C | 270.8 | 92.9 | 6.5 | 4.4 | 3.1 | 0.0 | 377.7 |
 
-The read of row 0 after row 15 (data 1) takes 461.8 fJ at tt: the address
+The read of row 0 after row 15 (data 1) takes 468.7 fJ at tt: the address
 pins then fall and draw 0.4 fJ from the bench, while the decoder draws
-117.3 fJ. At ss and fs it is the larger of the two reads, by 3.7 and
-0.9 fJ. The total at tt equals the energy bench's figure of the sign-off
+118.5 fJ. At ss and fs it is the larger of the two reads, by 4.0 and
+1.4 fJ. The total at tt equals the energy bench's figure of the sign-off
 run.
 
 ## 6 Strike recovery per node
@@ -221,14 +221,14 @@ run.
 The table gives the recovery time in ns of every single 150 fC strike, by
 struck node and stored data value, at every corner (design/strike_table.py,
 which runs benches/strike_one.sp through `signoff sim`, working tree of
-commit c9d0ff9, extracted core). Recovery counts until all four of Q, QB,
+commit b1ac190, extracted core). Recovery counts until all four of Q, QB,
 S0 and S1 are back within 10 % of VDD. With P5 and P6 at 6 um a strike on
 a high S node (S0 with data 1, S1 with data 0) now takes it out of the
 band for 0.14 to 0.29 ns. No strike changed the captured bit.
 
 | Corner | Q, 0 | Q, 1 | QB, 0 | QB, 1 | S0, 0 | S0, 1 | S1, 0 | S1, 1 |
 |---|---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.39 | 0.30 | 0.30 | 0.38 | 0.41 | 0.22 | 0.23 | 0.41 |
+| tt_1p20V_25C | 0.39 | 0.30 | 0.31 | 0.38 | 0.41 | 0.22 | 0.23 | 0.41 |
 | ss_1p08V_m40C | 0.56 | 0.38 | 0.38 | 0.56 | 0.52 | 0.29 | 0.29 | 0.52 |
 | ff_1p32V_85C | 0.35 | 0.23 | 0.24 | 0.34 | 0.37 | 0.14 | 0.15 | 0.36 |
 | sf_1p08V_85C | 0.52 | 0.34 | 0.33 | 0.53 | 0.52 | 0.26 | 0.25 | 0.53 |
@@ -259,7 +259,7 @@ an RC with R = 0.1 VDD / I_band under the double exponential. Design note
 The bench then runs the transistors' own 150 fC strike on Q for both data
 values and prints the worse of the two model recoveries and the larger
 difference. The table gives the figures of the fresh-clone CI run at
-commit c9d0ff9 (model, with its parameters from the extracted core, against
+commit b1ac190 (model, with its parameters from the extracted core, against
 the extracted core).
 
 | Corner | Model, data 0 (ns) | Transistors, data 0 (ns) | Model, data 1 (ns) | Transistors, data 1 (ns) | Worse model (ns) | Error (%) |
@@ -379,7 +379,7 @@ forced 0 or 1 on either) with every other row as aggressor, above and
 below the victim. It counts a missed fault, a false alarm, a wrong
 fail_addr, a run without done and any instant with SEN and WE high
 together as failures. The table gives the logic figures (fresh-clone CI
-run at commit c9d0ff9).
+run at commit b1ac190).
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -422,7 +422,7 @@ holds the netlists to it. The main sizes are listed below.
 | pcsa_core | P2, P3 | 4/0.13 | out-source the 100 fC double-strike peak at ss |
 | pcsa_core | P5, P6 | 6/0.13, 3 fingers | out-source the 150 fC strike peak at ss |
 | pcsa_core | P1, P4; S precharge | 1.5/0.13; 0.25/0.18 | Q and QB up before the S nodes, which the S pull-downs hold until then |
-| pcsa_core | latch stacks, keepers | 2.5/0.13, 0.8/0.13 | the keeper completes each flip through the latch's wiring |
+| pcsa_core | latch stacks, keepers | 2.5/0.13, 1/0.13 | the keeper completes each flip through the latch's wiring |
 | pcsa_core | low-node restore | 2/0.13, two in series | as strong as the cell's access device |
 | decoder | read group line pull-up | 3/0.13, 2 fingers | the supply of four RWL pull-ups; SEN pin to RWL about 0.4 ns at ss |
 | decoder | RWL pull-up | 1.6/0.13 | passes the group line to the selected RWL; no leakage in standby |
@@ -450,14 +450,14 @@ the two kit rules measured by the project's own scripts.
 | Wide-metal spacing violations | 0 | 0 |
 
 The core alone decides between R_P and R_AP junctions and at 30 % TMR, in
-both orders, at every corner (core_decide): 1.27 ns from SEN to DOUT at
-ss_1p08V_m40C with a split of 68 mV, 0.74 ns at tt. The layout script
+both orders, at every corner (core_decide): 1.26 ns from SEN to DOUT at
+ss_1p08V_m40C with a split of 68 mV, 0.73 ns at tt. The layout script
 follows the netlist, so the energy changes of design notes 19 to 23 were
 drawn by the same script, which left the placement and the routing
 channels as they were.
 
 Figure 4 shows the layout (Metal1 blue, Metal2 violet, Metal3 orange;
-layout/pcsa_core.py --png at commit c9d0ff9).
+layout/pcsa_core.py --png at commit b1ac190).
 
 ![PCSA core layout](pcsa_core_layout.png)
 
@@ -465,12 +465,12 @@ layout/pcsa_core.py --png at commit c9d0ff9).
 
 The whole column meets every transistor row of the specification with the
 core drawn and extracted, with the read energy taken on the worst address
-transition and the pins counted (466 fJ against 500 fJ at tt). The model
+transition and the pins counted (473 fJ against 500 fJ at tt). The model
 agrees with the transistors at every corner, the self-test meets its five
 logic rows, and the five planted faults are caught. Both stretch rows are
-missed: 466 fJ against 250 fJ, and the 500 fC strike, which P5 and P6 no
-longer out-source. The read time at ss (1.49 ns) leaves 10 ps to the
-limit. signoff/pending lists the parts not built yet: the hardened output
+missed: 473 fJ against 250 fJ, and the 500 fC strike, which P5 and P6 no
+longer out-source. The read time at ss (1.44 ns) leaves 60 ps to the
+limit, and 13 ps with the junction spread of range crossing 5. signoff/pending lists the parts not built yet: the hardened output
 latch, the hardened write path, the multi-column word, the model's
 critical charge and per-corner error, the self-test's timing, and the
 redrawn core.

@@ -277,9 +277,10 @@ sim` on an uncommitted working tree:
 | Read group line as the supply of its four RWL drivers (note 20) | 524 fJ (extracted) | 1.40 ns (extracted) |
 | Trimmed decoder, NOR pull-ups and S precharge; P5 and P6 at 6 um; q inverters and latch keepers trimmed | 465 fJ (extracted) | 1.48 ns (extracted) |
 | P1 and P4 at 1.5 um (note 23); commit 4ec0d56, fresh-clone CI run at c9d0ff9 | 466 fJ (extracted) | 1.49 ns (extracted) |
+| Latch keepers back at 1 um, read group stack at 0.8 um (note 22); fresh-clone CI run at commit b1ac190 | 473 fJ (extracted) | 1.44 ns (extracted) |
 
-The extraction adds about 45 fJ to the schematic's figure (420 fJ with
-the schematic core, `signoff sim energy --schematic` at commit c9d0ff9),
+The extraction adds about 45 fJ to the schematic's figure (427 fJ with
+the schematic core, `signoff sim energy --schematic` at commit b1ac190),
 mostly the wiring on the S node, Q or QB, sen_b and sen_buf that switches
 in every read (12.3, 11.1, 8.8 and 5.7 fF in a development extraction).
 
@@ -292,9 +293,10 @@ the extracted core, above the 1.5 ns limit (a copy of the read bench that
 prints the inner nodes, `signoff sim` during development, not committed).
 The row select is now static from the address, and the read group line is
 the source of its four RWL pull-ups, so SEN reaches RWL through the group
-NAND, the group line driver and one pass device, which gave 1.40 ns. The
-trims of note 19 brought it back to 1.49 ns (1.32 ns with the schematic
-core, `signoff sim read --schematic` at commit c9d0ff9). Larger group devices gave
+NAND, the group line driver and one pass device, which gave 1.40 ns. After
+the trims of note 19 and the change of note 22 the column reads in 1.44 ns
+(fresh-clone CI run at commit b1ac190), and in 1.28 ns with the schematic
+core (`signoff sim read --schematic` at that commit). Larger group devices gave
 1.43 ns for 16 fJ more a read, and a decoder strobe taken from the core's
 sen_b through its own inverter gave no gain (sen_b then carried the
 inverter and slowed by 20 ps), so neither was kept. The decoder now takes
@@ -317,15 +319,21 @@ the S nodes have the whole precharge to rise.
 The keeper PMOS completes each flip of the output latch (note 14). At
 0.6 um it saved about 5 fJ a read but the read of 0, in which DOUT falls
 only once the keeper has lifted hold, took 1.51 ns at ss_1p08V_m40C
-(development run, extracted). The keepers are 0.8 um, which reads in
-1.49 ns in the fresh-clone CI run at commit c9d0ff9.
+(development run, extracted). At 0.8 um the column read in 1.49 ns at ss
+(fresh-clone CI run at commit c9d0ff9), but with the junction spread of
+range crossing 5 (TMR 10 % low, barrier 2 % thick) it took 1.53 ns. The
+keepers are back at 1 um, and the read group NAND stack, which starts the
+RWL edge, is 0.8 um: the crossing then reads in 1.49 ns (`signoff sim` at
+commit b1ac190, extracted, listed in doc/crossings.md), the ss corner in
+1.44 ns and the read costs 473 fJ at tt (fresh-clone CI run at that
+commit).
 
 ## 23 Address setup and precharge time after the energy changes
 
 The timing bench (doc/timing.md) found two parameters shorter than the
 datasheet had quoted. With the predecode NORs at 0.5 um series PMOS, the
 new row's column and group lines rise slowly, and with the address 0.4 ns
-ahead of SEN the read at ss_1p08V_m40C took 1.57 ns; 0.5 ns works. A
+ahead of SEN the read at ss_1p08V_m40C took 1.56 ns; 0.5 ns works. A
 NAND and inverter per select line met 0.2 ns but cost 12 to 22 fJ a read,
 and wider NOR pull-ups cost 25 fJ, so neither was kept and t_as is now
 quoted at 0.7 ns. With the S precharge devices at 0.25/0.18 um a 1.5 ns
@@ -336,4 +344,5 @@ points at the S nodes' rise, but that cost 20 fJ a read. P1 and P4 at
 and with the 0.25/0.18 um S devices a 1.6 ns precharge then works, so
 t_pre is quoted at 1.8 ns.
 All figures are `signoff sim` runs of the timing bench on the extracted
-core, listed in doc/timing.md, section 4.
+core. Those of the design as built are listed in doc/timing.md, section 4,
+and the alternatives were development runs on uncommitted working trees.

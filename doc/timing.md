@@ -87,36 +87,35 @@ The bench cycle itself gave errors = 0 at both corners, with a read time of 1.20
 The decoder, the pin buffers and the core were changed to meet the read
 energy on the worst address transition (design notes 19 to 23), so the
 read parameters were swept again at ss_1p08V_m40C on the extracted core of
-commit 4ec0d56, whose netlists commit c9d0ff9 keeps. The table gives the
-results.
+commit b1ac190. The table gives the results.
 
 | Parameter | Values run at ss (ns) | Shortest at ss (ns) | First failure at ss | Quoted minimum (ns) | Margin to the bench cycle (ns) |
 |---|---|---|---|---|---|
-| t_as | 0.5, 0.4, 0.3 | 0.5 (read time 1.49 ns) | 0.4: read time 1.57 ns | 0.7 | 0.3 |
-| t_sen | 3.7, 1.4, 1.3 | 1.4 | 1.3: latch closes before DOUT is valid | 1.6 | 2.1 |
-| t_pre | 1.9, 1.8, 1.7, 1.6, 1.5 | 1.6 | 1.5: one read error, read time 1.91 ns | 1.8 | 0.2 |
+| t_as | 0.5, 0.4 | 0.5 (read time 1.46 ns) | 0.4: read time 1.56 ns | 0.7 | 0.3 |
+| t_sen | 1.4, 1.3 | 1.3 or less (read time 1.43 ns), not run below | none run | 1.6 | 2.1 |
+| t_pre | 1.6, 1.5 | 1.6 (read time 1.43 ns) | 1.5: one read error, read time 2.2 ns | 1.8 | 0.2 |
 
 t_we, t_ds, t_dh and t_wr were not swept again. Their quoted minima were
 run together with the new read minima, every quoted minimum at once, at
-ss and ff: no error at either corner, with a read time of 1.47 ns and a
-write_ratio of 2.95 at ss, and 0.69 ns and 7.10 at ff. At ss with the
+ss and ff: no error at either corner, with a read time of 1.42 ns and a
+write_ratio of 2.95 at ss, and 0.67 ns and 7.10 at ff. At ss with the
 temperature at 85 C (a range crossing) a 4 ns WE pulse delivers 896 fC
 above the 100 uA threshold to row 9 and a 2.5 ns pulse 488 fC, 4.5 and 2.4
-times the 200 fC flip charge. Not run: the other three corners and the
-fixed steps of section 1.
+times the 200 fC flip charge. t_sen keeps its 1.6 ns quote, above the
+1.5 ns read-time limit, although 1.3 ns worked. Not run: the other three
+corners and the fixed steps of section 1.
 
 The runs, each `signoff sim` of the timing bench of signoff/cresa.toml on
-the working tree of commit 4ec0d56, are listed below.
+the working tree of commit b1ac190, are listed below.
 
 | Runs | Arguments | Output folder |
 |---|---|---|
-| t_as at ss | `--corner ss_1p08V_m40C --at t_as=0.4n,0.3n` | build/timing/t_as_A |
-| t_as and t_sen at ss | `--corner ss_1p08V_m40C --at t_as=0.5n --at t_sen=3.7n,1.4n,1.3n` | build/timing/final_ss |
-| t_pre at ss | `--corner ss_1p08V_m40C --at t_pre=1.9n,1.8n,1.7n,1.6n` | build/timing/t_pre_A |
-| t_pre at ss, 1.5 ns | `--corner ss_1p08V_m40C --at t_pre=1.5n --at t_as=1n,0.5n` | build/timing/t_check_ss |
-| quoted minima at ss | `--corner ss_1p08V_m40C --at t_as=0.7n --at t_sen=1.6n --at t_pre=1.8n --at t_we=2.5n --at t_ds=0 --at t_dh=0.1n --at t_wr=0.2n` | build/timing/quoted_ss |
-| quoted minima at ff | the same at `--corner ff_1p32V_85C` | build/timing/quoted_ff |
-| write at ss and 85 C | `--corner ss_1p08V_m40C --at temp=85 --at t_we=4n,2.5n` | build/timing/we_ss85 |
+| t_as at ss | `--corner ss_1p08V_m40C --at t_as=0.5n,0.4n` | build/timing2/t_as |
+| t_sen at ss | `--corner ss_1p08V_m40C --at t_sen=1.4n,1.3n` | build/timing2/t_sen |
+| t_pre at ss | `--corner ss_1p08V_m40C --at t_pre=1.6n,1.5n` | build/timing2/t_pre |
+| quoted minima at ss | `--corner ss_1p08V_m40C --at t_as=0.7n --at t_sen=1.6n --at t_pre=1.8n --at t_we=2.5n --at t_ds=0 --at t_dh=0.1n --at t_wr=0.2n` | build/timing2/quoted_ss |
+| quoted minima at ff | the same at `--corner ff_1p32V_85C` | build/timing2/quoted_ff |
+| write at ss and 85 C | `--corner ss_1p08V_m40C --at temp=85 --at t_we=4n,2.5n` | build/timing2/we_ss85 |
 
 Sections 2 and 3 describe the design of commit 0e6bb2a and stand for the
 write parameters only.
