@@ -66,9 +66,12 @@ SEN (sen_buf) and its four write group lines with WE, so a read strobe
 charges four small gates and one group line, not sixteen rows. A read
 group line is the supply of its four RWL pull-ups, and the row select is
 static from the address, so the selected RWL rises only after the tail
-switch N1 is on. During precharge no pillar conducts, so SL stays at VSS
-through a read. The H-bridge drives WBL and SL while WE is high and holds both at VSS
-through small NMOS whenever WE is low, so SL never floats in standby.
+switch N1 is on. RWL falls about two stages after sen_buf, so in the
+first 0.1 to 0.2 ns of precharge the selected cell still conducts (design
+note 21), and SL is then held only by the H-bridge's hold devices; it rose
+by 16 mV at tt in a development run. The H-bridge drives WBL and SL while
+WE is high and holds both at VSS through small NMOS whenever WE is low, so
+SL never floats in standby.
 
 In evaluation the first stage (N2, N3 and the cell) splits Q and QB. The
 S stage then regenerates. P2 and P3, gated by S1 and S0, restore a high
