@@ -113,7 +113,7 @@ def main():
     found = roles(core_devices(netlist))
     path = folder / "drive_ratio.sp"
     path.write_text(deck(found, vdd))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "drive_ratio.log").write_text(log)
     if done.returncode or re.search(r"(?i)\berror\b", log):

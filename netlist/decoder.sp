@@ -143,9 +143,9 @@ XWWG0  WG0  VSS  cparasitic  c=3f
 XWWG1  WG1  VSS  cparasitic  c=3f
 XWWG2  WG2  VSS  cparasitic  c=3f
 XWWG3  WG3  VSS  cparasitic  c=3f
-XWG0   G0   VSS  cparasitic  c=3f
-XWG1   G1   VSS  cparasitic  c=3f
-XWG2   G2   VSS  cparasitic  c=3f
-XWG3   G3   VSS  cparasitic  c=3f
+XWGS0  G0   VSS  cparasitic  c=3f
+XWGS1  G1   VSS  cparasitic  c=3f
+XWGS2  G2   VSS  cparasitic  c=3f
+XWGS3  G3   VSS  cparasitic  c=3f
 
 .ends decoder

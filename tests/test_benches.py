@@ -121,3 +121,17 @@ def test_energy_without_the_column_fails(tmp_path):
     deck.write_text(text)
     with pytest.raises(spice.SpiceError):
         spice.run(spice.inline(deck), tmp_path, "energy_missing", {"corner": "tt"}, mtj=False)
+
+
+def test_energy_blocks_runs_the_energy_benchs_pattern():
+    """The split by block is only a split of the read energy if both benches
+    drive the same pattern through the same pins and measure the same windows."""
+    def stimulus(name):
+        text = (ROOT / "benches" / name).read_text()
+        return text[text.index("*--- inputs"):text.index("*--- column")]
+
+    def windows(name):
+        return set(re.findall(r"from=(\S+)\s+to=(\S+)", (ROOT / "benches" / name).read_text()))
+
+    assert stimulus("energy.sp") == stimulus("energy_blocks.sp")
+    assert windows("energy.sp") == windows("energy_blocks.sp") == {("5.9n", "11.9n"), ("11.9n", "17.9n")}

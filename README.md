@@ -45,7 +45,7 @@ only) inside the schematic column. signoff prints such rows as met "on the
 schematic", because it names the cells of each bench that have no layout
 (the pin buffers, bit cells, decoder and H-bridge, which the specification
 does not ask to draw, and the bench's kit buffers). Parts not built yet
-are listed in signoff/pending.
+and the two missed stretch rows are listed in signoff/pending.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|

@@ -476,4 +476,4 @@ longer out-source. The read time at ss (1.44 ns) leaves 60 ps to the
 limit, and 13 ps with the junction spread of range crossing 5. signoff/pending lists the parts not built yet: the hardened output
 latch, the hardened write path, the multi-column word, the model's
 critical charge and per-corner error, the self-test's timing, and the
-redrawn core.
+redrawn core, and the two missed stretch rows with their best figures.

@@ -346,3 +346,13 @@ t_pre is quoted at 1.8 ns.
 All figures are `signoff sim` runs of the timing bench on the extracted
 core. Those of the design as built are listed in doc/timing.md, section 4,
 and the alternatives were development runs on uncommitted working trees.
+
+## 24 Two instances of one name in the decoder
+
+The wire loads added to the group select lines G0 to G3 took the names
+XWG0 to XWG3, which the four write group gates already had. ngspice
+expands both, since the devices inside them have different names, so no
+run changed, but a netlist with two instances of one name is wrong for LVS
+and for other simulators. The loads are now XWGS0 to XWGS3. After the
+rename the energy bench at tt gave the same 473.2 fJ (`signoff sim` of the
+energy bench on the working tree, extracted core).
