@@ -51,14 +51,11 @@ EDGE        = 1.2    # outermost device to the tap ends
 SIDE_CONTACT = 0.26  # Activ edge to a gate contact beside it
 
 #--- floorplan ----------------------------------------------------------------
-# Taps, channels and rows from the bottom up. The DICE latch with its write
-# stacks and guard gate is the lowest row pair, and the SEN and LE buffers
-# and the q and qb buffers sit above it, below the first stage, whose NMOS
-# and PMOS rows face each other across one gate channel. The NOR gates and
-# P5, P6 sit above, past the middle NWell tap.
-STACK = [("tap", "ptap_latch"), ("channel", "latch_n_sd"), ("row", "latch_n"),
-         ("channel", "latch_gate"), ("row", "latch_p"), ("channel", "latch_p_sd"),
-         ("tap", "ntap_low"), ("channel", "logic_p_sd"), ("row", "logic_p"),
+# Taps, channels and rows from the bottom up. The SEN and LE buffers and the
+# latch sit below the first stage, whose NMOS and PMOS rows face each other
+# across one gate channel. The NOR gates and P5, P6 sit above, past the
+# middle NWell tap.
+STACK = [("tap", "ntap_low"), ("channel", "logic_p_sd"), ("row", "logic_p"),
          ("channel", "logic_gate"), ("row", "logic_n"), ("channel", "logic_n_sd"),
          ("tap", "ptap_low"), ("channel", "first_n_sd"), ("row", "first_n"),
          ("channel", "first_gate"), ("row", "first_p"), ("channel", "first_p_sd"),
@@ -66,8 +63,7 @@ STACK = [("tap", "ptap_latch"), ("channel", "latch_n_sd"), ("row", "latch_n"),
          ("channel", "s_gate"), ("row", "s_n"), ("channel", "s_n_sd"), ("tap", "ptap_high")]
 
 # Row kind and which way its gates face
-ROWS = {"latch_n": ("nmos", True), "latch_p": ("pmos", False),
-        "logic_p": ("pmos", True), "logic_n": ("nmos", False),
+ROWS = {"logic_p": ("pmos", True), "logic_n": ("nmos", False),
         "first_n": ("nmos", True), "first_p": ("pmos", False),
         "s_p":     ("pmos", True), "s_n":     ("nmos", False)}
 
@@ -87,30 +83,20 @@ PAIRS = {
     "s_n":     [("XIS0C", "XIS1C",  5.00), ("XIS0N", "XIS1N",  5.51)],
 }
 
-# Buffers and latch: x of the Activ's left side, left to right. The latch
-# rows hold the S0 and q copies, then one column for each DICE node (B, A,
-# the guard gate, C, D): the node's DICE NMOS and any write stack below, its
-# DICE PMOS and any write stack above, so the node's own wiring stays inside
-# its column. Each DICE PMOS is set about 0.5 um off its NMOS, so their gate
-# contacts never share an x.
+# Buffers and latch: x of the Activ's left side, left to right
 LOGIC = {
-    "logic_n": [("XSENBN", -9.60), ("XSENN", -8.04), ("XN1", -5.97), ("XLEN", 4.84), ("XLEBN", 6.40)],
-    "logic_p": [("XSENBP", -9.60), ("XSENP", -8.04), ("XLEP", 4.84), ("XLEBP", 6.40)],
-    "latch_n": [("XS0BN", -10.30), ("XQBN", -8.80), ("XDNB", -7.40),
-                ("XADI", -5.30), ("XADL", -4.79), ("XDNA", -3.53),
-                ("XGNC", -1.60), ("XGNA", -1.09),
-                ("XDNC", 0.70), ("XCDL", 2.20), ("XCDI", 2.71), ("XCDS", 3.22), ("XDND", 5.35)],
-    "latch_p": [("XS0BP", -10.30), ("XQBP", -8.80), ("XDPB", -6.85),
-                ("XAUI", -5.30), ("XAUL", -4.79), ("XDPA", -2.98),
-                ("XGPC", -1.60), ("XGPA", -1.09),
-                ("XDPC", 0.20), ("XCUL", 2.20), ("XCUI", 2.71), ("XCUS", 3.22), ("XDPD", 4.85)],
+    "logic_n": [("XSENBN", -9.60), ("XSENN", -8.04), ("XN1", -5.97),
+                ("XRSTB", -3.90), ("XRSTA", -3.39), ("XKN2", -1.83), ("XOUTN", -0.41),
+                ("XKN1", 1.15), ("XSETA", 2.77), ("XSETB", 3.28),
+                ("XLEN", 4.84), ("XLEBN", 6.40)],
+    "logic_p": [("XSENBP", -9.60), ("XSENP", -8.04), ("XKP2", -1.83), ("XOUTP", -0.41),
+                ("XKP1", 1.15), ("XLEP", 4.84), ("XLEBP", 6.40)],
 }
 
 # Devices drawn the other way round from their side's default, so that a
 # stripe meets its neighbour's
-FLIP = {"XN6", "XN7", "XP7", "XP8", "XN4", "XN5", "XIS0N", "XIS1N", "XLEN", "XLEP",
-        "XDNA", "XDPA", "XGNC", "XGNA", "XGPC", "XGPA",
-        "XCDL", "XCDI", "XCDS", "XCUL", "XCUI", "XCUS"}
+FLIP = {"XN6", "XN7", "XP7", "XP8", "XN4", "XN5", "XIS0N", "XIS1N",
+        "XSETA", "XSETB", "XKN2", "XKP2", "XLEN", "XLEP"}
 
 # Gate contact beside the Activ (in, out: toward or away from the axis;
 # L, R: left, right) or at the finger nearest or farthest from the axis.
@@ -120,15 +106,16 @@ CONTACT = {"XP5": "inner", "XP6": "inner", "XNQA": "inner", "XNQBA": "inner",
            "XIQP": "in", "XIQBP": "in", "XN6": "in", "XN7": "in", "XP7": "in", "XP8": "in",
            "XN4": "out", "XN5": "out",
            "XIS0Q": "in", "XIS1Q": "in", "XIS0P": "out", "XIS1P": "out",
-           "XSENBN": "L", "XSENP": "L", "XN1": "L", "XLEP": "R", "XLEBN": "R",
-           "XS0BN": "L", "XQBN": "L"}
+           "XSENBN": "L", "XSENP": "L", "XN1": "L", "XRSTB": "L", "XRSTA": "R",
+           "XKP2": "L", "XOUTP": "L", "XKP1": "L", "XSETA": "L", "XSETB": "R",
+           "XLEP": "R", "XLEBN": "R"}
 
 # Shared gates: poly runs straight across the gate channel, and only the
 # first device has a contact.
 BRIDGES = [("XIQP", "XIQN"), ("XIQBP", "XIQBN"), ("XIS0Q", "XIS0C"), ("XIS1Q", "XIS1C"),
            ("XIS0P", "XIS0N"), ("XIS1P", "XIS1N"),
-           ("XSENBN", "XSENBP"), ("XSENP", "XSENN"), ("XLEP", "XLEN"), ("XLEBN", "XLEBP"),
-           ("XQBN", "XQBP"), ("XS0BN", "XS0BP"), ("XGNC", "XGPC"), ("XGNA", "XGPA")]
+           ("XSENBN", "XSENBP"), ("XSENP", "XSENN"), ("XKP2", "XKN2"), ("XOUTP", "XOUTN"),
+           ("XKP1", "XKN1"), ("XLEP", "XLEN"), ("XLEBN", "XLEBP")]
 
 # Stripes that leave through the gate channel. Facing stripes of one net
 # are joined straight across it.
@@ -139,13 +126,13 @@ GATE_SIDE = {
     "XIS0P": {"s0_inv"}, "XIS0N": {"s0_inv"}, "XIS0C": {"s0_inv"},
     "XIS1P": {"s1_inv"}, "XIS1N": {"s1_inv"}, "XIS1C": {"s1_inv"},
     "XSENBN": {"sen_b"}, "XSENBP": {"sen_b"}, "XSENN": {"sen_buf"}, "XSENP": {"sen_buf"},
-    "XS0BN": {"s0_buf"}, "XS0BP": {"s0_buf"}, "XQBN": {"q_buf"}, "XQBP": {"q_buf"},
+    "XRSTA": {"hold_b"}, "XSETA": {"hold"}, "XKN2": {"hold_b"}, "XKP2": {"hold_b"},
+    "XOUTN": {"DOUT"}, "XOUTP": {"DOUT"}, "XKN1": {"hold"}, "XKP1": {"hold"},
     "XLEN": {"le_buf"}, "XLEP": {"le_buf"}, "XLEBN": {"le_b"}, "XLEBP": {"le_b"},
 }
 
 # Nets carried by a shared stripe of abutted devices only
-SHARED = {"s0_feed", "s1_feed", "down_a", "down_c", "down_cs",
-          "up_a", "up_c", "up_cs", "guard_n", "guard_p"}
+SHARED = {"set_n", "reset_n", "s0_feed", "s1_feed"}
 SPLIT = ("XN2", "XN3")
 
 #--- wiring ------------------------------------------------------------------
@@ -154,13 +141,9 @@ SPLIT = ("XN2", "XN3")
 # overlap in x, their tracks and neighbours are chosen so that the pairs
 # load alike.
 TRACKS = {
-    "latch_n_sd": [["latch_b", "latch_a", "DOUT", "latch_c", "latch_d"]],
-    "latch_gate": [["q_inv"], [], ["qb_inv"], [], ["s0_inv", "le_buf"], [], ["s0_buf"], [],
-                   ["latch_a"], [], ["latch_b"], [], ["latch_c"], [], ["latch_d"], [], ["le_b"], [],
-                   ["s1_inv"], [], ["q_buf"]],
-    "latch_p_sd": [["latch_b", "latch_a", "DOUT", "latch_c", "latch_d"]],
     "logic_p_sd": [],
-    "logic_gate": [["le_b"], ["sen_b"], ["sen_buf"], [], ["le_buf"]],
+    "logic_gate": [["q_inv", "hold", "qb_inv", "~le_b"], ["sen_b"], ["sen_buf", "hold_b"], [],
+                   ["le_buf"]],
     "logic_n_sd": [],
     "first_n_sd": [["BL"], ["q", "qb_pull"], [], ["qb", "q_pull"], ["BLB"]],
     "first_gate": [["s0_inv", "~s0_tail", "q_inv", "qb_inv", "~s1_tail", "s1_inv"], ["s1"], [], ["q"],
@@ -176,21 +159,14 @@ TRACKS = {
 RISERS = {
     "sen_b":   [(-8.30, "logic_gate", "s_gate")],
     "sen_buf": [(-3.60, "logic_gate", "first_gate")],
-    "q_inv":   [(-5.10, "latch_gate", "first_gate")],
-    "qb_inv":  [(5.10, "latch_gate", "first_gate")],
-    "le_buf":  [(4.40, "latch_gate", "logic_gate")],
-    "le_b":    [(7.60, "latch_gate", "logic_gate")],
-    "latch_b": [(-5.75, "latch_n_sd", "latch_gate", "latch_p_sd")],
-    "latch_a": [(-3.75, "latch_n_sd", "latch_gate", "latch_p_sd")],
-    "DOUT":    [(-1.90, "latch_n_sd", "latch_p_sd")],
-    "latch_c": [(1.97, "latch_n_sd", "latch_gate", "latch_p_sd")],
-    "latch_d": [(5.90, "latch_n_sd", "latch_gate", "latch_p_sd")],
+    "q_inv":   [(-5.40, "logic_gate", "first_gate")],
+    "qb_inv":  [(5.40, "logic_gate", "first_gate")],
     "q":       [(-2.40, "first_n_sd", "first_gate", "first_p_sd")],
     "qb":      [(2.40, "first_n_sd", "first_gate", "first_p_sd")],
     "s0":      [(-4.40, "first_gate", "first_p_sd", "s_p_sd", "s_gate")],
     "s1":      [(4.40, "first_gate", "first_p_sd", "s_p_sd", "s_gate")],
-    "s0_inv":  [(-9.00, "latch_gate", "first_gate", "s_gate")],
-    "s1_inv":  [(9.00, "latch_gate", "first_gate", "s_gate")],
+    "s0_inv":  [(-9.00, "first_gate", "s_gate")],
+    "s1_inv":  [(9.00, "first_gate", "s_gate")],
 }
 
 

@@ -65,11 +65,6 @@ XIQP    q_inv    q        VDD      VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1
 XIQBN   qb_inv   qb       VSS      VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
 XIQBP   qb_inv   qb       VDD      VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1
 
-*--- q and qb buffers ---------------------------------------------------------
-* Full-swing copies of q and qb for the latch pull-ups, skewed for the fall.
-XQBN    q_buf    q_inv    VSS      VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1
-XQBP    q_buf    q_inv    VDD      VDD  sg13_lv_pmos  w=0.4u   l=0.13u  ng=1
-
 *--- S-node inverters ---------------------------------------------------------
 * A plain inverter of s0 keeps the q restore stack on after a read of data 0,
 * which holds q low against P1 through precharge. Each is a NOR with sen_b.
@@ -82,54 +77,22 @@ XIS1C   s1_inv   sen_b    VSS      VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
 XIS1Q   s1_feed  sen_b    VDD      VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
 XIS1P   s1_inv   s1       s1_feed  VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
 
-*--- S-node copies for the latch ------------------------------------------------
-* s0 and s1 again, from the NOR outputs, so that the latch stacks load
-* neither S node. High through precharge.
-XS0BN   s0_buf   s0_inv   VSS      VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
-XS0BP   s0_buf   s0_inv   VDD      VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
+*--- output latch -------------------------------------------------------------
+* Set and reset stacks gated by LE. q_inv and qb_inv are both low while q and
+* qb are precharged, so DOUT keeps the last read until the first stage splits.
+XSETA   hold     le_buf   set_n    VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
+XSETB   set_n    qb_inv   VSS      VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
+XRSTA   hold_b   le_buf   reset_n  VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
+XRSTB   reset_n  q_inv    VSS      VSS  sg13_lv_nmos  w=2.5u   l=0.13u  ng=1
 
-*--- DICE output latch --------------------------------------------------------
-* Four nodes, each pulled up by the node before it and down by the node
-* after it. latch_a and latch_c hold one value, latch_b and latch_d the
-* other, and only both of a pair moving together flips the cell. The
-* pull-ups are strong and the pull-downs weak, so a struck low node cannot
-* pull its neighbour down, and a struck high node that lifts its neighbour
-* is pulled back up once the strike ends.
-XDPA    latch_a  latch_d  VDD      VDD  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XDNA    latch_a  latch_b  VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.3u   ng=1
-XDPB    latch_b  latch_a  VDD      VDD  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XDNB    latch_b  latch_c  VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.3u   ng=1
-XDPC    latch_c  latch_b  VDD      VDD  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XDNC    latch_c  latch_d  VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.3u   ng=1
-XDPD    latch_d  latch_c  VDD      VDD  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XDND    latch_d  latch_a  VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.3u   ng=1
+* Keeper pair. The PMOS completes each flip, so it sets the latch delay
+* and is not made weak; the 2.5 um stacks still win at fs and -40 C.
+XKP1    hold     hold_b   VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
+XKN1    hold     hold_b   VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+XKP2    hold_b   hold     VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
+XKN2    hold_b   hold     VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
-*--- latch write stacks -------------------------------------------------------
-* Gated by LE, and all off while q and qb are precharged, so DOUT keeps the
-* last read. A read of 1 pulls latch_a and latch_c down and latch_b and
-* latch_d up, a read of 0 the reverse, so the cell is written whole and
-* never fights its own devices. The pull-ups start on q or qb itself and
-* the pull-downs on q_inv or qb_inv. The second stack of each pair also
-* needs an S-stage node that a strike on q, qb, q_inv or qb_inv leaves
-* alone, so no single strike drives both stacks of one pair.
-XADL    latch_a  le_buf   down_a   VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1
-XADI    down_a   qb_inv   VSS      VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1
-XCDL    latch_c  le_buf   down_c   VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
-XCDI    down_c   qb_inv   down_cs  VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
-XCDS    down_cs  s0_buf   VSS      VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
-
-XAUL    latch_a  le_b     up_a     VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ng=1
-XAUI    up_a     q_buf    VDD      VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ng=1
-XCUL    latch_c  le_b     up_c     VDD  sg13_lv_pmos  w=2.2u   l=0.13u  ng=1
-XCUI    up_c     q_buf    up_cs    VDD  sg13_lv_pmos  w=2.2u   l=0.13u  ng=1
-XCUS    up_cs    s1_inv   VDD      VDD  sg13_lv_pmos  w=2.2u   l=0.13u  ng=1
-
-*--- guard gate ---------------------------------------------------------------
-* C-element of latch_a and latch_c. A single struck node leaves DOUT
-* floating on its load instead of driving it to the wrong rail.
-XGPA    guard_p  latch_a  VDD      VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1
-XGPC    DOUT     latch_c  guard_p  VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1
-XGNC    DOUT     latch_c  guard_n  VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
-XGNA    guard_n  latch_a  VSS      VSS  sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
+XOUTN   DOUT     hold     VSS      VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1
+XOUTP   DOUT     hold     VDD      VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ng=1
 
 .ends pcsa_core
