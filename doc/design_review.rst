@@ -276,7 +276,9 @@ new failure hunt of the S stage was needed.
        150 fC strike on qb_inv just before LE falls captures the wrong bit.
      - serious
      - A DICE latch with a guard gate on DOUT.
-     - Not built yet; listed in signoff/pending (latch_hardening).
+     - Not built yet; listed in signoff/pending (latch_hardening). Three
+       DICE latches met latch_strike and latch_window on the schematic
+       but not the read time and read energy drawn (design note 25).
    * - W2
      - The energy row was met only on a one-bit address change, with the
        pin charge from the bench's drivers left out and each address
@@ -410,6 +412,9 @@ slices. The table uses the same columns.
      - Not built yet; listed in signoff/pending (latch_hardening). The
        column now reads in 1.44 ns at ss (1.49 ns with junction spread
        at crossing 5), so the latch must win back time (design note 20).
+       Inputs from the S node arrived 190 ps late; S-qualified stacks on
+       q_inv and qb_inv arrive together but read in 1.35 ns at ss on the
+       schematic and 1.71 ns drawn (design note 25).
    * - X2
      - The honest energy was about 619 fJ, and a two-source DICE adds more.
      - serious
@@ -441,7 +446,9 @@ slices. The table uses the same columns.
      - A latch-node strike moves the floating DOUT by about 0.3 V.
      - minor
      - A limit of 40 % of VDD on the excursion.
-     - Not built yet; listed in signoff/pending (latch_hardening).
+     - Not built yet; listed in signoff/pending (latch_hardening). On the
+       schematic the DICE attempts of design note 25 moved DOUT by at
+       most 24 % of VDD.
    * - X8
      - A strike on the bridge's pull-up gate mid-pulse drops the write
        ratio to 2.3 at ss.

@@ -477,3 +477,7 @@ limit, and 13 ps with the junction spread of range crossing 5. signoff/pending l
 latch, the hardened write path, the multi-column word, the model's
 critical charge and per-corner error, the self-test's timing, and the
 redrawn core, and the two missed stretch rows with their best figures.
+A DICE output latch met 150 fC strikes on every latch node and input on
+the schematic, but drawn on today's core it read in 1.71 ns at ss and
+cost 545 fJ at tt at best, so the column keeps its set and reset latch
+(design note 25).

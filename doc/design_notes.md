@@ -356,3 +356,58 @@ run changed, but a netlist with two instances of one name is wrong for LVS
 and for other simulators. The loads are now XWGS0 to XWGS3. After the
 rename the energy bench at tt gave the same 473.2 fJ (`signoff sim` of the
 energy bench on the working tree, extracted core).
+
+## 25 DICE output latch against the read time and energy of the drawn core
+
+A DICE output latch was built and run, and is not in the column. Its four
+nodes (latch_a to latch_d) each pull up the next and pull down the one
+before, and DOUT comes from a C-element of latch_a and latch_c. It sits in
+commit 7cd6c75 with its benches (latch_strike, latch_window and their
+generator) and its layout rows, and commit ba996c1 takes it out again.
+Three ways of writing it were tried. The present latch reads in 1.28 ns at
+ss_1p08V_m40C on the schematic and 1.44 ns extracted, and costs 427 fJ at
+tt_1p20V_25C on the schematic and 473 fJ extracted.
+
+1. Second input of each pair from the S node through a fast inverter. The
+   S-node copy rose 190 ps after qb_inv at ss, and the read took 1.47 ns
+   at ss on the schematic.
+2. All four nodes written both ways, eight stacks gated by LE, the second
+   stack of each pair also gated by the other side's S node (s0 or s1 for
+   the pull-downs, s0_inv or s1_inv for the pull-ups), with q and qb
+   copies behind q_inv and qb_inv for the pull-ups. On the schematic it
+   read in 1.35 ns at ss and cost 437 fJ at tt, and latch_strike and
+   latch_window gave no error at any corner, with a DOUT excursion of at
+   most 3.4 % of VDD in the window and 24 % after LE falls. A planted
+   fault that writes the latch_a and latch_c pair from qb_inv alone gave
+   two or three wrong bits at every corner. Drawn in a row pair below the
+   SEN and LE buffers, it read in 1.78 ns at ss at best and cost 584 fJ
+   at tt.
+3. Only latch_a and latch_c written, both ways, with the DICE NMOS at
+   0.15/0.3 um so that the pull-ups win, 26 devices in all. On the
+   schematic it read in 1.37 ns at ss and cost 442 fJ at tt, and both
+   latch benches gave no error at any corner (excursion at most 3.9 % and
+   24 %). Drawn in one column for each node it read in 1.76 ns and cost
+   568 fJ; with a free track between the tracks of its gate channel, in
+   1.71 ns and 545 fJ.
+
+The schematic figures are `signoff sim --schematic` runs of the read and
+energy benches, and of latch_strike and latch_window at every corner, on
+the working trees of these attempts; the drawn figures are `signoff sim`
+runs on their extracted cores, whose layouts passed DRC, LVS and
+core_decisions. Raising q_inv's threshold (PMOS 3 um, NMOS 0.3 um) saved
+10 ps but lost the 30 % TMR read of core_decide at ss on the extracted
+core, since q_inv then rises while the high side is still slow and N6
+pulls its S node down.
+
+Three causes add up. The DICE and the stacked guard gate make the latch
+75 to 95 ps slower than the present set and reset latch on the
+schematic. Drawn, each DICE node carries 5 to 8 fF of wire, against about
+3 fF on each of the two nodes of the present latch, and all four switch in
+a read that changes the data. The wire to the latch stacks puts about
+7 fF on q_inv and qb_inv, against 3.7 fF today, which slows the S stage:
+q_inv reached mid-supply 180 ps later than on the schematic. And the core
+already loses 163 ps and 46 fJ to its own wiring, with 10 to 12 fF on each
+of q, qb, s0 and s1. With latch wiring no larger than today's, attempt 3
+would still read in about 1.53 ns at ss. The read time and read energy
+rows were met before, so the latch stays out of the column until the
+core's own wiring is cut, which is the redraw's work.
