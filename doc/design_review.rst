@@ -413,8 +413,8 @@ slices. The table uses the same columns.
        column now reads in 1.44 ns at ss (1.49 ns with junction spread
        at crossing 5), so the latch must win back time (design note 20).
        Inputs from the S node arrived 190 ps late; S-qualified stacks on
-       q_inv and qb_inv arrive together but read in 1.35 ns at ss on the
-       schematic and 1.71 ns drawn (design note 25).
+       q_inv and qb_inv arrive together, but the best of them reads in
+       1.37 ns at ss on the schematic and 1.71 ns drawn (design note 25).
    * - X2
      - The honest energy was about 619 fJ, and a two-source DICE adds more.
      - serious

@@ -479,5 +479,6 @@ critical charge and per-corner error, the self-test's timing, and the
 redrawn core, and the two missed stretch rows with their best figures.
 A DICE output latch met 150 fC strikes on every latch node and input on
 the schematic, but drawn on today's core it read in 1.71 ns at ss and
-cost 545 fJ at tt at best, so the column keeps its set and reset latch
-(design note 25).
+cost 545 fJ at tt at best (`signoff sim` of the read and energy benches
+on the extracted core of commit 7cd6c75), so the column keeps its set and
+reset latch (design note 25).

@@ -392,9 +392,13 @@ tt_1p20V_25C on the schematic and 473 fJ extracted.
 
 The schematic figures are `signoff sim --schematic` runs of the read and
 energy benches, and of latch_strike and latch_window at every corner, on
-the working trees of these attempts; the drawn figures are `signoff sim`
-runs on their extracted cores, whose layouts passed DRC, LVS and
-core_decisions. Raising q_inv's threshold (PMOS 3 um, NMOS 0.3 um) saved
+the working trees of these attempts. Attempt 2's latch benches ran with
+q_inv at 3 um, and its planted fault on a first sizing whose pull-ups
+were gated by q itself. The drawn figures are `signoff sim` runs on the
+extracted cores. Attempt 3's column layout, and attempt 2's first layout
+(which read in 2.18 ns), passed DRC, LVS and core_decisions in `signoff
+run signoff/pcsa_core.toml`; the other two layouts were only extracted,
+and the last of them is the one in commit 7cd6c75. Raising q_inv's threshold (PMOS 3 um, NMOS 0.3 um) saved
 10 ps but lost the 30 % TMR read of core_decide at ss on the extracted
 core, since q_inv then rises while the high side is still slow and N6
 pulls its S node down.
@@ -405,9 +409,10 @@ schematic. Drawn, each DICE node carries 5 to 8 fF of wire, against about
 3 fF on each of the two nodes of the present latch, and all four switch in
 a read that changes the data. The wire to the latch stacks puts about
 7 fF on q_inv and qb_inv, against 3.7 fF today, which slows the S stage:
-q_inv reached mid-supply 180 ps later than on the schematic. And the core
-already loses 163 ps and 46 fJ to its own wiring, with 10 to 12 fF on each
-of q, qb, s0 and s1. With latch wiring no larger than today's, attempt 3
-would still read in about 1.53 ns at ss. The read time and read energy
+in attempt 2's second layout q_inv reached mid-supply 180 ps later than
+on the schematic. And the core already loses 163 ps and 46 fJ to its own
+wiring, with 10 to 12 fF on each of q, qb, s0 and s1. Adding today's
+163 ps to attempt 3's schematic read gives about 1.54 ns at ss, so even
+latch wiring no larger than today's would not meet the read time. The read time and read energy
 rows were met before, so the latch stays out of the column until the
 core's own wiring is cut, which is the redraw's work.
