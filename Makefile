@@ -8,7 +8,7 @@ NODE    ?= Q
 Q       ?= 150f
 DATA    ?= 0
 
-.PHONY: all build gds tables sizes read strike layout model selftest test pytest signoff pending clean
+.PHONY: all build gds tables sizes read strike write_sweep layout model selftest test pytest signoff pending clean
 
 all: build
 
@@ -45,6 +45,11 @@ strike: build
 	@case "$(HIT)" in q|qb|s0|s1) ;; *) echo "NODE must be Q, Qb, S0 or S1"; exit 1 ;; esac
 	signoff sim signoff/cresa.toml strike_one --corner $(AT) --at charge=$(Q) --at data=$(DATA) \
 	  $(foreach node,q qb s0 s1,--at hit_$(node)=$(if $(filter $(node),$(HIT)),1,0))
+
+# Every row written in turn under the write-path strikes, at one corner:
+# about 12 CPU-minutes a row, four rows at a time. Writes build/write_sweep/.
+write_sweep: build gds
+	$(PYTHON) design/gen_write_strike.py --sweep $(AT)
 
 #--- drawn core ------------------------------------------------------------------
 # The GDS is built here and never committed. Both sign-off configurations

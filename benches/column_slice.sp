@@ -15,7 +15,7 @@ xrwl     rwl   rwl_in  VBENCH  0  sg13g2_buf_1
 xcore    sen le bl blb sl DOUT strobe VDD 0  pcsa_core
 * The decoder's four read group gates and their wire
 xcstrobe strobe 0  cparasitic  c=9f
-xbridge  0 0 wbl sl VDD 0  hbridge
+xbridge  0 0 0 wbl sl VDD 0  hbridge
 xrow0    bl blb wbl sl rwl 0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
 xrow1    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}
 xrow2    bl blb wbl sl 0   0 0  bitcell  data={data} tmr=1.5 dtmr0={dtmr} dtmr1={dtmr} dtox0={dtox} dtox1={dtox}

@@ -21,7 +21,7 @@ xrwl0   rwl0     rwl0_in  vbench  0  sg13g2_buf_1
 xcore    sen le bl blb sl dout strobe vdd 0  pcsa_core
 * The decoder's four read group gates and their wire
 xcstrobe strobe 0  cparasitic  c=9f
-xbridge  0 0 wbl sl vdd 0  hbridge
+xbridge  0 0 0 wbl sl vdd 0  hbridge
 xrow0    bl blb wbl sl rwl0 0 0  bitcell  data=0 tmr=0
 xrow1    bl blb wbl sl 0    0 0  bitcell  data=1 tmr=0.3
 xrow2    bl blb wbl sl 0    0 0  bitcell  data=0 tmr=0.3

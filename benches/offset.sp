@@ -22,7 +22,7 @@ xrwl0   rwl0     rwl0_in  vbench  0  sg13g2_buf_1
 xcore    sen le bl blb sl dout strobe vdd 0  pcsa_core
 * The decoder's four read group gates and their wire
 xcstrobe strobe 0  cparasitic  c=9f
-xbridge  0 0 wbl sl vdd 0  hbridge
+xbridge  0 0 0 wbl sl vdd 0  hbridge
 xrow0    bl blb wbl sl rwl0 0 0  bitcell  data=0 tmr=0.3 dtox1={dtox_b}
 xrow1    bl blb wbl sl 0    0 0  bitcell  data=1 tmr=0.3
 xrow2    bl blb wbl sl 0    0 0  bitcell  data=0 tmr=0.3
@@ -109,8 +109,9 @@ let r_flip     = r_ap * (1 + middle) * exp(slope * middle)
 let offset_ohm = r_flip - r_p
 let read_ua    = 1e6 * i_bl
 let offset_ua  = read_ua * offset_ohm / r_flip
+let offset_abs_ohm = abs(offset_ohm)
 print bracketed
-print offset_ohm offset_ua read_ua
+print offset_ohm offset_abs_ohm offset_ua read_ua
 .endc
 
 .end

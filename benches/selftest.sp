@@ -25,10 +25,11 @@ xbclk   clk   clk_raw   vbench 0 sg13g2_buf_1
 xbrst   rst_n rst_raw   vbench 0 sg13g2_buf_1
 xbstart start start_raw vbench 0 sg13g2_buf_1
 
-*--- strobes: WE 0.5 to 4.5 ns, SEN 1.0 to 5.0 ns, LE 1.0 to 4.7 ns --------------
-vwes  we_strobe_raw  0 pulse(0 {vdd} {t_cycle+0.5n} 0.1n 0.1n 3.9n {t_cycle})
-vsens sen_strobe_raw 0 pulse(0 {vdd} {t_cycle+1.0n} 0.1n 0.1n 3.9n {t_cycle})
-vles  le_strobe_raw  0 pulse(0 {vdd} {t_cycle+1.0n} 0.1n 0.1n 3.6n {t_cycle})
+*--- strobes: WE 1.5 to 5.5 ns, SEN 1.7 to 5.7 ns, LE 1.7 to 5.4 ns --------------
+* The flow constrains the engine's outputs to settle 1 ns after the edge.
+vwes  we_strobe_raw  0 pulse(0 {vdd} {t_cycle+1.5n} 0.1n 0.1n 3.9n {t_cycle})
+vsens sen_strobe_raw 0 pulse(0 {vdd} {t_cycle+1.7n} 0.1n 0.1n 3.9n {t_cycle})
+vles  le_strobe_raw  0 pulse(0 {vdd} {t_cycle+1.7n} 0.1n 0.1n 3.6n {t_cycle})
 xbwes  we_strobe  we_strobe_raw  vbench 0 sg13g2_buf_1
 xbsens sen_strobe sen_strobe_raw vbench 0 sg13g2_buf_1
 xbles  le_strobe  le_strobe_raw  vbench 0 sg13g2_buf_1
@@ -36,7 +37,9 @@ xbles  le_strobe  le_strobe_raw  vbench 0 sg13g2_buf_1
 *--- engine ---------------------------------------------------------------------
 .model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
-.model engine    d_cosim(simulation="ivlng" sim_args=["$ROOT/build/selftest/selftest_top.vvp"] delay=10p)
+* The engine's outputs follow the clock by the latest output arrival that
+* the flow's row allows (output_arrival_ns).
+.model engine    d_cosim(simulation="ivlng" sim_args=["$ROOT/build/selftest/selftest_top.vvp"] delay=0.85n)
 
 aadc  [clk rst_n start dout] [clk_d rst_d start_d dout_d] to_logic
 abist [clk_d rst_d start_d dout_d]

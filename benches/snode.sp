@@ -1,11 +1,12 @@
-* CRESA S-node block runs: C_N, I_D and T_F of the high S node
+* CRESA S-node block runs and critical charge of the high S node
 *---------------------------------------------------------------------------
 * The high S node is S0 with data 1 and S1 with data 0, the one that a
-* strike flips. Three runs of one read: both S nodes switched onto 0 V at
-* 2.7 ns for I_D, then a 3 fC kick on the high node for C_N, timed from
-* SEN to a 90 % S split for T_F.
+* strike flips. Runs of one read: both S nodes switched onto 0 V at 2.7 ns
+* for I_D, a 3 fC kick on the high node for C_N, a bisection of the
+* strike charge (in fC) that flips DOUT, and a strike above it for T_F.
 .param data=1
 .param force_on=1
+.param charge=0 kick=0
 
 .include column_slice.sp
 
@@ -29,12 +30,25 @@ vforce1  force1  0  0
 sforce0  force0  x0.xcore.s0  close 0  snode_switch
 sforce1  force1  x0.xcore.s1  close 0  snode_switch
 
+*--- strike on the high node at 2.7 ns -----------------------------------------------
+is0     x0.xcore.s0  0  exp(0 {charge*1e-15/100p*data} 2.7n 50p 2.7n 150p)
+is1     x0.xcore.s1  0  exp(0 {charge*1e-15/100p*(1-data)} 2.7n 50p 2.7n 150p)
+
 *--- 3 fC kick towards VSS on the high node --------------------------------------
-ikick0  x0.xcore.s0  0  pwl(0 0 2.9n 0 2.9005n {2m*data*(1-force_on)} 2.9015n {2m*data*(1-force_on)} 2.902n 0)
-ikick1  x0.xcore.s1  0  pwl(0 0 2.9n 0 2.9005n {2m*(1-data)*(1-force_on)} 2.9015n {2m*(1-data)*(1-force_on)} 2.902n 0)
+ikick0  x0.xcore.s0  0  pwl(0 0 2.9n 0 2.9005n {2m*data*kick} 2.9015n {2m*data*kick} 2.902n 0)
+ikick1  x0.xcore.s1  0  pwl(0 0 2.9n 0 2.9005n {2m*(1-data)*kick} 2.9015n {2m*(1-data)*kick} 2.902n 0)
 
 .control
-save v(vdd) v(data_level) v(x0.sen) v(x0.xcore.s0) v(x0.xcore.s1) i(vforce0) i(vforce1)
+save v(vdd) v(data_level) v(x0.sen) v(x0.xcore.s0) v(x0.xcore.s1) v(dout0) i(vforce0) i(vforce1)
+
+* Declared before the first run, so that they stay in the const plot
+let q_low  = 0
+let q_high = 1000
+let q_mid  = 0
+let step   = 0
+let flipped = 0
+let qc_fc  = 0
+let q_flip = 0
 
 *--- restore current at 0 V
 tran 1p 3.0n 0 5p
@@ -44,25 +58,56 @@ let level = v(data_level)[0]
 let i_d_ua = 1e6 * abs(level * id_s0_a + (1 - level) * id_s1_a)
 print i_d_ua
 
-*--- kick and first split
+*--- kick
 alterparam force_on=0
+alterparam kick=1
 reset
-tran 1p 3.1n 0 5p
-let supply = vecmax(v(vdd))
+tran 1p 3.0n 0 5p
 let level  = v(data_level)[0]
 let high   = level * v(x0.xcore.s0) + (1 - level) * v(x0.xcore.s1)
 meas tran vs_before find high at=2.9n
 meas tran vs_after  find high at=2.902n
 let c_n_ff = 3 / (vs_before - vs_after)
 
-let half  = 0.5 * supply
-let split = 0.9 * supply
-let gap   = abs(v(x0.xcore.s0) - v(x0.xcore.s1))
-meas tran tf_start when v(x0.sen)=half rise=1
-meas tran tf_end   when gap=split rise=1
-let t_f_ns = 1e9 * (tf_end - tf_start)
+print c_n_ff
 
-print c_n_ff t_f_ns
+*--- critical charge, 7 bisection steps to 8 fC
+* Flipped: DOUT away from the stored data after the latch has closed.
+alterparam kick=0
+while step lt 7
+  let q_mid = (q_low + q_high) / 2
+  alterparam charge = $&q_mid
+  reset
+  tran 5p 5.5n 0 10p
+  let last = length(time) - 1
+  let flipped = abs(v(dout0)[last] - v(data_level)[0] * v(vdd)[0]) gt (v(vdd)[0] / 2)
+  if flipped
+    let q_high = q_mid
+  else
+    let q_low = q_mid
+  end
+  let step = step + 1
+end
+let qc_fc = q_high
+print qc_fc
+
+*--- S-stage flip time
+* From the struck node's fall through VDD/2 to its partner's rise through
+* VDD/2, under a strike a quarter above the critical charge.
+let q_flip = 1.25 * qc_fc
+alterparam charge = $&q_flip
+reset
+tran 1p 3.5n 0 5p
+let supply = vecmax(v(vdd))
+let half   = 0.5 * supply
+let level  = v(data_level)[0]
+let struck  = level * v(x0.xcore.s0) + (1 - level) * v(x0.xcore.s1)
+let partner = level * v(x0.xcore.s1) + (1 - level) * v(x0.xcore.s0)
+meas tran tf_struck  when struck=half fall=1
+meas tran tf_partner when partner=half rise=1
+let t_f_ns = 1e9 * (tf_partner - tf_struck)
+print t_f_ns
+
 .endc
 
 .end

@@ -34,9 +34,9 @@ def text():
         f".subckt cresa_column A0 A1 A2 A3 WE D SEN LE DOUT VDD VSS {params} tmr=1.5 dtmr=0 dtox=0",
         "",
         "*--- input buffers, decoder and write driver " + "-" * 31,
-        "xpin   WE D we_i d_i VDD VSS pinbuf",
-        f"xdec   A0 A1 A2 A3 we_i sen_buf {rwl} {wwl} VDD VSS decoder",
-        "xhb    we_i d_i wbl sl VDD VSS hbridge",
+        "xpin   WE D we_i wen du_i dd_i VDD VSS pinbuf",
+        f"xdec   A0 A1 A2 A3 we_i wen sen_buf {rwl} {wwl} VDD VSS decoder",
+        "xhb    we_i du_i dd_i wbl sl VDD VSS hbridge",
         "",
         "*--- bit cells " + "-" * 61,
     ]

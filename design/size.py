@@ -86,13 +86,18 @@ def sizes(tables):
     add("hbridge", "XNW", ron_n / 120.0, 0.13, "WBL pull-down for data 0, at most 120 Ohm at ss")
     add("hbridge", "XHW XHS", ron_n / 1000.0, 0.13,
         "standby hold of WBL and SL, 1 kOhm: returns SL within 1.5 ns of WE fall at ss")
-    add("hbridge", "XPWEB XPDB", 2 * MIN_P, 0.13, "input inverter, balanced against a 0.3 um NMOS")
-    add("hbridge", "XNWEB XNDB", 2 * MIN_N, 0.13, "input inverter")
-    add("hbridge", "XPGW1 XPGW2 XPGS1 XPGS2", 2 * MIN_P, 0.13, "pull-up gate NAND, fast turn-off of the output PMOS")
-    add("hbridge", "XNGW1 XNGW2 XNGS1 XNGS2", 2 * MIN_N, 0.30,
+    add("hbridge", "XPWEB XPDBU XPDBD", 2 * MIN_P, 0.13, "input inverter, balanced against a 0.3 um NMOS")
+    add("hbridge", "XNWEB XNDBU XNDBD", 2 * MIN_N, 0.13, "input inverter")
+    add("hbridge", "XCSL", 8.0, 2.0,
+        "SL capacitance, about 160 fF inverted: an SL driver struck off slews SL slowly enough "
+        "that no idle strip's C dV/dt reaches 100 uA")
+    add("hbridge", "XPGW1 XPGW2 XPGW3 XPGS1 XPGS2 XPGS3", 2 * MIN_P, 0.13,
+        "pull-up gate NAND of WE and both copies of D, fast turn-off of the output PMOS")
+    add("hbridge", "XNGW1 XNGW2 XNGW3 XNGS1 XNGS2 XNGS3", 0.45, 0.30,
         "starved NAND pull-down at L = 0.30 um: slow turn-on keeps SL and WBL under the disturb edge rate")
-    add("hbridge", "XPNS1 XPNS2 XPNW1 XPNW2", 1.0, 0.13, "pull-down gate NOR, series PMOS at three times the NMOS")
-    add("hbridge", "XNNS1 XNNS2 XNNW1 XNNW2", 2 * MIN_N, 0.13, "pull-down gate NOR")
+    add("hbridge", "XPNS1 XPNS2 XPNS3 XPNW1 XPNW2 XPNW3", 1.5, 0.13,
+        "pull-down gate NOR of WE and both copies of D, three series PMOS at five times the NMOS")
+    add("hbridge", "XNNS1 XNNS2 XNNS3 XNNW1 XNNW2 XNNW3", 2 * MIN_N, 0.13, "pull-down gate NOR")
 
     #--- PCSA core
     add("pcsa_core", "XN2 XN3", 3.8, 0.26,
@@ -158,17 +163,37 @@ def sizes(tables):
     add("decoder", "XNR3 XNR4", 2 * MIN_N, 0.13, "RWL pull-downs: deselected row, and any row outside a read")
     add("decoder", "XNW1", 0.4, 0.13, "write NAND stack")
     add("decoder", "XNW2", MIN_N * 2, 0.13, "write NAND stack, column-select device, light on the long column line")
-    add("decoder", "XPW1 XPW2", 0.2, 0.13, "write NAND pull-up")
-    add("decoder", "XPW3", 3.0, 0.35, "WWL driver into the 10 um write select; L = 0.35 um, the write edge has time to spare")
-    add("decoder", "XNW3", 1.0, 0.13, "WWL pull-down, holds 16 write selects off")
+    add("decoder", "XPW1", 0.5, 0.13, "write NAND pull-up on the group line: deselects the row into the 19 fF driver gates")
+    add("decoder", "XPW2", 0.2, 0.13, "write NAND pull-up on the column select, light on the line that reads switch")
+    add("decoder", "XPW3 XPW4", 4.0, 0.18,
+        "series WWL pull-up of the C-element into the 10 um write select; the stack at L = 0.18 um leaks little")
+    add("decoder", "XNW3 XNW4", 8.0, 0.13,
+        "series WWL pull-down of the C-element, 4 um together: holds an idle WWL against a 150 fC strike on it")
+    add("decoder", "XKIP", MIN_P, 0.13, "WWL keeper inverter")
+    add("decoder", "XKIN", MIN_N, 0.13, "WWL keeper inverter")
+    add("decoder", "XKP", MIN_P, 0.50, "weak WWL keeper high: holds the written row while one decode glitches")
+    add("decoder", "XKN", MIN_P, 0.13, "WWL keeper low, below the 2 um of the pull-up stack")
+    add("decoder", "XPV0 XPV1 XPV2 XPV3", 0.2, 0.13, "literal NAND pull-up")
+    add("decoder", "XNV0 XNV1 XNV2 XNV3", 1.0, 0.13,
+        "literal NAND stack of four: WWL rises about when the first decode's gate selects the row at ss")
+    add("decoder", "XPZ1 XPO1", 1.5, 0.13,
+        "write literal NOR series pull-up, on the pin or the zero line: 8 fF and eight NAND gates in 0.5 ns at ss")
+    add("decoder", "XPZ2 XPO2", 1.5, 0.18,
+        f"write literal NOR series pull-up on WEN, off in standby: L = 0.18 um ({off_p18:.1f} nA/um off at ff)")
+    add("decoder", "XNZ1 XNO1", MIN_N, 0.13, "write literal NOR pull-down: the address pin's one extra gate")
+    add("decoder", "XNZ2 XNO2", 2 * MIN_N, 0.13, "write literal NOR pull-down on WEN, holds both lines low outside a write")
 
     #--- input buffers
-    add("pinbuf", "XWN1 XDN1", 2 * MIN_N, 0.13, "pin gate")
-    add("pinbuf", "XWP1 XDP1", 0.5, 0.15, "pin gate, PMOS at L = 0.15 um for standby leakage")
+    add("pinbuf", "XWN1", 2 * MIN_N, 0.13, "pin gate")
+    add("pinbuf", "XWP1", 0.5, 0.15, "pin gate, PMOS at L = 0.15 um for standby leakage")
     add("pinbuf", "XWN2", 1.0, 0.13, "WE driver into the H-bridge and the four write group gates")
     add("pinbuf", "XWP2", 2.0, 0.15, "WE driver")
-    add("pinbuf", "XDN2", 0.8, 0.13, "D driver into the H-bridge gates")
-    add("pinbuf", "XDP2", 1.5, 0.15, "D driver")
+    add("pinbuf", "XWN3", 1.0, 0.13, "WEN driver into the eight write literal gates, falls with WE_I")
+    add("pinbuf", "XWP3", 2.0, 0.15, "WEN driver")
+    add("pinbuf", "XDN1 XDN3", 2 * MIN_N, 0.13, "D pin gates, one for each side of the H-bridge")
+    add("pinbuf", "XDP1 XDP3", 0.5, 0.15, "D pin gates, PMOS at L = 0.15 um for standby leakage")
+    add("pinbuf", "XDN2 XDN4", 0.8, 0.13, "D drivers into the H-bridge's pull-up or pull-down gates")
+    add("pinbuf", "XDP2 XDP4", 1.5, 0.15, "D drivers")
     return out
 
 

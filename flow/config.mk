@@ -37,5 +37,8 @@ export TNS_END_PERCENT    = 100
 # Decap cells placed before detailed routing leave DRC errors.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# The latest output arrival, for the self-test's d_cosim delay
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)arrival.tcl
+
 export OR_SEED   = 42
-export NUM_CORES = 2
+export NUM_CORES = 1

@@ -5,14 +5,14 @@
 set -euo pipefail
 
 root="$(pwd)"
-work="$root/build/flow"
 config="$root/flow/config.mk"
 
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "FLOW_HOME does not hold ORFS"; exit 1; }
+[ -n "${SIGNOFF_DIR:-}" ] || { echo "run through signoff: SIGNOFF_DIR is not set"; exit 1; }
 
 #--- flow ------------------------------------------------------------------------
-# Every run starts from an empty folder, so no stage is reused from an old RTL.
-rm -rf "$work"
+# signoff gives every run an empty folder, so no stage is reused from an old RTL.
+work="$SIGNOFF_DIR/flow"
 mkdir -p "$work"
 ( cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" ) \
   > "$work/flow.log" 2>&1 || { tail -n 40 "$work/flow.log"; echo "flow failed, log in $work/flow.log"; exit 1; }
@@ -54,6 +54,7 @@ hold = metric(logs / "6_report.json", "finish__timing__hold__ws")
 drc = metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
 
 reported_setup = last_match(reports / "6_finish.rpt", r"^worst slack max (\S+)$")
+arrival = last_match(logs / "6_report.log", r"^latest output arrival (\S+)$")
 reported_drc = last_match(logs / "5_2_route.log", r"Number of violations = (\d+)\.")
 listed_drc = read(reports / "5_route_drc.rpt").count("violation type")
 
@@ -65,4 +66,5 @@ if not drc == reported_drc == listed_drc:
 print(f"setup_slack_ns = {setup:.3f}")
 print(f"hold_slack_ns = {hold:.3f}")
 print(f"route_violations = {drc}")
+print(f"output_arrival_ns = {arrival:.3f}")
 PY

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import spice  # noqa: E402
 import cresa  # noqa: E402
 
-CHARGE = 150e-15
+CHARGES = (150e-15, 75e-15)   # the strike rows' charge, and half of it
 KICK   = 3e-15      # 2 mA for 1.5 ps, fast against every restore path
 
 
@@ -33,7 +33,7 @@ xle      le    le_in   VBENCH  0  sg13g2_buf_1
 xrwl     rwl   rwl_in  VBENCH  0  sg13g2_buf_1
 xcore    sen le bl blb sl DOUT strobe VDD 0  pcsa_core
 xcstrobe strobe 0  cparasitic  c=9f
-xbridge  0 0 wbl sl VDD 0  hbridge
+xbridge  0 0 0 wbl sl VDD 0  hbridge
 xrow0    bl blb wbl sl rwl 0 0  bitcell  data={data} tmr=1.5
 """ + "".join(f"xrow{row:<4} bl blb wbl sl 0   0 0  bitcell  data={{data}} tmr=1.5\n" for row in range(1, 16)) + """\
 xcbl     bl    0  cparasitic  c=10f
@@ -60,12 +60,12 @@ def deck(title, data, body):
             f".param data={data}\n{SLICE}\n{body}\n.end\n")
 
 
-def strike_body(data):
+def strike_body(data, charge):
     # Away from the stored value, 1.7 ns after SEN; recovered means inside the
     # band from the last miss until the latch closes at 4.7 ns.
     direction = "0 x0.xcore.q" if data == 0 else "x0.xcore.q 0"
     return f"""
-istrike {direction} exp(0 {{{CHARGE}/100p}} 2.7n 50p 2.7n 150p)
+istrike {direction} exp(0 {{{charge}/100p}} 2.7n 50p 2.7n 150p)
 .control
 save v(vdd) v(x0.xcore.q) v(x0.xcore.qb) v(x0.bl) v(x0.xcore.s0) v(x0.xcore.s1)
 tran 2p 4.8n 0 5p
@@ -75,7 +75,8 @@ let window = (time ge 2.7n) and (time le 4.7n)
 let miss   = abs(v(x0.xcore.q) - rail) gt (0.1 * supply)
 let last   = vecmax(miss * window * (time - 2.7n))
 let tran_recovery_s = last
-print tran_recovery_s
+let q_swing_v = vecmax(abs(v(x0.xcore.q) - rail) * window)
+print tran_recovery_s q_swing_v
 wrdata strike_waves.txt v(x0.xcore.q) v(x0.xcore.qb) v(x0.bl) v(x0.xcore.s0) v(x0.xcore.s1)
 .endc
 """
@@ -183,9 +184,9 @@ def block_figures(values, data, vdd):
     }
 
 
-def predicted(figures, data):
+def predicted(figures, data, charge):
     return cresa.recovery_time(figures["c_q"], figures["c_bl"], figures["v_bl"], figures["i_d"],
-                               figures["i_band"], figures["vdd"], stored_high=bool(data))
+                               figures["i_band"], figures["vdd"], stored_high=bool(data), charge=charge)
 
 
 def summary(model, tran):
@@ -193,9 +194,11 @@ def summary(model, tran):
     if set(model) != set(tran) or not model:
         raise BenchError("model and transistor runs cover different data values")
     for value in (*model.values(), *tran.values()):
-        if not (math.isfinite(value) and value > 0):
-            raise BenchError(f"recovery time {value!r} is not a positive number")
-    errors = [abs(model[data] - tran[data]) / tran[data] * 100 for data in model]
+        if not (math.isfinite(value) and value >= 0):
+            raise BenchError(f"recovery time {value!r} is not a number at or above zero")
+    # Both zero agree; a model time where the transistors stay in the band is all error.
+    errors = [abs(model[data] - tran[data]) / tran[data] * 100 if tran[data] > 0
+              else (0.0 if model[data] == 0 else 100.0) for data in model]
     return {
         "model_recovery_ns": 1e9 * max(model.values()),
         "tran_recovery_ns":  1e9 * max(tran.values()),
@@ -208,29 +211,40 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     spice.spiceinit(folder)
 
-    #--- block runs, model and strike per data value
-    model, tran, fitted = {}, {}, {}
+    #--- block runs per data value, then the model and the strike at each charge
+    fitted = {}
     for data in (0, 1):
         name = f"blocks_d{data}"
         log = run(folder, name, deck(f"model block runs, data {data}", data, blocks_body(data)))
         fitted[data] = block_figures(measures(log, BLOCK_MEASURES, name), data, vdd)
-        model[data] = predicted(fitted[data], data)
 
-        name = f"strike_d{data}"
-        log = run(folder, name, deck(f"model Q strike, data {data}", data, strike_body(data)))
-        tran[data] = measures(log, ("tran_recovery_s",), name)["tran_recovery_s"]
-        if tran[data] <= 0:
-            raise BenchError(f"{name}: the strike never moved Q out of the band")
+    lines = {}
+    for charge in CHARGES:
+        suffix = "" if charge == CHARGES[0] else f"{charge * 1e15:.0f}"
+        model, tran = {}, {}
+        for data in (0, 1):
+            model[data] = predicted(fitted[data], data, charge)
+            name = f"strike{suffix}_d{data}"
+            log = run(folder, name, deck(f"model Q strike, {charge * 1e15:.0f} fC, data {data}", data,
+                                         strike_body(data, charge)))
+            found = measures(log, ("tran_recovery_s", "q_swing_v"), name)
+            # A strike that keeps Q inside the band recovers at once; one that
+            # never moved Q at all missed its node.
+            if found["q_swing_v"] < 0.01:
+                raise BenchError(f"{name}: the strike did not move Q")
+            tran[data] = found["tran_recovery_s"] + 0.0
+        for key, value in summary(model, tran).items():
+            lines[key.replace("_ns", f"{suffix}_ns").replace("_pct", f"{suffix}_pct")] = value
+        for data in (0, 1):
+            lines[f"model_recovery{suffix}{'_' if suffix else ''}{data}_ns"] = 1e9 * model[data]
+            lines[f"tran_recovery{suffix}{'_' if suffix else ''}{data}_ns"] = 1e9 * tran[data]
 
     #--- figures
-    lines = summary(model, tran)
     for data in (0, 1):
-        lines[f"model_recovery{data}_ns"] = 1e9 * model[data]
-        lines[f"tran_recovery{data}_ns"]  = 1e9 * tran[data]
-        lines[f"c_q{data}_ff"]            = 1e15 * fitted[data]["c_q"]
-        lines[f"i_d{data}_ua"]            = 1e6 * fitted[data]["i_d"]
-        lines[f"i_band{data}_ua"]         = 1e6 * fitted[data]["i_band"]
-        lines[f"t_f{data}_ns"]            = 1e9 * fitted[data]["t_f"]
+        lines[f"c_q{data}_ff"]    = 1e15 * fitted[data]["c_q"]
+        lines[f"i_d{data}_ua"]    = 1e6 * fitted[data]["i_d"]
+        lines[f"i_band{data}_ua"] = 1e6 * fitted[data]["i_band"]
+        lines[f"t_f{data}_ns"]    = 1e9 * fitted[data]["t_f"]
     lines["c_bl_ff"] = 1e15 * fitted[0]["c_bl"]
     lines["v_bl_v"]  = fitted[0]["v_bl"]
     for key, value in lines.items():

@@ -186,16 +186,27 @@ def tail_limited(c_node, i_band, vdd, charge=CHARGE, tau_a=TAU_A, tau_b=TAU_B):
     return 0.5 * (low + high)
 
 
+def strike_peak(charge=CHARGE, tau_a=TAU_A, tau_b=TAU_B):
+    """Largest current of the strike, about 0.385 I0."""
+    t_peak = tau_a * tau_b / (tau_a - tau_b) * math.log(tau_a / tau_b)
+    return strike_current(t_peak, charge, tau_a, tau_b)
+
+
 def recovery_time(c_q, c_bl, v_bl, i_d, i_band, vdd, stored_high, charge=CHARGE):
-    """Recovery of a struck node: the later of the drive-limited and the
-    tail-limited estimates. A low node shares its charge with BL through N2."""
+    """Recovery of a struck node. A strike whose peak exceeds I_D drives the
+    node to the far rail, and recovery is the later of the drive-limited and
+    the tail-limited estimates; a weaker one never gets past the restoring
+    device, so the node stays an RC and only the tail applies. A low node
+    shares its charge with BL through N2."""
     _check(stored_high=stored_high)
     _positive(c_q=c_q, i_d=i_d, i_band=i_band, vdd=vdd)
     if not stored_high:
         _positive(c_bl=c_bl, v_bl=v_bl)
     c_node = c_q if stored_high else c_q + c_bl
-    return max(drive_limited(c_q, c_bl, v_bl, i_d, i_band, vdd, stored_high, charge),
-               tail_limited(c_node, i_band, vdd, charge))
+    tail = tail_limited(c_node, i_band, vdd, charge)
+    if strike_peak(charge) <= i_d:
+        return tail
+    return max(drive_limited(c_q, c_bl, v_bl, i_d, i_band, vdd, stored_high, charge), tail)
 
 
 #--- critical charge -------------------------------------------------------------
@@ -213,12 +224,15 @@ def fit_restore_charge(qc_measured, c_node, vdd, i_d, t_flip):
     return qc_measured - critical_charge(c_node, vdd, i_d, t_flip, 0.0)
 
 
-def corner_charges(blocks, qc_measured, fitted_at):
-    """Q_R fitted at one corner, and Qc predicted with it at every corner.
-    blocks maps a corner to its (c_node, vdd, i_d, t_flip)."""
-    if fitted_at not in blocks:
-        raise ModelError(f"no block figures at {fitted_at}")
-    q_restore = fit_restore_charge(qc_measured, *blocks[fitted_at])
+def corner_charges(blocks, qc_measured):
+    """Q_R fitted by least squares over every corner with a measured Qc, and
+    Qc predicted with it at each. blocks maps a corner to its (c_node, vdd,
+    i_d, t_flip), qc_measured a corner to its bisected charge."""
+    corners = [corner for corner in qc_measured if corner in blocks]
+    if not corners or set(qc_measured) - set(blocks):
+        raise ModelError(f"no block figures at {sorted(set(qc_measured) - set(blocks)) or 'any measured corner'}")
+    # A constant term's least-squares value is the mean residual.
+    q_restore = sum(fit_restore_charge(qc_measured[corner], *blocks[corner]) for corner in corners) / len(corners)
     return q_restore, {corner: critical_charge(*figures, q_restore) for corner, figures in blocks.items()}
 
 

@@ -45,13 +45,15 @@ module march_tb;
   //--- clock and strobes -----------------------------------------------------
   always #(CYCLE / 2) clk = !clk;
 
+  // The column's cycle as the flow constrains it: the engine's outputs are
+  // valid 1 ns after the edge, WE follows by 0.5 ns and SEN by t_as.
   always @(posedge clk) begin
-    we_strobe  <= #0.5ns 1'b1;
-    we_strobe  <= #4.5ns 1'b0;
-    sen_strobe <= #1.0ns 1'b1;
-    sen_strobe <= #5.0ns 1'b0;
-    le_strobe  <= #1.0ns 1'b1;
-    le_strobe  <= #4.7ns 1'b0;
+    we_strobe  <= #1.5ns 1'b1;
+    we_strobe  <= #5.5ns 1'b0;
+    sen_strobe <= #1.7ns 1'b1;
+    sen_strobe <= #5.7ns 1'b0;
+    le_strobe  <= #1.7ns 1'b1;
+    le_strobe  <= #5.4ns 1'b0;
   end
 
   //--- SEN and WE never together -----------------------------------------------
@@ -68,27 +70,36 @@ module march_tb;
   int failures = 0;
   int runs     = 0;
 
+  // Without reset, a run starts from the last run's done and fail.
   task automatic run_case(input logic [15:0] preset, input fault_t fault,
-                          input logic [3:0] victim, input logic [3:0] aggressor);
+                          input logic [3:0] victim, input logic [3:0] aggressor,
+                          input bit reset = 1'b1);
     int     cycles;
     int     operations;
     string  label;
 
-    label = $sformatf("%s victim %0d aggressor %0d preset %h", fault.name(), victim, aggressor, preset);
+    label = $sformatf("%s victim %0d aggressor %0d preset %h%s", fault.name(), victim, aggressor, preset,
+                      reset ? "" : " without reset");
     runs++;
 
     start = 1'b0;
-    rst_n = 1'b0;
-    #1ns;
-    if ({addr, we, d, read, done, fail, fail_addr} !== '0) begin
-      failures++;
-      $display("wrong reset values     %s", label);
+    if (reset) begin
+      rst_n = 1'b0;
+      #1ns;
+      if ({addr, we, d, read, done, fail, fail_addr} !== '0) begin
+        failures++;
+        $display("wrong reset values     %s", label);
+      end
     end
     column.power_up(preset, fault, victim, aggressor);
 
     @(negedge clk) rst_n = 1'b1;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
+    if (done !== 1'b0 || fail !== 1'b0) begin
+      failures++;
+      $display("done or fail left set  %s", label);
+    end
 
     cycles     = 1;
     operations = 1;
@@ -145,6 +156,11 @@ module march_tb;
         for (int aggressor = 0; aggressor < 16; aggressor++)
           if (aggressor != victim)
             run_case(PARITY, coupling[k], victim[3:0], aggressor[3:0]);
+
+    // A failing run, then a clean one started without reset, which must
+    // clear done and fail.
+    run_case(PARITY, STUCK_AT_0, 4'd5, 4'd5);
+    run_case(PARITY, NO_FAULT, 4'd0, 4'd0, 1'b0);
 
     failures += overlaps;
     $display("logic bench: %0d runs, %0d SEN and WE overlaps", runs, overlaps);

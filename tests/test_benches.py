@@ -16,7 +16,7 @@ import spice  # noqa: E402
 
 #--- generated files are current -------------------------------------------------
 
-@pytest.mark.parametrize("script", ["gen_column.py"])
+@pytest.mark.parametrize("script", ["gen_column.py", "gen_write_strike.py"])
 def test_generated_netlists_are_current(script):
     done = subprocess.run([sys.executable, str(ROOT / "design" / script), "--check"], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout

@@ -86,6 +86,16 @@ def test_recovery_is_the_later_estimate():
     assert cresa.recovery_time(stored_high=False, **args) == max(drive, tail)
 
 
+@pytest.mark.parametrize("stored_high", [False, True])
+def test_strike_below_the_restore_current_is_the_tail_alone(stored_high):
+    # 150 fC peaks at 0.58 mA, so 0.8 mA of restore never lets go of the node.
+    args = dict(c_q=33e-15, c_bl=38e-15, v_bl=0.43, i_d=800e-6, i_band=130e-6, vdd=1.08)
+    c_node = args["c_q"] + (0 if stored_high else args["c_bl"])
+    tail = cresa.tail_limited(c_node, args["i_band"], args["vdd"])
+    assert cresa.strike_peak() == pytest.approx(0.385 * 1.5e-3, rel=0.01)
+    assert cresa.recovery_time(stored_high=stored_high, **args) == tail
+
+
 #--- ngspice known answer --------------------------------------------------------
 
 CLAMPED_NODE = """
@@ -125,19 +135,21 @@ def test_critical_charge_sums_its_terms():
     assert cresa.fit_restore_charge(96e-15, 30e-15, 1.2, 100e-6, 0.5e-9) == pytest.approx(10e-15)
 
 
-def test_corner_charges_fit_at_one_corner_and_predict_the_rest():
+def test_corner_charges_fit_q_r_over_every_corner():
+    # Residuals 10 and 20 fC: the least-squares Q_R is their mean.
     blocks = {"tt": (30e-15, 1.2, 100e-6, 0.5e-9), "ss": (30e-15, 1.08, 50e-6, 1.0e-9)}
-    q_restore, charges = cresa.corner_charges(blocks, 96e-15, "tt")
-    assert q_restore == pytest.approx(10e-15)
-    assert charges["tt"] == pytest.approx(96e-15)
-    assert charges["ss"] == pytest.approx(32.4e-15 + 50e-15 + 10e-15)
+    measured = {"tt": 96e-15, "ss": 32.4e-15 + 50e-15 + 20e-15}
+    q_restore, charges = cresa.corner_charges(blocks, measured)
+    assert q_restore == pytest.approx(15e-15)
+    assert charges["tt"] == pytest.approx(101e-15)
+    assert charges["ss"] == pytest.approx(32.4e-15 + 50e-15 + 15e-15)
 
 
-def test_corner_charges_need_the_fitted_corner():
+def test_corner_charges_need_each_measured_corner():
     with pytest.raises(cresa.ModelError):
-        cresa.corner_charges({"ss": (30e-15, 1.08, 50e-6, 1.0e-9)}, 96e-15, "tt")
+        cresa.corner_charges({"ss": (30e-15, 1.08, 50e-6, 1.0e-9)}, {"tt": 96e-15})
     with pytest.raises(cresa.ModelError):
-        cresa.corner_charges({"tt": (30e-15, 1.2, None, 0.5e-9)}, 96e-15, "tt")
+        cresa.corner_charges({"tt": (30e-15, 1.2, None, 0.5e-9)}, {"tt": 96e-15})
 
 
 def test_error_probability_at_one_sigma():
@@ -191,33 +203,18 @@ def test_sample_statistics_and_too_few_samples():
 
 #--- report --------------------------------------------------------------------------
 
-def test_report_strike_settings_hit_one_node():
-    assert report.strike_settings("s1", 0, 1500.0) == ["charge=1500.0f", "data=0", "hit_q=0", "hit_qb=0",
-                                                       "hit_s0=0", "hit_s1=1"]
-
-
-def test_report_model_charge_without_restore():
-    row = {"c_q0_ff": 30.0, "i_d0_ua": 100.0, "t_f0_ns": 0.5}
-    assert report.model_charge(row, 0, 1.2) == pytest.approx(86.0)
-    assert report.model_charge(row, 0, 1.2, 10.0) == pytest.approx(96.0)
-
-
 def test_report_snode_fit_in_femtocoulomb():
-    blocks = {"tt_1p20V_25C": {"c_n_ff": 30.0, "i_d_ua": 100.0, "t_f_ns": 0.5},
-              "ss_1p08V_m40C": {"c_n_ff": 30.0, "i_d_ua": 50.0, "t_f_ns": 1.0}}
-    q_restore, predicted = report.snode_fit(blocks, 96.0)
-    assert q_restore == pytest.approx(10.0)
-    assert predicted["ss_1p08V_m40C"] == pytest.approx(92.4)
+    # Residuals 10 and 20 fC at the two corners.
+    blocks = {"tt_1p20V_25C": {"c_n_ff": 30.0, "i_d_ua": 100.0, "t_f_ns": 0.5, "qc_fc": 96.0},
+              "ss_1p08V_m40C": {"c_n_ff": 30.0, "i_d_ua": 50.0, "t_f_ns": 1.0, "qc_fc": 102.4}}
+    q_restore, predicted = report.snode_fit(blocks)
+    assert q_restore == pytest.approx(15.0)
+    assert predicted["ss_1p08V_m40C"] == pytest.approx(97.4)
 
 
-def test_report_snode_fit_fails_without_a_flip_or_a_figure():
-    blocks = {"tt_1p20V_25C": {"c_n_ff": 30.0, "i_d_ua": 100.0, "t_f_ns": 0.5}}
+def test_report_snode_fit_fails_without_a_figure():
     with pytest.raises(report.ReportError):
-        report.snode_fit(blocks, None)
-    with pytest.raises(report.ReportError):
-        report.snode_fit({"tt_1p20V_25C": {"c_n_ff": 30.0, "i_d_ua": 100.0}}, 96.0)
-    with pytest.raises(cresa.ModelError):
-        report.snode_fit({"ss_1p08V_m40C": blocks["tt_1p20V_25C"]}, 96.0)
+        report.snode_fit({"tt_1p20V_25C": {"c_n_ff": 30.0, "i_d_ua": 100.0, "t_f_ns": 0.5}})
 
 
 def test_report_missing_figure_fails():
@@ -258,6 +255,11 @@ def test_summary_takes_the_worse_data_value(order):
     assert lines["model_recovery_ns"] == pytest.approx(0.40)
     assert lines["tran_recovery_ns"] == pytest.approx(0.50)
     assert lines["recovery_err_pct"] == pytest.approx(50.0)
+
+
+def test_summary_when_the_strike_stays_in_the_band():
+    assert bench.summary({0: 0.0, 1: 0.0}, {0: 0.0, 1: 0.0})["recovery_err_pct"] == 0.0
+    assert bench.summary({0: 1e-10, 1: 0.0}, {0: 0.0, 1: 0.0})["recovery_err_pct"] == 100.0
 
 
 def test_summary_rejects_a_missing_run():

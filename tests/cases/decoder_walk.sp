@@ -28,10 +28,11 @@ xba1    a1   a1raw   vbench 0 sg13g2_buf_1
 xba2    a2   a2raw   vbench 0 sg13g2_buf_1
 xba3    a3   a3raw   vbench 0 sg13g2_buf_1
 xbwe    we   weraw   vbench 0 sg13g2_buf_1
+xbwen   wen  weraw   vbench 0 sg13g2_inv_1
 xbsen   sen  senraw  vbench 0 sg13g2_buf_1
 
 *--- device and loads ---------------------------------------------------------
-xdut a0 a1 a2 a3 we sen
+xdut a0 a1 a2 a3 we wen sen
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
 + rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7

@@ -1,0 +1,91 @@
+#---------------------------------------------------------------------------
+# test_write_strike.py  write-path strike bench generator
+#---------------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "design"))
+import gen_write_strike as gen  # noqa: E402
+
+
+def subcircuits():
+    """{name: (ports, nets)} of every subcircuit in the netlists."""
+    found = {}
+    for path in (ROOT / "netlist").glob("*.sp"):
+        name = None
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                found[name] = ([word for word in words[2:] if "=" not in word], set())
+            elif words[0].lower().startswith(".ends"):
+                name = None
+            elif name and words[0][0] in "XxNn":
+                found[name][1].update(word for word in words[1:] if "=" not in word)
+    return found
+
+
+def slice_instances(text):
+    """{instance: (subcircuit, nets)} of the slice, and its own nets."""
+    instances, nets = {}, set()
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            inside = True
+            nets.update(words[2:])
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] in "xr" and not line.startswith("*"):
+            pins = [word for word in words[1:] if "=" not in word]
+            instances[words[0]] = (pins[-1], pins[:-1])
+            nets.update(pins[:-1])
+    return instances, nets
+
+
+@pytest.mark.parametrize("row", [0, 5, 15])
+def test_every_struck_node_is_an_inner_node_of_the_slice(row):
+    # A name that is a subcircuit's port would make a new, floating node.
+    cells = subcircuits()
+    instances, nets = slice_instances(gen.slice_text(row))
+    for node in gen.NODES + gen.HOLD_NODES:
+        parts = node.split(".")
+        if len(parts) == 1:
+            assert node in nets, node
+            continue
+        cell = instances[parts[0]][0]
+        for part in parts[1:-1]:
+            child = next(words for words in (line.split() for line in
+                         (ROOT / "netlist" / "decoder.sp").read_text().splitlines()) if words[:1] == [part.upper()]
+                         or words[:1] == [part])
+            cell = [word for word in child[1:] if "=" not in word][-1]
+        ports, inner = cells[cell]
+        assert parts[-1] in inner and parts[-1] not in ports, node
+
+
+@pytest.mark.parametrize("row", [0, 6, 9, 15])
+def test_slice_writes_its_row_and_idles_the_neighbours(row):
+    instances, _ = slice_instances(gen.slice_text(row))
+    literals = {name: instances[name][1][5:9] for name in ("xr0", "xr1", "xr4")}
+    assert literals["xr0"] == gen.literals(row).split()
+    assert literals["xr1"] == gen.literals(row ^ 1).split()
+    assert literals["xr4"] == gen.literals(row ^ 4).split()
+    assert instances["xr0"][1][0] == f"c{row & 3}" == instances["xr4"][1][0]
+    assert instances["xr1"][1][0] == f"c{(row ^ 1) & 3}"
+    # The literal drivers see the written row's address.
+    for bit in range(4):
+        assert instances[f"xl{bit}"][1][0] == ("VDD" if row >> bit & 1 else "0")
+
+
+def test_each_case_is_struck_in_both_data_values():
+    text = gen.text()
+    for case in range(len(gen.NODES)):
+        for data in (0, 1):
+            assert re.search(rf"(?m)^bs{data}_{case}\s+x{data}_{case}\.", text)
+            assert re.search(rf"(?m)^x{data}_{case}\s+we_in d{data}_in vdd\s+write_slice$", text)
