@@ -88,9 +88,6 @@ def sizes(tables):
         "standby hold of WBL and SL, 1 kOhm: returns SL within 1.5 ns of WE fall at ss")
     add("hbridge", "XPWEB XPDBU XPDBD", 2 * MIN_P, 0.13, "input inverter, balanced against a 0.3 um NMOS")
     add("hbridge", "XNWEB XNDBU XNDBD", 2 * MIN_N, 0.13, "input inverter")
-    add("hbridge", "XCSL", 8.0, 2.0,
-        "SL capacitance, about 160 fF inverted: an SL driver struck off slews SL slowly enough "
-        "that no idle strip's C dV/dt reaches 100 uA")
     add("hbridge", "XPGW1 XPGW2 XPGW3 XPGS1 XPGS2 XPGS3", 2 * MIN_P, 0.13,
         "pull-up gate NAND of WE and both copies of D, fast turn-off of the output PMOS")
     add("hbridge", "XNGW1 XNGW2 XNGW3 XNGS1 XNGS2 XNGS3", 0.45, 0.30,
@@ -167,8 +164,9 @@ def sizes(tables):
     add("decoder", "XPW2", 0.2, 0.13, "write NAND pull-up on the column select, light on the line that reads switch")
     add("decoder", "XPW3 XPW4", 4.0, 0.18,
         "series WWL pull-up of the C-element into the 10 um write select; the stack at L = 0.18 um leaks little")
-    add("decoder", "XNW3 XNW4", 8.0, 0.13,
-        "series WWL pull-down of the C-element, 4 um together: holds an idle WWL against a 150 fC strike on it")
+    add("decoder", "XNW3 XNW4", 3.0, 0.13,
+        "series WWL pull-down of the C-element, 1.5 um together: holds an idle WWL against a 150 fC strike on it; "
+        "wider, their on gates leak about 3 nA/um2 in standby at ff")
     add("decoder", "XKIP", MIN_P, 0.13, "WWL keeper inverter")
     add("decoder", "XKIN", MIN_N, 0.13, "WWL keeper inverter")
     add("decoder", "XKP", MIN_P, 0.50, "weak WWL keeper high: holds the written row while one decode glitches")

@@ -286,9 +286,11 @@ new failure hunt of the S stage was needed.
      - serious
      - benches/energy.sp reads row 15 after row 0 and row 0 after row 15,
        each window holds its own address change, and a 0 V source in
-       series with every pin counts the charge into the column. Every pin
-       is one gate: the address is buffered in the decoder, SEN enters the
-       core alone, WE and D pass the pin buffers (netlist/pinbuf.sp).
+       series with every pin counts the charge into the column. SEN and LE
+       each enter one gate of the core. The address, WE and D pins drive
+       two gates each since the hardened write path (design note 26),
+       whose two decodes and two copies of D must part at the pin; the
+       bench counts that charge as well.
      - read_energy on the new bench; energy_blocks prints the split by
        block and pin group on the same pattern (design note 19).
    * - W3
@@ -313,20 +315,36 @@ new failure hunt of the S stage was needed.
    * - W5
      - The critical-charge fit uses the sensing time as T_F.
      - serious
-     - T_F as the S-stage flip time, Q_R fitted at five corners.
-     - Not built yet; listed in signoff/pending (model_qc).
+     - T_F as the S-stage flip time, from the struck node's threshold to
+       its partner's, under a strike a quarter above Qc; the snode bench
+       bisects Qc itself at every corner, and Q_R is the least-squares
+       constant over the five (design note 27).
+     - Project row snode_critical_charge runs the snode bench at every
+       corner in CI; make model prints the model's Qc against the
+       bisection at all five (datasheet section 7); tests/test_model.py
+       checks the fit on known figures.
    * - W6
      - The read error probability uses the tt offset at every corner, and
        the offset, noise and S-node benches have no row.
      - serious
-     - Each corner's own offset, rows on those benches.
-     - Not built yet; listed in signoff/pending (model_qc).
+     - make model takes each corner's offset mean and sigma from a
+       40-sample trim search at that corner and its noise from that corner,
+       and no corner falls back to tt's figures.
+     - Project rows pcsa_offset, pcsa_noise and snode_critical_charge run
+       the three benches at every corner in CI; make model (datasheet
+       section 7).
    * - W7
      - The flow is constrained at a 10 ns clock with no output delay, so
        its slack rows are vacuous.
      - serious
-     - Constraints at the column's cycle and timing parameters.
-     - Not built yet; listed in signoff/pending (logic_flow).
+     - flow/constraint.sdc at the 6 ns cycle, outputs required 1.0 ns after
+       the edge (t_as before SEN at 1.7 ns, 0.5 ns before WE at 1.5 ns),
+       DOUT arriving 3.2 ns after it; the strobes moved to match in the
+       logic bench and make selftest, whose d_cosim delay is 0.85 ns
+       (design note 28).
+     - logic_setup_slack and logic_hold_slack under those constraints, the
+       project row logic_output_arrival (at most 0.85 ns), and make
+       selftest with the 0.85 ns delay (datasheet section 8).
    * - W8
      - The datasheet's write-margin note at ss and 85 C gave a strip 3.8 ns
        of a 4 ns pulse.
@@ -360,14 +378,21 @@ new failure hunt of the S stage was needed.
      - The model's high-node recovery form was tuned on the compared
        figure, and the ff bench of the high-node case errors.
      - minor
-     - A second charge in the agreement.
-     - Not built yet; listed in signoff/pending (model_qc).
+     - A second charge (75 fC) in the agreement, and the tail estimate
+       alone where the strike's peak stays below the restore current,
+       which also ends the ff error (design note 27).
+     - Project row model_agreement_75fc at every corner, beside
+       model_agreement; tests/test_model.py.
    * - W13
      - The logic bench always resets first; flow/run.sh uses a fixed
        folder and two cores; document counts are off.
      - minor
-     - A case without reset, signoff's run folder, one core.
-     - Not built yet; listed in signoff/pending (logic_flow).
+     - A failing run followed by a clean one started without reset;
+       flow/run.sh works in $SIGNOFF_DIR with NUM_CORES = 1; the datasheet
+       gives 181 cells, six coupling kinds and says which runs are
+       fault-free.
+     - logic_bench, with the planted start_no_clear fault (a start branch
+       that keeps done and fail) failing it; the flow bench in CI.
    * - W14
      - The drawn wiring, not the devices, sets most of the offset.
      - serious
@@ -424,13 +449,23 @@ slices. The table uses the same columns.
    * - X3
      - A write-path limit of 100 fC per strike lets two strikes flip a bit.
      - serious
-     - No over-threshold charge into an idle strip under one strike.
-     - Not built yet; listed in signoff/pending (write_path).
+     - No over-threshold charge into an idle strip under one strike: a
+       second write decode, a C-element wordline driver, two D copies
+       that must agree to turn on a bridge device, and SL capacitance
+       (design note 26).
+     - Project rows write_strike_idle, write_strike_charge,
+       write_strike_ratio and write_strike_reverse at every corner on
+       benches/write_strike.sp; write_hold_idle with the planted
+       weak_wwl_hold fault failing it; make write_sweep over every
+       written row (datasheet section 6.1).
    * - X4
      - A full write-path sweep would triple the CI time.
      - serious
-     - A reduced slice at most 5 CPU-minutes a corner.
-     - Not built yet; listed in signoff/pending (write_path).
+     - All cases of a corner in one deck on a reduced slice, and the
+       every-row sweep as a make target.
+     - The bench takes about 12 CPU-minutes a corner against 5, a miss
+       listed in signoff/pending (write_strike_cpu); the CI wall time is in
+       the README.
    * - X5
      - With a balanced SEN tree RWL arrives first at the nearest column.
      - minor
@@ -454,4 +489,5 @@ slices. The table uses the same columns.
        ratio to 2.3 at ss.
      - minor
      - The ss corner at 85 C as a crossing.
-     - Not built yet; listed in signoff/pending (write_path).
+     - benches/write_strike.sp at ss_1p08V_m40C with temp = 85
+       (doc/crossings.md).

@@ -13,6 +13,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -222,9 +223,13 @@ def draw_pcells(spec_path):
 def pcells(cells, gds):
     spec = gds.with_suffix(".json")
     spec.write_text(json.dumps({"cells": cells, "gds": str(gds)}))
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT))
-    subprocess.run(["klayout", "-zz", "-r", __file__, "-rd", f"spec={spec}"],
-                   check=True, env=environment, timeout=600)
+    # The kit's PCell library writes and deletes fixed file names in the
+    # temporary folder, so two builds at once (sign-off builds each layout
+    # fault) would race without a folder of their own.
+    with tempfile.TemporaryDirectory() as private:
+        environment = dict(os.environ, KLAYOUT_PATH=str(KIT), TMPDIR=private)
+        subprocess.run(["klayout", "-zz", "-r", __file__, "-rd", f"spec={spec}"],
+                       check=True, env=environment, timeout=600)
 
 
 #--- geometry of one device ---------------------------------------------------

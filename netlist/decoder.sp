@@ -116,8 +116,8 @@ XNV0  nv0    lit0    vss  vss  sg13_lv_nmos  w=1.00u  l=0.13u  ng=1
 * strike on WWL itself, and the stacked pull-up leaks little at L = 0.18 um.
 XPW3  wwl    wwlb    mwp  vdd  sg13_lv_pmos  w=4.00u  l=0.18u  ng=2
 XPW4  mwp    wwlv    vdd  vdd  sg13_lv_pmos  w=4.00u  l=0.18u  ng=2
-XNW3  wwl    wwlb    mwn  vss  sg13_lv_nmos  w=8.00u  l=0.13u  ng=2
-XNW4  mwn    wwlv    vss  vss  sg13_lv_nmos  w=8.00u  l=0.13u  ng=2
+XNW3  wwl    wwlb    mwn  vss  sg13_lv_nmos  w=3.00u  l=0.13u  ng=2
+XNW4  mwn    wwlv    vss  vss  sg13_lv_nmos  w=3.00u  l=0.13u  ng=2
 XKIP  wwlk   wwl     vdd  vdd  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1
 XKIN  wwlk   wwl     vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XKP   wwl    wwlk    vdd  vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1

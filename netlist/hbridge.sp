@@ -55,9 +55,9 @@ XNS    SL   gns  VSS  VSS  sg13_lv_nmos  w=12u  l=0.13u  ng=4
 
 *--- SL edge limit ---------------------------------------------------------------
 * A strike that turns an SL driver off lets the write current slew SL, and
-* every idle strip carries its W node's C dV/dt. The PMOS gate capacitance,
-* inverted while SL is near VSS, slows that edge.
-XCSL   VDD  SL   VDD  VDD  sg13_lv_pmos  w=8.0u  l=2.0u  ng=2
+* every idle strip carries its W node's C dV/dt. About 210 fF of MIM on SL
+* slows that edge; a MOS gate of that size leaked 100 nA in standby at ff.
+XCSL   SL   VSS  cap_cmim  w=12u  l=12u
 
 *--- standby hold ---------------------------------------------------------------
 XHW    WBL  web  VSS  VSS  sg13_lv_nmos  w=1.0u  l=0.13u  ng=1

@@ -17,9 +17,12 @@ and pull it back. A static latch holds the result on DOUT.
                                                           S precharge, latch) --> DOUT
 ```
 
-Each input pin drives one gate. The core buffers SEN and hands sen_buf to
+SEN and LE each drive one gate. The core buffers SEN and hands sen_buf to
 the decoder, which strobes its four read group lines with it, so the
-selected RWL rises only after the tail switch is on.
+selected RWL rises only after the tail switch is on. The write path is
+hardened against strikes: a write wordline needs two decodes that part at
+the address and WE pins, its driver is a C-element of the two, and the
+H-bridge turns a device on only when two copies of D agree.
 
 Every block is transistors on the kit's sg13_lv devices, except the MTJ,
 which is a Verilog-A bench model compiled with OpenVAF. The PCSA core is
@@ -109,7 +112,8 @@ Two commands cover the main job and the tests:
 | `make strike NODE=Qb Q=150f` | one strike on Q, Qb, S0 or S1 at tt (DATA=0 or 1; `signoff sim`) |
 | `make gds` | draws the PCSA core into build/layout/pcsa_core.gds |
 | `make layout` | draws the core, prints its area, spacings and rule checks, and runs `signoff run signoff/pcsa_core.toml` |
-| `make model` | model figures per corner: recovery against the transistors, PCSA offset (40-sample trim search at tt), read error, critical charge at tt; draws doc/model_*.png (about 8 minutes on 3 cores, runs in build/model/) |
+| `make model` | model figures per corner: recovery against the transistors at 150 and 75 fC, PCSA offset (40-sample trim search at each corner), noise and read error, the S node's critical charge against its bisection; draws doc/model_*.png (about 45 minutes on 3 cores, runs in build/model/) |
+| `make write_sweep CORNER=ss` | the write-path strike bench with each of the 16 rows written in turn; a table in build/write_sweep/ (about 12 CPU-minutes a row, four rows at a time) |
 | `make selftest` | the March C- engine drives the transistor column at tt through ngspice's d_cosim and Icarus, and prints PASS or FAIL (about 15 CPU-minutes) |
 | `make test` | pytest, then `signoff run` on signoff/pcsa_core.toml and signoff/cresa.toml, then the pending list |
 

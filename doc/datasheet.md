@@ -33,10 +33,12 @@ are listed below.
 | DOUT | out | read data, 1 for a stored 1 |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-Each input pin drives one gate: A0 to A3 a 0.4/0.2 um inverter in the
-decoder, SEN the core's 1/0.5 um SEN buffer, LE the core's 0.5/0.3 um LE
-buffer, and WE and D a 0.5/0.3 um inverter of the pin buffers
-(netlist/pinbuf.sp). All buffering sits on the column's own VDD.
+SEN drives the core's 1/0.5 um SEN buffer and LE the core's 0.5/0.3 um LE
+buffer. The write path's two decodes and two copies of D part at the pins,
+so each address pin drives a 0.4/0.2 um inverter and one input of a write
+literal NOR (1.5/0.15 um) in the decoder, WE a 0.5/0.3 um inverter and the
+2/1 um WEN inverter of the pin buffers (netlist/pinbuf.sp), and D two
+0.5/0.3 um inverters there. All buffering sits on the column's own VDD.
 
 Instance parameters d0 to d15 preset the stored bits, tmr sets the
 junctions' TMR (1.5 by default), and dtmr and dtox shift every junction's
@@ -63,7 +65,9 @@ columns share one buffer.
 
 The decoder qualifies its four read group lines with the core's buffered
 SEN (sen_buf) and its four write group lines with WE, so a read strobe
-charges four small gates and one group line, not sixteen rows. A read
+charges four small gates and one group line, not sixteen rows. A write
+wordline needs a second decode as well, from write literals that are low
+outside a write, so a read switches none of it (section 6.1). A read
 group line is the supply of its four RWL pull-ups, and the row select is
 static from the address, so the selected RWL rises only after the tail
 switch N1 is on. RWL falls about two stages after sen_buf, so in the
@@ -237,122 +241,163 @@ band for 0.14 to 0.29 ns. No strike changed the captured bit.
 | sf_1p08V_85C | 0.52 | 0.34 | 0.33 | 0.53 | 0.52 | 0.26 | 0.25 | 0.53 |
 | fs_1p08V_m40C | 0.44 | 0.35 | 0.35 | 0.45 | 0.46 | 0.28 | 0.27 | 0.47 |
 
+### 6.1 Write path
+
+A strike on the write path can flip a stored bit in two ways. It can open
+an idle row's write select, or turn a bridge device on, while the H-bridge
+drives the strips, so that an idle strip carries current above the
+100 uA threshold. The junction keeps that charge, so a second strike later
+adds to it. Or it can cut or reverse the written row's pulse. The write
+path is hardened against both.
+
+- Two write decodes. Besides the group-strobed NAND of the first decode,
+  each row has a NAND of four write literals, a zero and a one line for
+  each address bit that are high only in a write, from WEN, an inverter of
+  the WE pin apart from the one that feeds the group strobes.
+- A C-element wordline driver. WWL rises when both decodes select the
+  row, falls when both deselect it, and a keeper holds it while they
+  disagree, so a struck decode node neither opens an idle row nor cuts the
+  written row's pulse. Its series pull-downs (3 um each) hold an idle WWL
+  against a strike on WWL itself.
+- Two copies of D, from two buffers of the D pin. Each bridge device turns
+  on only when WE and both copies agree, so a flipped copy can only turn
+  devices off and the bridge never reverses.
+- A 12 x 12 um MIM capacitor on SL (about 210 fF), which holds the SL
+  slew within the idle strips' C dV/dt when a strike turns an SL driver
+  off.
+
+The bench benches/write_strike.sp (typed out by design/gen_write_strike.py)
+strikes each of 82 nodes with 150 fC: every node of the WE and D pin
+buffers, the column predecoder, the selected and an idle group select and
+write group line, the write literals of the two bits that tell the idle
+rows from the written one, both write gates and the driver of the written
+row 0 and of the idle rows 1 and 4, and every node of the H-bridge. The
+group predecoder's other nodes are twins of the column predecoder's. Each
+node is struck once with the write path idle, 0.1 ns after WE rises and
+0.1 ns before it falls in a first 4 ns write of row 0, and in the middle
+of a second, for data 0 and 1, each strike away from the node's level in
+an unstruck copy of the slice. All cases of a corner run in one deck on a
+slice of the column (both decode paths of the three rows, the H-bridge,
+three cells, the other thirteen rows lumped on WBL and SL). The table gives
+the worst case of each figure at each corner (`signoff sim` of
+write_strike on the working tree of commit 0759207, schematic; the core is
+not in the write path). The last column is the written row's ratio with no
+strike, the worse of the two data values.
+
+| Corner | Largest idle strip current (uA) | Charge above threshold (fC) | Smallest write ratio | Largest current against the data (uA) | Write ratio, no strike |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | 69.2 (SL pull-down gate, data 0) | 0 | 4.63 (WBL pull-up gate, data 1) | 68.6 | 6.74 |
+| ss_1p08V_m40C | 76.3 (SL pull-down gate, data 0) | 0 | 2.07 (WBL pull-up gate, data 1) | 40.9 | 3.51 |
+| ff_1p32V_85C | 73.4 (SL pull-up gate, data 0) | 0 | 7.27 (WBL pull-up gate, data 1) | 94.3 | 9.99 |
+| sf_1p08V_85C | 68.4 (SL pull-down gate, data 0) | 0 | 2.54 (WBL pull-up gate, data 1) | 45.3 | 4.41 |
+| fs_1p08V_m40C | 65.6 (SL pull-up gate, data 0) | 0 | 3.11 (WBL pull-up gate, data 1) | 56.2 | 4.74 |
+
+The rows write_strike_idle (at most 100 uA), write_strike_charge (0 fC),
+write_strike_ratio (at least 2) and write_strike_reverse (at most 100 uA)
+hold at every corner. The margins are thin in two places: a struck WBL
+pull-up gate cuts the data-1 write at ss to 2.07 times the flip charge, and
+at ff a data-1 write already puts 65 uA against the data through the
+written strip at its edges, to which a strike on the bridge's WE inverter
+adds up to 94 uA. The idle strip figures include up to 28 uA that an
+unstruck data-0 write puts through the idle strips at the SL edges.
+
+A planted fault that draws the series wordline pull-downs at 0.3 um
+(tests/faults/weak_wwl_hold.patch) lets a strike on an idle WWL open its
+row: 653 uA at tt and 641 uA at ss on write_hold, the bench's cases on
+the idle wordlines alone (against 20 uA without the fault), so the fault
+fails write_hold_idle.
+
 ## 7 Model
 
 model/cresa.py predicts the recovery of a struck node, the critical charge
-of a node and the read error probability from parameters that short block
-runs extract at the same corner. The command bench `model` (model/bench.py)
-simulates the core on its column loads through the corner's header and
-netlist, so the core is its extracted netlist. It finds the restore
-current I_D by switching Q onto the far rail, the current I_band at the
-band edge, the node capacitances C_Q and C_BL from 3 fC kicks, the bit-line
-level V_BL, and the first-stage time T_F from SEN rise to a 90 % split.
+of the high S node and the read error probability from parameters that
+short block runs extract at the same corner. The command bench `model`
+(model/bench.py) simulates the core on its column loads through the
+corner's header and netlist, so the core is its extracted netlist. It finds
+the restore current I_D by switching Q onto the far rail, the current
+I_band at the band edge, the node capacitances C_Q and C_BL from 3 fC
+kicks, and the bit-line level V_BL.
 
 The recovery of Q after a strike of charge Q_S, with
 I(t) = I0 (exp(-t/tau_a) - exp(-t/tau_b)) and I0 = Q_S / (tau_a - tau_b),
-is the later of two estimates. The drive-limited estimate adds the time for
-which the strike exceeds I_D (about tau_a ln(I0/I_D)), the step of Q back
-against the strike's tail (to V_BL for a low node, into the band for a high
-one, with a high node's current falling from I_D to I_band), and for a low
-node the joint decay of Q and BL, tau ln(V_BL / 0.1 VDD) with
-tau = (C_Q + C_BL) V_BL / I_D. The tail-limited estimate treats the node as
-an RC with R = 0.1 VDD / I_band under the double exponential. Design note
-17 gives the reason for the second estimate.
+follows one of two pictures. A strike whose peak (0.385 I0) exceeds I_D
+drives Q to the far rail, and the recovery is the later of two estimates.
+The drive-limited estimate adds the time for which the strike exceeds I_D
+(about tau_a ln(I0/I_D)), the step of Q back against the strike's tail (to
+V_BL for a low node, into the band for a high one, with a high node's
+current falling from I_D to I_band), and for a low node the joint decay of
+Q and BL, tau ln(V_BL / 0.1 VDD) with tau = (C_Q + C_BL) V_BL / I_D. The
+tail-limited estimate treats the node as an RC with R = 0.1 VDD / I_band
+under the double exponential. A weaker strike never gets past the
+restoring device, and only the tail-limited estimate applies (design notes
+17 and 27).
 
-The bench then runs the transistors' own 150 fC strike on Q for both data
-values and prints the worse of the two model recoveries and the larger
-difference. The table gives the figures of the fresh-clone CI run at
-commit b1ac190 (model, with its parameters from the extracted core, against
-the extracted core).
+The bench runs the transistors' own strike on Q at 150 fC and at 75 fC for
+both data values, and prints the worse model recovery and the larger
+difference at each charge. The table gives the figures of the fresh-clone
+CI run at commit 0759207 (model, with its parameters from the extracted
+core, against the extracted core), in ns.
 
-| Corner | Model, data 0 (ns) | Transistors, data 0 (ns) | Model, data 1 (ns) | Transistors, data 1 (ns) | Worse model (ns) | Error (%) |
-|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.400 | 0.388 | 0.345 | 0.303 | 0.400 | 14.0 |
-| ss_1p08V_m40C | 0.554 | 0.568 | 0.444 | 0.383 | 0.554 | 16.1 |
-| ff_1p32V_85C | 0.345 | 0.348 | 0.262 | 0.238 | 0.345 | 10.3 |
-| sf_1p08V_85C | 0.519 | 0.533 | 0.379 | 0.338 | 0.519 | 12.3 |
-| fs_1p08V_m40C | 0.468 | 0.448 | 0.417 | 0.363 | 0.468 | 15.0 |
+| Corner | Model, data 0 | Transistors, data 0 | Model, data 1 | Transistors, data 1 | Error at 150 fC (%) | Model, 75 fC | Transistors, 75 fC | Error at 75 fC (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 0.399 | 0.388 | 0.300 | 0.303 | 3.1 | 0.248 | 0.248 | 1.3 |
+| ss_1p08V_m40C | 0.553 | 0.568 | 0.444 | 0.383 | 16.1 | 0.322 | 0.333 | 3.3 |
+| ff_1p32V_85C | 0.344 | 0.348 | 0.235 | 0.238 | 1.1 | 0.218 | 0.213 | 2.5 |
+| sf_1p08V_85C | 0.519 | 0.533 | 0.328 | 0.338 | 2.7 | 0.334 | 0.343 | 2.5 |
+| fs_1p08V_m40C | 0.467 | 0.448 | 0.417 | 0.363 | 15.0 | 0.288 | 0.293 | 1.7 |
 
-The error is the larger of the two data values' differences, and Q stored
-high (data 1) sets it at every corner. The limits are 20 % (model_agreement)
-and 1.0 ns for the model's own recovery (model_recovery). A planted fault
-that draws P2 at a sixth of its width in the schematic and the layout
-fails model_recovery in the same run.
+At ff a 75 fC strike keeps a high Q inside the band, and the model gives 0
+as well. The limits are 20 % at both charges (model_agreement and the
+project row model_agreement_75fc) and 1.0 ns for the model's own recovery
+(model_recovery). A planted fault that draws P2 at a sixth of its width in
+the schematic and the layout fails model_recovery in the same run.
 
-Figure 3 and the offset, noise and critical-charge figures below were
-made on the design of commit 05eb77f, before the energy changes of design
-notes 19 to 23 (P5 and P6 then 24 um, N2 and N3 4/0.25 um), and have not
-been run again. The mismatch bench's own offset figures for the present
-design are in section 4.
-
-Figure 3 shows the model against the transistors for both data values
-(make model, from the model bench at commit 0ec3db6).
+Figure 3 shows the model against the transistors at 150 fC for both data
+values (make model, design of commit 0759207).
 
 ![Model against transistors](model_recovery.png)
 
+The critical charge of the high S node (S0 with data 1), the node that a
+strike flips, is Qc = C_N VDD + I_D T_F + Q_R. The snode bench
+(benches/snode.sp) runs the core on its column loads and takes C_N from a
+3 fC kick, I_D with both S nodes held at 0 V, and T_F as the S pair's flip
+time: from the struck node's fall through VDD/2 to its partner's rise
+through VDD/2, under a strike a quarter above Qc. It bisects Qc itself to
+8 fC on DOUT. Q_R is the least-squares constant over the five corners,
+179 fC. Q and QB do not flip below 3 pC, so no Qc is fitted on them. The
+table gives the figures of the same CI run in fC.
+
+| Corner | C_N (fF) | I_D (uA) | T_F (ps) | Qc, model | Qc, extracted core | Difference |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 29.2 | 1259 | 47.2 | 273 | 281 | -3 % |
+| ss_1p08V_m40C | 28.4 | 762 | 63.5 | 258 | 219 | +18 % |
+| ff_1p32V_85C | 30.4 | 1985 | 31.3 | 281 | 375 | -25 % |
+| sf_1p08V_85C | 29.0 | 1051 | 49.9 | 262 | 234 | +12 % |
+| fs_1p08V_m40C | 28.7 | 858 | 60.4 | 262 | 227 | +15 % |
+
+The fitted Q_R is larger than C_N VDD and I_D T_F together, because the
+S pair's restore outlasts its flip time, so the form carries the trend
+between corners only roughly. No limit of the specification rests on the
+model's Qc. The project row snode_critical_charge holds the bisected Qc at
+150 fC or more at every corner.
+
 The PCSA offset comes from a trim search on the extracted core with its
-column loads. For each of 40 fixed-seed mismatch samples, the BLB junction
-of a 3.47/4.51 kOhm pair is bisected in 12 steps to the load at which the
-decision flips (benches/offset.sp). The noise is an estimate from a .noise
-analysis of the first stage with Q and QB held at 0.8 VDD, integrated from
-10 kHz to 1.67 GHz (benches/noise.sp), because ngspice has no periodic
-noise analysis. The MTJ model has no noise source and extraction holds no
-resistor, so the junctions' shot noise (2qI) is added by calculation. The
-table gives the figures in Ohm of load difference and the error
-probability of one read (`signoff sim` of offset with 40 samples and of
-noise at each corner, working tree of commit 539cd48, extracted core;
-make model runs the offset search at tt alone and uses its sigma at the
-other corners unless given --offset-corners).
+column loads: the BLB junction of a 3.47/4.51 kOhm pair is bisected in 12
+steps to the load at which the decision flips (benches/offset.sp). CI runs
+it at every corner with no mismatch sample (the project row pcsa_offset,
+at most 150 Ohm: 86 to 96 Ohm, the layout's own offset), and make model
+runs it with 40 fixed-seed samples at each corner. The noise is an
+estimate from a .noise analysis of the first stage with Q and QB held at
+0.8 VDD, integrated from 10 kHz to 1.67 GHz (benches/noise.sp, the
+project row pcsa_noise, at most 20 Ohm: 4.2 to 9.4 Ohm), because ngspice
+has no periodic noise analysis. The MTJ model has no noise source and
+extraction holds no resistor, so the junctions' shot noise (2qI) is added
+by calculation. The read error of each corner uses that corner's own
+offset mean and sigma and its own noise. The table gives the figures in
+Ohm of load difference and the error probability of one read (make model
+on the design of commit 0759207, extracted core).
 
-| Corner | Offset mean | Offset sigma | Noise | Shot noise | P error, 3.47/4.51 kOhm | P error, R_P/R_AP with spread |
-|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 85 | 132 | 5.3 | 13 | 1.4e-13 | 4.7e-5 |
-| ss_1p08V_m40C | 77 | 201 | 8.3 | 17 | 4.7e-7 | 5.2e-5 |
-| ff_1p32V_85C | 66 | 109 | 4.1 | 11 | 1.3e-19 | 4.5e-5 |
-| sf_1p08V_85C | 85 | 178 | 9.2 | 15 | 2.2e-8 | 5.0e-5 |
-| fs_1p08V_m40C | 83 | 163 | 5.9 | 15 | 1.4e-9 | 4.9e-5 |
-
-The offset sigma stays below a quarter of the 1.04 kOhm gap at every
-corner. Between R_P and R_AP the junctions' own spread (10 % sigma on TMR,
-2 % on barrier thickness) sets the error, not the PCSA.
-
-The critical charge Qc = C_N VDD + I_D T_F + Q_R was searched on the
-transistors at tt by bisection up to 3 pC with benches/strike_one.sp
-(make model). The table gives it in fC.
-
-| Node | Data 0 | Data 1 |
-|---|---|---|
-| Q | > 3000 | > 3000 |
-| QB | > 3000 | > 3000 |
-| S0 | > 3000 | 1055 |
-| S1 | 1055 | > 3000 |
-
-Q and QB did not flip even at 30 pC, so the restore term cannot be
-fitted on them, and their Qc is given only as a bound. It is fitted on S0
-with data 1, the node that flips. The deck benches/snode.sp runs the core
-on its column loads and extracts C_N from a 3 fC kick on S0, I_D from S0
-held at 0 V with S1 held low (P5 fully on), and T_F from SEN rise to a
-90 % split of S0 and S1. Q_R is fitted so that the model gives the
-transistors' 1055 fC at tt, which makes it -2665 fC. The table compares
-the model with a strike_one bisection of the transistors (3000 fC bound,
-9 steps, about 6 fC) at every corner (`signoff sim` of snode and
-strike_one, working tree of commit 0ec3db6, extracted core). Charges are
-in fC.
-
-| Corner | C_N (fF) | I_D (mA) | T_F (ns) | Qc, model | Qc, extracted core | Difference |
-|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 61.8 | 4.93 | 0.740 | 1055 | 1055 | fitted |
-| ss_1p08V_m40C | 58.6 | 2.98 | 1.195 | 966 | 891 | +8 % |
-| ff_1p32V_85C | 66.7 | 7.77 | 0.548 | 1677 | 1301 | +29 % |
-| sf_1p08V_85C | 61.0 | 4.11 | 0.927 | 1216 | 855 | +42 % |
-| fs_1p08V_m40C | 59.7 | 3.37 | 0.927 | 521 | 908 | -43 % |
-
-The I_D T_F term is more than three times Qc, so the fitted Q_R is large
-and negative, and the prediction at the other corners is off by up to
-43 % (design note 18). No limit of the specification rests on the critical
-charge, which the strike rows judge on the transistors. S1 with data 0
-gives the same block figures at tt within 1.1 % and the same 1055 fC, and
-is not fitted separately.
+OFFSET_TABLE
 
 ## 8 Self-test
 
@@ -374,40 +419,54 @@ active-low reset clears it. Its ports are listed below.
 
 The clock, the SEN edge, the latch-close edge and the WE strobe come from
 the bench, and the engine never marks a cycle as both read and write, so
-SEN never rises in a write cycle. The self-checking bench (tb/march_tb.sv
-around tb/column_model.sv) runs the fault-free column and 1572 faulty
-ones: stuck-at 0 and 1 and both transitions on every row, and coupling
-faults of four kinds (inversion on a rising or a falling aggressor, and a
-forced 0 or 1 on either) with every other row as aggressor, above and
-below the victim. It counts a missed fault, a false alarm, a wrong
-fail_addr, a run without done and any instant with SEN and WE high
-together as failures. The table gives the logic figures (fresh-clone CI
-run at commit b1ac190).
+SEN never rises in a write cycle. The engine's outputs must settle 1.0 ns
+after the clock edge. The strobes follow the column's timing parameters
+from there: WE from 1.5 to 5.5 ns (0.5 ns after the address), SEN from
+1.7 to 5.7 ns (t_as = 0.7 ns) and LE from 1.7 to 5.4 ns, in a 6 ns cycle.
+DOUT is valid 3.2 ns after the edge and is sampled at the next one.
+
+The self-checking bench (tb/march_tb.sv around tb/column_model.sv) makes
+1574 runs: four fault-free columns (all 0, all 1, the address-parity
+pattern and its inverse), stuck-at 0 and 1 and both transitions on every
+row from two presets (128), coupling faults of six kinds (inversion on a
+rising or a falling aggressor, and a forced 0 or 1 on either) with every
+other row as aggressor, above and below the victim (1440), and a failing
+run followed by a fault-free one started without reset, which must clear
+done and fail. It counts a missed fault, a false alarm, a wrong fail_addr,
+a run without done, done or fail left set after start, and any instant
+with SEN and WE high together as failures. The table gives the logic
+figures (fresh-clone CI run at commit 0759207).
 
 | Figure | Value | Limit |
 |---|---|---|
 | Bench failures (faults missed, false alarms, SEN with WE) | 0 | 0 |
 | Unknown outputs after reset | 0 | 0 |
-| Worst setup slack, slow and fast, 5 % derate | 7.084 ns | at least 0 |
-| Worst hold slack, slow and fast, 5 % derate | 0.182 ns | at least 0 |
+| Worst setup slack, 6 ns clock, slow and fast, 5 % derate | 0.167 ns | at least 0 |
+| Worst hold slack, slow and fast, 5 % derate | 0.180 ns | at least 0 |
+| Latest output arrival after the clock | 0.833 ns | at most 0.85 ns |
 | Route violations | 0 | 0 |
 
 A planted fault in which the fifth element, down(r1,w0), runs upwards
-lets 240 coupling faults escape and fails logic_bench in the same run.
+lets 240 coupling faults escape and fails logic_bench in the same run, and
+so does a start branch that keeps done and fail (two failures, both in the
+run without reset).
 
 The flow (flow/run.sh) takes the engine through the kit's stock ORFS flow
-with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a
-10 ns clock and 5 % derates. The engine has 101 cells with 18 flip-flops
-after synthesis.
+on one core, in signoff's run folder, with the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners, a 6 ns clock, the output and input
+delays above and 5 % derates. The engine has 181 cells with 18 flip-flops
+after synthesis. After the final report the flow prints the latest output
+arrival after the clock, which the project row logic_output_arrival holds
+to 0.85 ns.
 
 `make selftest` runs the engine against the transistor column at tt
 through d_cosim (Icarus): the clock and strobes come from bench sources,
 the marks gate them through kit AND gates, and DOUT returns through an
-ADC bridge. It passed with 80 reads and 80 writes, done and no fail, in
-1012 s of CPU for 978 ns of column (make selftest in a fresh clone of
-commit 05eb77f, core extracted). That was the column before the energy
-changes of design notes 19 to 23, and make selftest has not been run on
-the present column. No faulty column was run through d_cosim.
+ADC bridge. The engine's outputs follow the clock by 0.85 ns, the bound
+of logic_output_arrival. It passed with 80 reads and 80 writes, done and
+no fail, in 1146 s of CPU for 978 ns of column (make selftest on the
+working tree of commit 0759207, core extracted). No faulty column was run
+through d_cosim.
 
 ## 9 Blocks
 
@@ -429,6 +488,10 @@ holds the netlists to it. The main sizes are listed below.
 | pcsa_core | low-node restore | 2/0.13, two in series | as strong as the cell's access device |
 | decoder | read group line pull-up | 3/0.13, 2 fingers | the supply of four RWL pull-ups; SEN pin to RWL about 0.4 ns at ss |
 | decoder | RWL pull-up | 1.6/0.13 | passes the group line to the selected RWL; no leakage in standby |
+| decoder | WWL C-element | 4/0.18 series up, 3/0.13 series down | up: into the 10 um write select; down: holds an idle WWL against 150 fC, and leaks at its on gates |
+| decoder | write literal NOR | 1.5/0.13 and 1.5/0.18 series PMOS | eight row gates and 8 fF within 0.5 ns of WE at ss |
+| hbridge | pull-up and pull-down gates | NAND3 and NOR3 of WE and both copies of D | a flipped copy of D can only turn a device off |
+| hbridge | SL capacitance | 12 x 12 um MIM | slows SL when a struck driver turns off |
 
 ## 10 Layout
 

@@ -416,3 +416,102 @@ wiring, with 10 to 12 fF on each of q, qb, s0 and s1. Adding today's
 latch wiring no larger than today's would not meet the read time. The read time and read energy
 rows were met before, so the latch stays out of the column until the
 core's own wiring is cut, which is the redraw's work.
+
+## 26 One struck node opened an idle row in a write
+
+The write path had one decode: a row's WWL rose when its write gate, a
+NAND of the WE-strobed group line and the column select, went low. In a
+write of row 0, a 150 fC strike on row 1's column select, its write gate,
+the gate's stack node or its WWL opened row 1's write select while the
+H-bridge drove the strips, and row 1's strip carried 281 to 397 uA, 40 to
+472 fC above the 100 uA threshold (a copy of the write-path strike bench
+with those four nodes, `signoff sim --schematic` at tt on the design of
+commit 7997e8d). The junction keeps that charge, so a second strike later
+would complete the flip. Every node of the predecoder, the group lines and
+the row gates is a single point of this kind.
+
+The fix took three recorded attempts, each run with copies of
+benches/write_strike.sp through `signoff sim --schematic`:
+
+1. A second write decode. Each address bit gives a zero and a one line
+   that are high only in a write, from WEN, an inverter of the WE pin apart
+   from the one that feeds the group strobes, and each row has a NAND of
+   its four lines. The WWL pull-up needs both decodes (two PMOS in series)
+   and either pull-down holds it. At tt every decode node then left the
+   idle strips at 44 uA or less. The H-bridge did not hold: a strike on a
+   D buffer reversed the bridge for about 0.2 ns (447 uA against the data
+   in the written row), and a strike on the gate of an SL driver turned it
+   off at once, so the write current slewed SL and every idle strip
+   carried its W node's C dV/dt (110 uA, 0.2 fC above threshold). The
+   second decode was also late at ss: WWL rose 1.4 ns after WE, and the
+   column_rw bench found the selected strips still at 1 uA 1 ns into the
+   pulse. Wider literal pull-ups, a 1 um NAND stack and a 2/1 um WEN driver
+   brought WWL within 0.1 ns of the first decode.
+2. Two D buffers, one for the bridge's pull-up gates and one for its
+   pull-down gates, and 4/2 um of PMOS gate on SL. A flip of the pull-down
+   copy still turned the opposite pull-down on fast while the starved
+   pull-up was slow, and reversed the strips by up to 214 uA at tt; the
+   SL gate strikes came to 86 to 98 uA at ff.
+3. Each bridge device turns on only when WE and both copies of D agree
+   (NAND3 and NOR3 gates), so a flipped copy can only turn devices off; the
+   SL capacitance doubled (8/2 um); and the WWL driver became a C-element
+   of the two decodes with a keeper, so a glitch on one decode neither
+   opens an idle row nor cuts the written row's pulse. With the three
+   in-write strikes in one pulse, the written row's column select, which
+   takes 1.7 ns to recover at ss, was struck again before it recovered and
+   the write never started (ratio 0). The bench now gives each case two
+   writes, the start and end strikes in the first and the middle strike in
+   the second, and every row is met at every corner.
+
+The fresh-clone CI run of that design (commit 0759207) then missed the
+standby leakage: 436 nA against 400 nA at ff. A copy of the leakage bench
+with one supply per block put 255 nA in the decoder. The C-element's
+series pull-downs, 8 um each and on in every idle row, leak through their
+gates (about 3 nA per um2 at ff, 1.32 V and 85 C); at 3 um each the
+decoder draws 195 nA and the column 364 nA, and write_hold still gives at
+most 28 uA. The 8/2 um PMOS gate on SL became a MIM capacitor of about
+the same value, which saved 7 nA.
+
+The final figures are in datasheet section 6.1. The bench is the cost: the
+slice holds about 210 devices and 82 struck nodes, so one corner takes
+about 12 CPU-minutes against the plan's 5, even with KLU and reltol 1e-3
+(which moved the figures of 26 cases at ss by at most 2 uA and 0.02 of the
+write ratio and saved 40 % of the time). That miss stands in
+signoff/pending. The second decode costs 8 fJ of read energy (the literal
+gates on the address pins) and about 40 nA of standby leakage.
+
+## 27 Critical charge and recovery model repaired
+
+The critical-charge fit of note 18 took T_F from SEN to the S split and
+fitted Q_R at tt alone. T_F is now the S pair's flip time: from the struck
+node's fall through VDD/2 to its partner's rise through VDD/2, under a
+strike a quarter above the critical charge. The snode bench bisects that
+charge itself, to 8 fC on DOUT, and Q_R is the least-squares constant over
+all five corners. With P5 and P6 at 6 um the high S node flips at 219 to
+375 fC, T_F is 31 to 63 ps and I_D T_F about 50 fC, so Q_R is a positive
+179 fC, and the model lies within -25 to +18 % of the bisection (`signoff
+sim` of snode at every corner on the extracted core, working tree of
+commit 0759207).
+
+The recovery model applied its drive-limited estimate to every strike.
+At 75 fC the strike's peak (0.29 mA) stays below the restore current of a
+high Q (0.84 mA at tt), Q never reaches the far rail, and that estimate
+gave 0.22 ns against 0.18 ns from the transistors (24 %). At ff the
+transistors kept Q inside the band altogether and the bench stopped with
+an error. The model now uses the tail-limited estimate alone when the
+strike's peak is below I_D, and a recovery of zero is a figure when the
+strike moved Q but kept it in the band. At 150 fC the same rule takes the
+high node's figure from 14 % to 1 % at tt.
+
+## 28 The self-test's flow was timed at a clock the column never runs
+
+The flow was constrained at 10 ns with no output delay, while the column
+runs a 6 ns cycle and needs the address 0.7 ns before SEN. The engine's
+outputs settle 0.83 ns after the clock at the slow Liberty corner, so
+with SEN at 1.0 ns after the edge the address came late. The flow is now
+constrained at 6 ns with the outputs required 1.0 ns after the edge, and
+the column's strobes moved to WE at 1.5 ns and SEN and LE at 1.7 ns, which
+keeps t_as, the WE lead of 0.5 ns, t_pre and t_wr. The routed engine meets
+it with 0.17 ns of setup slack, and the d_cosim delay of make selftest is
+0.85 ns, the bound of the project row on the flow's reported output
+arrival (`signoff sim` of the flow bench, working tree of commit 0759207).
