@@ -95,10 +95,12 @@ while row lt 16
   meas tran state1 find v(n.xcol.xrow{$&row}.nmtj1#x) at=80.5n
   let write_errors = write_errors + (((state0 gt 0) ne bit) or ((state1 lt 0) ne bit))
 
-* Strip current in the settled part of the row's own WE pulse, and outside
-* its write. The tail after WE falls belongs to the row's own write.
+* Strip current in the settled part of the row's own WE pulse, from 1.5 ns
+* after WE rises (both write decodes and the C-element take about 1 ns at
+* ss), and outside its write. The tail after WE falls belongs to the row's
+* own write.
   let strip   = (v(xcol.xrow{$&row}.w) - v(xcol.sl)) / 600
-  let on      = (time ge t_write + 1.5n) and (time le t_write + 4.3n)
+  let on      = (time ge t_write + 2.0n) and (time le t_write + 4.3n)
   let off     = (time lt t_write + 0.5n) or (time gt t_write + 5.5n)
   let settled = 1e6 * vecmin(abs(strip) * on + (1 - on))
   let stray   = 1e6 * vecmax(abs(strip) * off)

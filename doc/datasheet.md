@@ -96,9 +96,9 @@ compensate and no bias point that could fail to start.
 
 Note that the write has its least margin at slow process, 1.08 V and
 85 C, a range crossing outside the five sign-off corners. There the timing
-bench's write of row 9 delivers 896 fC above the 100 uA threshold with a
-4 ns WE pulse and 488 fC with 2.5 ns, 4.5 and 2.4 times the 200 fC flip
-charge (doc/timing.md, section 4), so the quoted t_we holds there.
+bench's write of row 9 delivers 873 fC above the 100 uA threshold with a
+4 ns WE pulse and 465 fC with 2.5 ns, 4.4 and 2.3 times the 200 fC flip
+charge (doc/timing.md, section 5), so the quoted t_we holds there.
 
 ### 3.1 Timing parameters
 
@@ -108,7 +108,8 @@ others at the bench cycle (doc/timing.md, section 4, design of commit
 b1ac190). The write parameters come from the
 sweeps of doc/timing.md, section 2, on the design of commit 0e6bb2a, and
 were not swept again. Every quoted minimum was then run at once at ss and
-at ff_1p32V_85C on the new design, with no error. Times are taken between
+at ff_1p32V_85C on the design of commit 7ffbcc4, with no error
+(doc/timing.md, section 5). Times are taken between
 the starts of the 100 ps edges at the bench buffers' inputs. The bench
 counts a read outside 10 % of its rail, a read time above 1.5 ns, a write
 that delivers less than twice the 200 fC flip charge, a strip current
@@ -129,7 +130,8 @@ D setup and hold are set at ff, where the faster H-bridge drives the
 strips the wrong way sooner when D changes while WE is high, so D must be
 valid when WE rises and held until WE has fallen. With every quoted
 minimum at once (a read cycle of 3.7 ns and a write of 3.2 ns) the bench
-gave no error at ss and ff, with a read time of 1.42 ns at ss. The address
+gave no error at ss and ff, with a read time of 1.44 ns and a write ratio
+of 2.73 at ss. The address
 setup and the precharge are longer than before the energy changes (0.2 and
 1.5 ns), for the reasons of design note 23.
 
@@ -138,7 +140,9 @@ setup and the precharge are longer than before the energy changes (0.2 and
 The table gives the figures at each corner. Read time is from SEN rise at
 the column pin to DOUT within 10 % of VDD of its expected rail. Recovery
 is from the strike's start until Q, QB, S0 and S1 are all within 10 % of
-VDD of their stored rails and stay there until LE falls.
+VDD of their stored rails and stay there until LE falls. The smallest selected
+strip current is taken from 1.5 ns after WE rises to the end of the pulse
+in the column_rw bench's sixteen writes.
 
 | Corner | Read time (ns) | Strike recovery, 150 fC (ns) | Double strike recovery, 100 fC (ns) | Smallest selected strip current (uA) | Largest unselected strip current (uA) | P2/N2 drive current |
 |---|---|---|---|---|---|---|
@@ -280,32 +284,35 @@ an unstruck copy of the slice. All cases of a corner run in one deck on a
 slice of the column (both decode paths of the three rows, the H-bridge,
 three cells, the other thirteen rows lumped on WBL and SL). The table gives
 the worst case of each figure at each corner (`signoff sim` of
-write_strike on the working tree of commit 0759207, schematic; the core is
+write_strike on the working tree of commit 7ffbcc4, schematic; the core is
 not in the write path). The last column is the written row's ratio with no
 strike, the worse of the two data values.
 
 | Corner | Largest idle strip current (uA) | Charge above threshold (fC) | Smallest write ratio | Largest current against the data (uA) | Write ratio, no strike |
 |---|---|---|---|---|---|
-| tt_1p20V_25C | 69.2 (SL pull-down gate, data 0) | 0 | 4.63 (WBL pull-up gate, data 1) | 68.6 | 6.74 |
-| ss_1p08V_m40C | 76.3 (SL pull-down gate, data 0) | 0 | 2.07 (WBL pull-up gate, data 1) | 40.9 | 3.51 |
-| ff_1p32V_85C | 73.4 (SL pull-up gate, data 0) | 0 | 7.27 (WBL pull-up gate, data 1) | 94.3 | 9.99 |
-| sf_1p08V_85C | 68.4 (SL pull-down gate, data 0) | 0 | 2.54 (WBL pull-up gate, data 1) | 45.3 | 4.41 |
-| fs_1p08V_m40C | 65.6 (SL pull-up gate, data 0) | 0 | 3.11 (WBL pull-up gate, data 1) | 56.2 | 4.74 |
+| tt_1p20V_25C | 67.8 (SL pull-down gate, data 0) | 0 | 4.85 (WBL pull-up gate, data 1) | 67.8 | 6.96 |
+| ss_1p08V_m40C | 70.3 (SL pull-down gate, data 0) | 0 | 2.27 (WBL pull-up gate, data 1) | 43.6 | 3.72 |
+| ff_1p32V_85C | 72.9 (SL pull-up gate, data 0) | 0 | 7.48 (WBL pull-up gate, data 1) | 90.0 | 10.20 |
+| sf_1p08V_85C | 67.6 (SL pull-down gate, data 0) | 0 | 2.73 (WBL pull-up gate, data 1) | 47.4 | 4.60 |
+| fs_1p08V_m40C | 62.8 (SL pull-down gate, data 0) | 0 | 3.32 (WBL pull-up gate, data 1) | 53.6 | 4.95 |
 
 The rows write_strike_idle (at most 100 uA), write_strike_charge (0 fC),
 write_strike_ratio (at least 2) and write_strike_reverse (at most 100 uA)
 hold at every corner. The margins are thin in two places: a struck WBL
-pull-up gate cuts the data-1 write at ss to 2.07 times the flip charge, and
-at ff a data-1 write already puts 65 uA against the data through the
+pull-up gate cuts the data-1 write at ss to 2.27 times the flip charge, and
+at ff a data-1 write already puts about 65 uA against the data through the
 written strip at its edges, to which a strike on the bridge's WE inverter
-adds up to 94 uA. The idle strip figures include up to 28 uA that an
-unstruck data-0 write puts through the idle strips at the SL edges.
+adds up to 90 uA. The idle strip figures include up to 28 uA that an
+unstruck data-0 write puts through the idle strips at the SL edges. The
+bench takes about 12.7 CPU-minutes a corner, against the plan's 5
+(signoff/pending).
 
 A planted fault that draws the series wordline pull-downs at 0.3 um
 (tests/faults/weak_wwl_hold.patch) lets a strike on an idle WWL open its
 row: 653 uA at tt and 641 uA at ss on write_hold, the bench's cases on
-the idle wordlines alone (against 20 uA without the fault), so the fault
-fails write_hold_idle.
+the idle wordlines alone (against 19 and 15 uA without the fault), so the
+fault fails write_hold_idle (a copy of the working tree with the patch,
+`signoff sim` at commit 0759207's design, whose pull-downs were 8 um).
 
 ## 7 Model
 
@@ -353,7 +360,7 @@ project row model_agreement_75fc) and 1.0 ns for the model's own recovery
 the schematic and the layout fails model_recovery in the same run.
 
 Figure 3 shows the model against the transistors at 150 fC for both data
-values (make model, design of commit 0759207).
+values (make model on the working tree of commit 7ffbcc4).
 
 ![Model against transistors](model_recovery.png)
 
@@ -395,9 +402,26 @@ extraction holds no resistor, so the junctions' shot noise (2qI) is added
 by calculation. The read error of each corner uses that corner's own
 offset mean and sigma and its own noise. The table gives the figures in
 Ohm of load difference and the error probability of one read (make model
-on the design of commit 0759207, extracted core).
+on the design of commit 7ffbcc4, whose core is that of commit 0759207,
+extracted core).
 
-OFFSET_TABLE
+| Corner | Offset mean | Offset sigma | Noise | Shot noise | Sigma in all | P error, 3.47/4.51 kOhm | P error, R_P/R_AP with spread |
+|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 84 | 158 | 5.4 | 13 | 158 | 3.8e-10 | 4.8e-5 |
+| ss_1p08V_m40C | 82 | 245 | 8.3 | 17 | 246 | 2.6e-5 | 5.6e-5 |
+| ff_1p32V_85C | 69 | 126 | 4.2 | 12 | 126 | 3.5e-15 | 4.6e-5 |
+| sf_1p08V_85C | 84 | 215 | 9.4 | 15 | 216 | 2.4e-6 | 5.3e-5 |
+| fs_1p08V_m40C | 87 | 195 | 6.0 | 15 | 196 | 2.7e-7 | 5.1e-5 |
+
+The offset sigma stays below a quarter of the 1.04 kOhm gap at every
+corner. Between R_P and R_AP the junctions' own spread (10 % sigma on TMR,
+2 % on barrier thickness) sets the error, not the PCSA. The mean offset is
+the drawn wiring's, which the redrawn core is to bound (design review
+finding W14). Figure 4 shows the error probability against the offset
+sigma, with each corner's own mean and sigma as dots (make model on the
+working tree of commit 7ffbcc4).
+
+![Read error against offset](model_error.png)
 
 ## 8 Self-test
 
@@ -522,7 +546,7 @@ follows the netlist, so the energy changes of design notes 19 to 23 were
 drawn by the same script, which left the placement and the routing
 channels as they were.
 
-Figure 4 shows the layout (Metal1 blue, Metal2 violet, Metal3 orange;
+Figure 5 shows the layout (Metal1 blue, Metal2 violet, Metal3 orange;
 layout/pcsa_core.py --png at commit b1ac190).
 
 ![PCSA core layout](pcsa_core_layout.png)
@@ -531,17 +555,19 @@ layout/pcsa_core.py --png at commit b1ac190).
 
 The whole column meets every transistor row of the specification with the
 core drawn and extracted, with the read energy taken on the worst address
-transition and the pins counted (473 fJ against 500 fJ at tt). The model
-agrees with the transistors at every corner, the self-test meets its five
-logic rows, and the five planted faults are caught. Both stretch rows are
-missed: 473 fJ against 250 fJ, and the 500 fC strike, which P5 and P6 no
-longer out-source. The read time at ss (1.44 ns) leaves 60 ps to the
-limit, and 13 ps with the junction spread of range crossing 5. signoff/pending lists the parts not built yet: the hardened output
-latch, the hardened write path, the multi-column word, the model's
-critical charge and per-corner error, the self-test's timing, and the
-redrawn core, and the two missed stretch rows with their best figures.
-A DICE output latch met 150 fC strikes on every latch node and input on
-the schematic, but drawn on today's core it read in 1.71 ns at ss and
-cost 545 fJ at tt at best (`signoff sim` of the read and energy benches
-on the extracted core of commit 7cd6c75), so the column keeps its set and
-reset latch (design note 25).
+transition and the pins counted (READ_FJ fJ against 500 fJ at tt). The
+write path holds every 150 fC strike on its 82 nodes at every corner,
+with no charge above threshold into an idle strip and a write ratio of at
+least 2.27. The model agrees with the transistors at 150 and 75 fC at every
+corner, the self-test meets its logic rows at the column's 6 ns cycle, and
+the seven planted faults are caught. Both stretch rows are missed:
+READ_FJ fJ against 250 fJ, and the 500 fC strike, which P5 and P6 no longer
+out-source. The read time at ss (1.44 ns) leaves 60 ps to the limit.
+signoff/pending lists the parts not built yet (the hardened output latch,
+the multi-column word and the redrawn core), the write-path bench's CPU
+time, which misses the plan's allowance, and the two missed stretch rows
+with their best figures. A DICE output latch met 150 fC strikes on every
+latch node and input on the schematic, but drawn on today's core it read
+in 1.71 ns at ss and cost 545 fJ at tt at best (`signoff sim` of the read
+and energy benches on the extracted core of commit 7cd6c75), so the column
+keeps its set and reset latch (design note 25).

@@ -474,11 +474,11 @@ the same value, which saved 7 nA.
 
 The final figures are in datasheet section 6.1. The bench is the cost: the
 slice holds about 210 devices and 82 struck nodes, so one corner takes
-about 12 CPU-minutes against the plan's 5, even with KLU and reltol 1e-3
+about 12.7 CPU-minutes against the plan's 5, even with KLU and reltol 1e-3
 (which moved the figures of 26 cases at ss by at most 2 uA and 0.02 of the
 write ratio and saved 40 % of the time). That miss stands in
 signoff/pending. The second decode costs 8 fJ of read energy (the literal
-gates on the address pins) and about 40 nA of standby leakage.
+gates on the address pins).
 
 ## 27 Critical charge and recovery model repaired
 

@@ -119,3 +119,24 @@ the working tree of commit b1ac190, are listed below.
 
 Sections 2 and 3 describe the design of commit 0e6bb2a and stand for the
 write parameters only.
+
+## 5 Quoted minima after the hardened write path
+
+The write path gained a second decode, a C-element wordline driver and a
+bridge that needs two copies of D to agree (design note 26), which moves
+the write's start by up to 0.1 ns at ss. Every quoted minimum was run
+again at once, and the write at ss and 85 C, with `signoff sim` of the
+timing bench on the working tree of commit 7ffbcc4, extracted core. No
+parameter was swept again, and every quote stands.
+
+| Run | Arguments | errors | Read time (ns) | write_ratio | Output folder |
+|---|---|---|---|---|---|
+| quoted minima at ss | `--corner ss_1p08V_m40C --at t_as=0.7n --at t_sen=1.6n --at t_pre=1.8n --at t_we=2.5n --at t_ds=0 --at t_dh=0.1n --at t_wr=0.2n` | 0 | 1.44 | 2.73 | build/runs14/quoted_ss |
+| quoted minima at ff | the same at `--corner ff_1p32V_85C` | 0 | 0.68 | 6.77 | build/runs14/quoted_ff |
+| 4 ns write at ss and 85 C | `--corner ss_1p08V_m40C --at temp=85 --at t_we=4n` | 0 | 1.40 | 4.36 | build/runs14/we_ss85 |
+| 2.5 ns write at ss and 85 C | `--corner ss_1p08V_m40C --at temp=85 --at t_we=2.5n` | 0 | 1.40 | 2.33 | build/runs14/we_ss85 |
+
+With the 2.5 ns pulse the strip current 1 ns after WE rises is still
+below 2 uA at ss (strip_ua), because the second decode's literals and the
+C-element take about 1 ns from the WE pin to WWL there; the write still
+delivers 2.7 times the flip charge at -40 C and 2.3 times at 85 C.
