@@ -178,7 +178,10 @@ def sizes(tables):
         "write literal NOR series pull-up, on the pin or the zero line: 8 fF and eight NAND gates in 0.5 ns at ss")
     add("decoder", "XPZ2 XPO2", 1.5, 0.18,
         f"write literal NOR series pull-up on WEN, off in standby: L = 0.18 um ({off_p18:.1f} nA/um off at ff)")
-    add("decoder", "XNZ1 XNO1", MIN_N, 0.13, "write literal NOR pull-down: the address pin's one extra gate")
+    add("decoder", "XNZ1", 0.6, 0.13,
+        "write literal NOR pull-down on the pin: holds the zero line low against a strike that would "
+        "pull the written row's one line down")
+    add("decoder", "XNO1", MIN_N, 0.13, "write literal NOR pull-down on the zero line")
     add("decoder", "XNZ2 XNO2", 2 * MIN_N, 0.13, "write literal NOR pull-down on WEN, holds both lines low outside a write")
 
     #--- input buffers

@@ -36,11 +36,13 @@ XS3    sel3  highb  lowb   vdd vss  decoder_nor
 * the group strobes. A row's write driver needs both decodes, so no single
 * struck node opens an idle row. Outside a write both lines stay low, and
 * the pin's one extra gate is all that a read switches. The PMOS on WEN is
-* off in standby, so it is long.
+* off in standby, so it is long. A zero line that a strike lifts pulls its
+* bit's one line down, which cuts a write of a row with that bit set, so
+* the pin's NMOS holds the zero line low firmly.
 .subckt decoder_literal pin wen zero one vdd vss
 XPZ1  mz    pin   vdd    vdd  sg13_lv_pmos  w=1.50u  l=0.13u  ng=1
 XPZ2  zero  wen   mz     vdd  sg13_lv_pmos  w=1.50u  l=0.18u  ng=1
-XNZ1  zero  pin   vss    vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+XNZ1  zero  pin   vss    vss  sg13_lv_nmos  w=0.60u  l=0.13u  ng=1
 XNZ2  zero  wen   vss    vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 XPO1  mo    zero  vdd    vdd  sg13_lv_pmos  w=1.50u  l=0.13u  ng=1
 XPO2  one   wen   mo     vdd  sg13_lv_pmos  w=1.50u  l=0.18u  ng=1
