@@ -47,9 +47,10 @@ strike: build
 	  $(foreach node,q qb s0 s1,--at hit_$(node)=$(if $(filter $(node),$(HIT)),1,0))
 
 # Every row written in turn under the write-path strikes, at one corner:
-# about 12 CPU-minutes a row, four rows at a time. Writes build/write_sweep/.
+# about 13 CPU-minutes a row, JOBS rows at a time. Writes build/write_sweep/.
+JOBS ?= 4
 write_sweep: build gds
-	$(PYTHON) design/gen_write_strike.py --sweep $(AT)
+	$(PYTHON) design/gen_write_strike.py --sweep $(AT) $(JOBS)
 
 #--- drawn core ------------------------------------------------------------------
 # The GDS is built here and never committed. Both sign-off configurations

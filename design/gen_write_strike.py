@@ -2,7 +2,7 @@
 # gen_write_strike.py  types out the write-path strike bench
 #---------------------------------------------------------------------------
 """Writes benches/write_strike.sp and write_slice.sp for row 0; --check
-compares them, --sweep CORNER runs the bench for every written row."""
+compares them, --sweep CORNER [JOBS] runs the bench for every written row."""
 
 import concurrent.futures
 import re
@@ -320,7 +320,7 @@ def sweep(corner, workers=4):
         (SWEEP / f"write_slice_row{row}.sp").write_text(slice_text(row, "../../netlist"))
         (SWEEP / f"write_strike_row{row}.sp").write_text(text(row, f"write_slice_row{row}.sp"))
         benches.append(f"[[bench]]\nname = \"write_strike_row{row}\"\n"
-                       f"deck = \"build/write_sweep/write_strike_row{row}.sp\"\n")
+                       f"deck = \"build/write_sweep/write_strike_row{row}.sp\"\nminutes = 60\n")
     config = SWEEP / "sweep.toml"
     config.write_text('include = "signoff/cresa.toml"\n\n' + "\n".join(benches))
 
@@ -369,8 +369,8 @@ def main(argv):
         for path in stale:
             print(f"{path.relative_to(ROOT)} differs from what design/gen_write_strike.py writes")
         return 1 if stale else 0
-    if argv[:1] == ["--sweep"] and len(argv) == 2:
-        return sweep(argv[1])
+    if argv[:1] == ["--sweep"] and len(argv) in (2, 3):
+        return sweep(argv[1], int(argv[2]) if len(argv) == 3 else 4)
     if argv:
         print(__doc__)
         return 2

@@ -490,4 +490,6 @@ slices. The table uses the same columns.
      - minor
      - The ss corner at 85 C as a crossing.
      - benches/write_strike.sp at ss_1p08V_m40C with temp = 85
-       (doc/crossings.md).
+       (doc/crossings.md, section 5): a struck WBL pull-up gate leaves
+       1.90 times the flip charge, missed and listed in signoff/pending
+       (write_strike_ss85c); the five sign-off corners hold at least 2.26.

@@ -40,32 +40,41 @@ reviews in doc/design_review.rst.
 
 ## Results
 
-The table gives each row of the specification with its worst figure over
-the corners that the row covers, from the fresh-clone CI run (`bash
-.ci/run`, both configurations) at commit b1ac190 on 2026-12-24. Rows
+The table gives each row of the specification, and the project's own rows,
+with its worst figure over the corners that the row covers. The figures
+come from the fresh-clone CI run (`bash .ci/run`, both configurations) at
+commit 0759207, except those marked (a), which the hardened write path's
+last three changes moved and which come from `signoff sim` of the same
+benches on the working tree of commit a38a3d5 (the final design). Rows
 marked "extracted core" simulate the drawn core's extraction (capacitance
 only) inside the schematic column. signoff prints such rows as met "on the
 schematic", because it names the cells of each bench that have no layout
 (the pin buffers, bit cells, decoder and H-bridge, which the specification
-does not ask to draw, and the bench's kit buffers). Parts not built yet
-and the two missed stretch rows are listed in signoff/pending.
+does not ask to draw, and the bench's kit buffers). Parts not built yet,
+the write-path bench's CPU time and the two missed stretch rows are listed
+in signoff/pending.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | rw_typical: write, then read, 16 bits | 0 errors | 0 | tt_1p20V_25C | extracted core |
 | rw_every_corner | 0 errors | 0 | all five corners | extracted core |
 | read_time: SEN rise to valid DOUT | 1.5 ns | 1.44 ns | ss_1p08V_m40C | extracted core |
-| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 (split 168 to 273 mV, offset -204 to +299 Ohm) | 40 samples at tt | extracted core |
+| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 (split 167 to 290 mV, offset -187 to +328 Ohm) | 40 samples at tt | extracted core |
 | strike_single: 150 fC on Q, QB, S0 or S1 | 0 errors | 0 | all five corners | extracted core |
 | strike_single_recovery | 1.0 ns | 0.56 ns | ss_1p08V_m40C | extracted core |
 | strike_double: 100 fC on Q and QB | 0 errors | 0 | all five corners | extracted core |
 | strike_double_recovery | 1.5 ns | 0.57 ns | ss_1p08V_m40C | extracted core |
-| read_energy: worst address transition, pins counted | 500 fJ | 473 fJ | tt_1p20V_25C | extracted core |
-| standby_leakage | 400 nA | 295 nA | ff_1p32V_85C | extracted core |
+| read_energy: worst address transition, pins counted (a) | 500 fJ | 482 fJ | tt_1p20V_25C | extracted core |
+| standby_leakage (a) | 400 nA | 369 nA | ff_1p32V_85C | extracted core |
 | strike_500fc (stretch) | 0 errors | 2, missed | all five corners | extracted core |
-| read_energy_stretch (stretch) | 250 fJ | 473 fJ, missed | tt_1p20V_25C | extracted core |
-| write_disturb (project row) | 100 uA | 24 uA | fs_1p08V_m40C | extracted core |
-| sl_standby: SL level in standby (project row) | 10 mV | 0.045 mV | ff_1p32V_85C | extracted core |
+| read_energy_stretch (stretch) (a) | 250 fJ | 482 fJ, missed | tt_1p20V_25C | extracted core |
+| write_disturb: unselected strip in column_rw (project row) (a) | 100 uA | 15 uA | ff_1p32V_85C | extracted core |
+| sl_standby: SL level in standby (project row) | 10 mV | 0.050 mV | ff_1p32V_85C | extracted core |
+| write_strike_idle: 150 fC on 82 write-path nodes, idle strips (project row) (a) | 100 uA | 72.9 uA | ff_1p32V_85C | schematic |
+| write_strike_charge: charge above threshold into idle strips (project row) (a) | 0 fC | 0 | all five corners | schematic |
+| write_strike_ratio: written row under the strikes (project row) (a) | at least 2 | 2.26 | ss_1p08V_m40C | schematic |
+| write_strike_reverse: written strip against its data (project row) (a) | 100 uA | 90.0 uA | ff_1p32V_85C | schematic |
+| write_hold_idle: strikes on the idle wordlines (project row) (a) | 100 uA | 27.6 uA | sf_1p08V_85C | schematic |
 | restore_wl_ratio: P2, P3 against N2, N3 (project row) | at least 2 | 2.105 | all five corners | netlist of the extracted core |
 | core_decisions: core alone (pcsa_core.toml) | 0 errors | 0 | all five corners | extracted layout |
 | s0_qb_spacing, s1_q_spacing (pcsa_core.toml) | at least 1.62 um | 3.192 um | drawn core | layout |
@@ -73,27 +82,43 @@ and the two missed stretch rows are listed in signoff/pending.
 | latchup_ties (LU.b), wide_metal_space (pcsa_core.toml) | 0 | 0 (farthest N+ 4.43 um from a tie) | drawn core | layout |
 | DRC and LVS of the drawn core | 0 errors, match | 0, match | pcsa_core | layout |
 | model_agreement: model against transistors, Q recovery after 150 fC | 20 % | 16.1 % | ss_1p08V_m40C | model, parameters from the extracted core |
-| model_recovery: the model's Q recovery (project row) | 1.0 ns | 0.554 ns | ss_1p08V_m40C | model, parameters from the extracted core |
+| model_agreement_75fc: the same after 75 fC (project row) | 20 % | 3.3 % | ss_1p08V_m40C | model, parameters from the extracted core |
+| model_recovery: the model's Q recovery (project row) | 1.0 ns | 0.553 ns | ss_1p08V_m40C | model, parameters from the extracted core |
+| snode_critical_charge: high S node, bisected (project row) | at least 150 fC | 219 fC | ss_1p08V_m40C | extracted core |
+| pcsa_offset: no mismatch sample (project row) | 150 Ohm | 96 Ohm | ff_1p32V_85C | extracted core |
+| pcsa_noise: first stage (project row) | 20 Ohm | 9.4 Ohm | sf_1p08V_85C | extracted core |
 | logic_bench: self-checking bench around the column model | 0 failures | 0 | Icarus | RTL |
 | logic_reset: reset test in Icarus | 0 unknown outputs | 0 | Icarus | RTL |
-| logic_setup_slack: routed, slow and fast, 5 % derate | at least 0 | 7.084 ns | ORFS slow and fast | routed layout |
-| logic_hold_slack | at least 0 | 0.182 ns | ORFS slow and fast | routed layout |
+| logic_setup_slack: routed at the 6 ns cycle, slow and fast, 5 % derate | at least 0 | 0.167 ns | ORFS slow and fast | routed layout |
+| logic_hold_slack | at least 0 | 0.180 ns | ORFS slow and fast | routed layout |
 | logic_routed: route violations | 0 | 0 | ORFS | routed layout |
+| logic_output_arrival: the engine's latest output (project row) | 0.85 ns | 0.833 ns | ORFS slow corner | routed layout |
 
 The read energy is taken on row 15 after row 0 and row 0 after row 15,
 with every address bit changing, each window holding its own address
 change, and the charge that the bench's drivers put into the pins counted
-with the column's own (datasheet, sections 4 and 5). The same run found
-all five planted faults: a swapped keeper gate fails strike_single, a
-decoder with A1 tied low fails rw_typical, P2 drawn at a sixth of its
-width fails model_recovery, a descending March element run upwards fails
-logic_bench, and the S precharge devices drawn on each other's side fail
-s0_qb_spacing. It ended SIGNOFF PASS for both configurations, with 155
-tests passed, and took about 17 minutes on 8 cores. The drawn core is 25.24 x 33.29 um (840 um2).
+with the column's own (datasheet, sections 4 and 5). The write-path rows
+strike every node of the pin buffers, the column predecoder, the group and
+literal lines, both write gates and the driver of the written row and of
+two idle rows, and the H-bridge, idle and in writes of row 0 (datasheet,
+section 6.1); `make write_sweep` runs the same cases with each of the 16
+rows written, and its result at ss is in the datasheet as well. The run at
+commit 0759207 ended SIGNOFF FAIL for cresa on two items that later
+commits mend: standby leakage of 436 nA (design note 26), and the
+keeper_gate fault, whose layout build failed because two KLayout builds
+at once raced on the kit's fixed temporary file names (each build now has
+its own folder). It found the other planted faults: a decoder with A1 tied
+low fails rw_typical, P2 drawn at a sixth of its width fails
+model_recovery, a descending March element run upwards and a start branch
+that keeps done and fail fail logic_bench, the wordline pull-downs drawn
+at 0.3 um fail write_hold_idle, and the S precharge devices drawn on each
+other's side fail s0_qb_spacing. The drawn core is 25.24 x 33.29 um
+(840 um2).
 
 `make selftest` (the March engine on the transistor column through
-d_cosim at tt) and `make model` are not part of CI, and were last run on
-the column of commit 05eb77f (datasheet, sections 7 and 8).
+d_cosim at tt) passed on the working tree of commit 0759207, and `make
+model` ran on that of commit 7ffbcc4; neither is part of CI (datasheet,
+sections 7 and 8).
 
 ## Set-up
 

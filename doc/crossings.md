@@ -88,3 +88,26 @@ change that mends it.
 The strike2, mismatch and strike_one runs of section 1 and the crossing-4
 strike and write runs were not repeated. Crossing 5 leaves 13 ps to the
 read-time limit.
+
+## 5 Runs after the hardened write path
+
+The write path gained a second decode, a C-element wordline driver, two
+copies of D and SL capacitance (design note 26), and the column_rw bench
+now takes the settled strip current from 1.5 ns after WE rises. The write
+crossings were run again with `signoff sim` on the working tree of commit
+a38a3d5, extracted core, and the write-path strike bench was run at the
+ss corner at 85 C. The table lists them.
+
+| Crossing | Bench | Command | errors | write_errors | strip_ua_min | unselected_ua_max | Write-path figures | Result |
+|---|---|---|---|---|---|---|---|---|
+| 2 ff, 1.08 V, 85 C | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ff_1p32V_85C --at vdd=1.08` | 0 | 0 | 427.7 | 9.5 | | met |
+| 3 ss, 1.08 V, 85 C | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ss_1p08V_m40C --at temp=85` | 0 | 0 | 283.6 | 13.1 | | met |
+| 5 ss, TMR -10 %, barrier +2 % | column_rw | `signoff sim signoff/cresa.toml column_rw --corner ss_1p08V_m40C --at dtmr=-0.1 --at dtox=0.02` | 0 | 0 | 323.4 | 11.3 | | met |
+| 3 ss, 1.08 V, 85 C | write_strike | `signoff sim signoff/cresa.toml write_strike --corner ss_1p08V_m40C --at temp=85` | | | | | idle strip 56.3 uA, 0 fC over threshold, write ratio 1.90, 43.9 uA against the data | missed: write ratio below 2 |
+
+At ss and 85 C a strike on the gate of the bridge's WBL pull-up in a
+data-1 write, or of its SL pull-up in a data-0 write, turns that PMOS off,
+and its starved NAND pull-down takes long to turn it back on, so the
+written row gets 1.90 and 1.97 times the flip charge. No idle strip comes
+near the threshold. The design review had foreseen the case at 2.3, and
+the crossing stands in signoff/pending.

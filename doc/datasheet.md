@@ -12,11 +12,14 @@ and a set-reset latch holds the result on DOUT.
 
 The PCSA core (the PCSA with its tail switch, the SEN and LE buffers and
 the output latch) is drawn. Unless a table says otherwise, every figure in
-this datasheet comes from the fresh-clone CI run at commit b1ac190
+this datasheet comes from the fresh-clone CI run at commit 0759207
 (`signoff run` of signoff/pcsa_core.toml and signoff/cresa.toml), with
 the core simulated from its extracted netlist (capacitance only) and the
 bit cells, decoder and H-bridge from their schematics with estimated wire
-loads (the kit's cparasitic) and the MTJ bench model.
+loads (the kit's cparasitic) and the MTJ bench model. The last three
+changes of the write path (design note 26) came after that run, and the
+figures that they move come from `signoff sim` of the same benches on the
+working tree of commit a38a3d5, as the tables say.
 
 ## 2 Pins
 
@@ -49,7 +52,7 @@ TMR and barrier thickness by a fraction (zero by default) for benches.
 A stored 1 is MTJ0 antiparallel and MTJ1 parallel. It is written by strip
 current from WBL to SL and reads as Q = 1. Writes and reads follow the
 cycle below, with every input driven through a kit buffer (sg13g2_buf_1)
-from a 100 ps source edge. With one gate on each pin, the SEN pin's 10 to
+from a 100 ps source edge. With one gate on the SEN pin, its 10 to
 90 % rise is 70 ps at tt and 150 ps at ss in the read bench, where two
 columns share one buffer.
 
@@ -86,7 +89,9 @@ beside P7 and P8, and held high by P5 and P6, which out-source a 150 fC
 strike. The high S node (S1 with data 0) holds 200 fC and flips by 250 fC
 at ss, sf and fs, holds 250 fC and flips by 300 fC at tt, and holds 350 fC
 at ff (`signoff sim` of strike_one with charges of 200 to 350 fC on the
-extracted core, working tree of commit b1ac190).
+extracted core, working tree of commit b1ac190). The snode bench's
+bisection on S0 with data 1 gives 219 to 375 fC at the five corners
+(section 7).
 
 No stability or start-up figure applies to CRESA, because it holds no
 feedback amplifier and no self-biased block. The PCSA is a clocked
@@ -146,11 +151,14 @@ in the column_rw bench's sixteen writes.
 
 | Corner | Read time (ns) | Strike recovery, 150 fC (ns) | Double strike recovery, 100 fC (ns) | Smallest selected strip current (uA) | Largest unselected strip current (uA) | P2/N2 drive current |
 |---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.91 | 0.42 | 0.34 | 475 | 17 | 0.54 |
-| ss_1p08V_m40C | 1.44 | 0.56 | 0.57 | 275 | 22 | 0.46 |
-| ff_1p32V_85C | 0.67 | 0.37 | 0.29 | 641 | 23 | 0.73 |
-| sf_1p08V_85C | 1.12 | 0.52 | 0.46 | 290 | 13 | 0.73 |
-| fs_1p08V_m40C | 1.16 | 0.46 | 0.42 | 376 | 24 | 0.39 |
+| tt_1p20V_25C | 0.91 | 0.42 | 0.34 | 487 | 11 | 0.54 |
+| ss_1p08V_m40C | 1.44 | 0.56 | 0.57 | 323 | 11 | 0.46 |
+| ff_1p32V_85C | 0.66 | 0.37 | 0.29 | 649 | 15 | 0.73 |
+| sf_1p08V_85C | 1.12 | 0.53 | 0.47 | 361 | 8 | 0.73 |
+| fs_1p08V_m40C | 1.16 | 0.46 | 0.42 | 388 | 8 | 0.39 |
+
+The strip currents are `signoff sim` of column_rw on the working tree of
+commit a38a3d5, the rest the CI run at commit 0759207.
 
 The column writes, then reads, the address-parity pattern 0110 1001 1001
 0110 over its inverse with no error at every corner. Every 150 fC strike on
@@ -160,9 +168,9 @@ project row restore_wl_ratio). Their drive current at full gate drive with
 half the supply across them is 0.39 to 0.73 of N2's (the drive bench), since
 a PMOS carries less current per W/L. Forty mismatch samples at tt decide
 correctly between 3.47 and 4.51 kOhm in both orders, with a first-stage
-split of 168 to 273 mV. Their offsets, bisected on the BLB load, lie
-between -204 and +299 Ohm (mean 68, sigma 114 Ohm), which leaves at least
-742 Ohm of the 1040 Ohm between the two loads. The column_rw bench takes
+split of 167 to 290 mV. Their offsets, bisected on the BLB load, lie
+between -187 and +328 Ohm (mean 80, sigma 119 Ohm), which leaves at least
+712 Ohm of the 1040 Ohm between the two loads. The column_rw bench takes
 its split 0.8 ns after SEN rise, where at ss the first stage has only
 begun (8 mV), because RWL rises about 0.4 ns after SEN there.
 
@@ -174,14 +182,16 @@ drivers put into the column's pins.
 
 | Figure | Value | Corner |
 |---|---|---|
-| Read energy, worse of the two reads, pins included | 473 fJ | tt_1p20V_25C |
-| Read energy with the core's schematic | 427 fJ | tt_1p20V_25C |
-| Standby leakage, whole column idle | 295 nA | ff_1p32V_85C |
+| Read energy, worse of the two reads, pins included | 482 fJ | tt_1p20V_25C |
+| Read energy with the core's schematic | 440 fJ | tt_1p20V_25C |
+| Standby leakage, whole column idle | 369 nA | ff_1p32V_85C |
 | SL level in standby | 0.045 mV | ff_1p32V_85C |
 
-The schematic figure is `signoff sim` of the energy bench with
---schematic at commit b1ac190. The 250 fJ read energy stretch goal is
-missed (473 fJ). The 500 fC stretch goal is missed as well: with P5 and P6
+Each figure is `signoff sim` of the energy or leakage bench on the working
+tree of commit a38a3d5, the schematic one with --schematic. The hardened
+write path added 8 fJ (the write literal gates on the address pins) and
+74 nA (mostly the on gates of the wordline drivers' series pull-downs).
+The 250 fJ read energy stretch goal is missed (482 fJ). The 500 fC stretch goal is missed as well: with P5 and P6
 at 6 um a 500 fC strike on the high S node flips the pair (2 errors at
 every corner), since the energy row is binding and the stretch row gates
 nothing (design note 19).
@@ -209,30 +219,32 @@ pin per block), and sums the charge into each pin group from the bench's
 drivers. The core's share holds the SEN and LE buffers, the PCSA with its
 tail switch, the output latch and DOUT's load. The bit cells have no supply
 pin. Their read current is charge that the core has already drawn to
-precharge BL and BLB. The table gives the read of row 15 after row 0
-(data 0) in fJ (`signoff sim` of energy_blocks at each corner, working
-tree of commit b1ac190, extracted core).
+precharge BL and BLB. The table gives the read of row 0 after row 15
+(data 1), the larger of the two at every corner, in fJ (`signoff sim` of
+energy_blocks at each corner, working tree of commit a38a3d5, extracted
+core).
 
 | Corner | Core | Decoder | Address pins | SEN pin | LE pin | Pin buffers, write driver, WE and D | Total |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 340.0 | 116.8 | 7.7 | 5.1 | 3.6 | 0.0 | 473.2 |
-| ss_1p08V_m40C | 268.2 | 92.7 | 6.2 | 4.3 | 3.1 | 0.0 | 374.5 |
-| ff_1p32V_85C | 430.8 | 147.4 | 9.3 | 6.0 | 4.2 | 0.3 | 597.9 |
-| sf_1p08V_85C | 278.3 | 95.2 | 6.3 | 4.1 | 3.0 | 0.1 | 387.0 |
-| fs_1p08V_m40C | 270.8 | 92.9 | 6.5 | 4.4 | 3.1 | 0.0 | 377.7 |
+| tt_1p20V_25C | 341.3 | 129.6 | 1.3 | 5.1 | 3.6 | 0.7 | 481.6 |
+| ss_1p08V_m40C | 275.4 | 103.2 | 1.7 | 4.3 | 3.1 | 0.8 | 388.5 |
+| ff_1p32V_85C | 431.9 | 164.2 | 0.9 | 5.9 | 4.2 | 0.7 | 607.8 |
+| sf_1p08V_85C | 280.7 | 105.8 | 1.1 | 4.1 | 3.0 | 0.4 | 395.2 |
+| fs_1p08V_m40C | 276.4 | 103.0 | 1.5 | 4.4 | 3.1 | 0.8 | 389.2 |
 
-The read of row 0 after row 15 (data 1) takes 468.7 fJ at tt: the address
-pins then fall and draw 0.4 fJ from the bench, while the decoder draws
-118.5 fJ. At ss and fs it is the larger of the two reads, by 4.0 and
-1.4 fJ. The total at tt equals the energy bench's figure of the sign-off
-run.
+The read of row 15 after row 0 (data 0) takes 480.5 fJ at tt: the four
+address pins then rise and draw 26.2 fJ from the bench, against 7.7 fJ
+before the second write decode put a literal gate on each, while the
+decoder draws 105.9 fJ. The total at tt equals the energy bench's figure
+on the same tree.
 
 ## 6 Strike recovery per node
 
 The table gives the recovery time in ns of every single 150 fC strike, by
 struck node and stored data value, at every corner (design/strike_table.py,
 which runs benches/strike_one.sp through `signoff sim`, working tree of
-commit b1ac190, extracted core). Recovery counts until all four of Q, QB,
+commit b1ac190, extracted core; the core and its slice have not changed
+since, and the table was not run again). Recovery counts until all four of Q, QB,
 S0 and S1 are back within 10 % of VDD. With P5 and P6 at 6 um a strike on
 a high S node (S0 with data 1, S1 with data 0) now takes it out of the
 band for 0.14 to 0.29 ns. No strike changed the captured bit.
@@ -284,22 +296,22 @@ an unstruck copy of the slice. All cases of a corner run in one deck on a
 slice of the column (both decode paths of the three rows, the H-bridge,
 three cells, the other thirteen rows lumped on WBL and SL). The table gives
 the worst case of each figure at each corner (`signoff sim` of
-write_strike on the working tree of commit 7ffbcc4, schematic; the core is
+write_strike on the working tree of commit a38a3d5, schematic; the core is
 not in the write path). The last column is the written row's ratio with no
 strike, the worse of the two data values.
 
 | Corner | Largest idle strip current (uA) | Charge above threshold (fC) | Smallest write ratio | Largest current against the data (uA) | Write ratio, no strike |
 |---|---|---|---|---|---|
-| tt_1p20V_25C | 67.8 (SL pull-down gate, data 0) | 0 | 4.85 (WBL pull-up gate, data 1) | 67.8 | 6.96 |
-| ss_1p08V_m40C | 70.3 (SL pull-down gate, data 0) | 0 | 2.27 (WBL pull-up gate, data 1) | 43.6 | 3.72 |
-| ff_1p32V_85C | 72.9 (SL pull-up gate, data 0) | 0 | 7.48 (WBL pull-up gate, data 1) | 90.0 | 10.20 |
-| sf_1p08V_85C | 67.6 (SL pull-down gate, data 0) | 0 | 2.73 (WBL pull-up gate, data 1) | 47.4 | 4.60 |
-| fs_1p08V_m40C | 62.8 (SL pull-down gate, data 0) | 0 | 3.32 (WBL pull-up gate, data 1) | 53.6 | 4.95 |
+| tt_1p20V_25C | 67.8 (SL pull-down gate, data 0) | 0 | 4.84 (WBL pull-up gate, data 1) | 68.1 | 6.95 |
+| ss_1p08V_m40C | 70.4 (SL pull-down gate, data 0) | 0 | 2.26 (WBL pull-up gate, data 1) | 43.1 | 3.71 |
+| ff_1p32V_85C | 72.9 (SL pull-up gate, data 0) | 0 | 7.47 (WBL pull-up gate, data 1) | 90.0 | 10.20 |
+| sf_1p08V_85C | 67.6 (SL pull-down gate, data 0) | 0 | 2.72 (WBL pull-up gate, data 1) | 46.4 | 4.59 |
+| fs_1p08V_m40C | 62.8 (SL pull-down gate, data 0) | 0 | 3.31 (WBL pull-up gate, data 1) | 54.8 | 4.94 |
 
 The rows write_strike_idle (at most 100 uA), write_strike_charge (0 fC),
 write_strike_ratio (at least 2) and write_strike_reverse (at most 100 uA)
 hold at every corner. The margins are thin in two places: a struck WBL
-pull-up gate cuts the data-1 write at ss to 2.27 times the flip charge, and
+pull-up gate cuts the data-1 write at ss to 2.26 times the flip charge, and
 at ff a data-1 write already puts about 65 uA against the data through the
 written strip at its edges, to which a strike on the bridge's WE inverter
 adds up to 90 uA. The idle strip figures include up to 28 uA that an
@@ -307,12 +319,37 @@ unstruck data-0 write puts through the idle strips at the SL edges. The
 bench takes about 12.7 CPU-minutes a corner, against the plan's 5
 (signoff/pending).
 
+`make write_sweep CORNER=ss JOBS=8` runs the same bench with each of the
+16 rows written in turn (row R, with rows R xor 1 and R xor 4 idle) and
+writes a table to build/write_sweep/. Its first run at ss, on the working
+tree of commit 7ffbcc4, found rows 1 and 3 at a write ratio of 1.97 (a
+struck zero literal, design note 26). The run on the working tree of
+commit a38a3d5 gave the table below. Seven rows ran out of signoff's
+30-minute limit for one run, because eight sweep runs shared the machine
+with other work; the sweep now gives each run 60 minutes. Rows 1 and 3
+were run alone on the same tree (`signoff sim` of the sweep's own
+configuration).
+
+| Written row | Largest idle strip current (uA) | Charge above threshold (fC) | Smallest write ratio | Largest current against the data (uA) | Result |
+|---|---|---|---|---|---|
+| 0 | 70.4 | 0 | 2.26 | 43.1 | met |
+| 1 | 70.2 | 0 | 2.27 | 44.0 | met (run alone) |
+| 3 | 70.1 | 0 | 2.28 | 43.4 | met (run alone) |
+| 8 | 70.2 | 0 | 2.27 | 44.1 | met |
+| 11 | 69.9 | 0 | 2.30 | 42.6 | met |
+| 12 | 70.0 | 0 | 2.29 | 42.1 | met |
+| 13 | 69.8 | 0 | 2.31 | 42.6 | met |
+| 14 | 69.9 | 0 | 2.30 | 43.3 | met |
+| 15 | 69.6 | 0 | 2.32 | 42.8 | met |
+| 2, 4, 5, 6, 7, 9, 10 | | | | | not measured: the run was stopped at 30 minutes |
+
 A planted fault that draws the series wordline pull-downs at 0.3 um
 (tests/faults/weak_wwl_hold.patch) lets a strike on an idle WWL open its
 row: 653 uA at tt and 641 uA at ss on write_hold, the bench's cases on
-the idle wordlines alone (against 19 and 15 uA without the fault), so the
-fault fails write_hold_idle (a copy of the working tree with the patch,
-`signoff sim` at commit 0759207's design, whose pull-downs were 8 um).
+the idle wordlines alone, so the fault fails write_hold_idle (a copy of
+the working tree of commit 0759207 with the patch, whose pull-downs were
+8 um before it). Without the fault write_hold gives 14 to 28 uA at the five
+corners (commit a38a3d5).
 
 ## 7 Model
 
@@ -555,13 +592,15 @@ layout/pcsa_core.py --png at commit b1ac190).
 
 The whole column meets every transistor row of the specification with the
 core drawn and extracted, with the read energy taken on the worst address
-transition and the pins counted (READ_FJ fJ against 500 fJ at tt). The
+transition and the pins counted (482 fJ against 500 fJ at tt). The
 write path holds every 150 fC strike on its 82 nodes at every corner,
 with no charge above threshold into an idle strip and a write ratio of at
-least 2.27. The model agrees with the transistors at 150 and 75 fC at every
-corner, the self-test meets its logic rows at the column's 6 ns cycle, and
-the seven planted faults are caught. Both stretch rows are missed:
-READ_FJ fJ against 250 fJ, and the 500 fC strike, which P5 and P6 no longer
+least 2.26. The model agrees with the transistors at 150 and 75 fC at every
+corner, and the self-test meets its logic rows at the column's 6 ns cycle.
+The CI run at commit 0759207 caught six of the seven planted faults; the
+seventh's layout build failed on a temporary-file race of the kit's PCell
+library, which the layout script now avoids (README). Both stretch rows are missed:
+482 fJ against 250 fJ, and the 500 fC strike, which P5 and P6 no longer
 out-source. The read time at ss (1.44 ns) leaves 60 ps to the limit.
 signoff/pending lists the parts not built yet (the hardened output latch,
 the multi-column word and the redrawn core), the write-path bench's CPU

@@ -472,6 +472,14 @@ decoder draws 195 nA and the column 364 nA, and write_hold still gives at
 most 28 uA. The 8/2 um PMOS gate on SL became a MIM capacitor of about
 the same value, which saved 7 nA.
 
+The sweep over every written row (make write_sweep at ss, commit 7ffbcc4)
+found one more weak node. In a write of a row with A0 = 1, a strike on
+the zero line of bit 0, held low only by the pin's 0.15 um NMOS, lifted it
+for about 2 ns, and since the one line is a NOR of the zero line and WEN,
+the written row's own literal fell with it. At the start of the pulse the
+C-element then waited for it, and rows 1 and 3 delivered 1.97 times the
+flip charge (limit 2). That NMOS is now 0.6 um (commit a38a3d5).
+
 The final figures are in datasheet section 6.1. The bench is the cost: the
 slice holds about 210 devices and 82 struck nodes, so one corner takes
 about 12.7 CPU-minutes against the plan's 5, even with KLU and reltol 1e-3
