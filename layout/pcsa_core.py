@@ -43,54 +43,53 @@ G1, G2, G3, G4, G5 = -2.85, -3.27, -3.69, -4.11, -4.53
 L2 = -2.35                      # n row bottom
 R1, BAR_L = -1.50, -0.55        # track over the n row; S/D-side poly bars
 PTAP0 = 0.0                     # p-tap row, 0.6 high
-# first stage: row A (n, gates up) faces row B (p, gates down) across one
-# gate channel; each has its source/drain channel on its far side
-BAR_A = 0.95                    # restore stack's outer gates, below row A
-SA1, SA2, SA3, SA4 = 1.45, 2.05, 2.65, 3.25
-YA, LA = 4.30, 4.85
-T1, T2, T3, T4, T5 = 5.35, 6.19, 7.03, 7.87, 8.71
-LB, YB = 9.21, 9.76
-SB1, SB2, SB3, SB4 = 12.21, 12.71, 13.31, 13.81
-NTAP1 = 14.16
-# S stage: row C (p, gates up) faces row D (n, gates down)
-RC1, RC2 = 15.61, 16.03
-YC, LC = 16.81, 17.36
-V2, V3 = 17.86, 18.28
-LD, YD = 18.78, 19.33
-RD1, RD2 = 19.50, 19.92
-PTAP2 = 20.68
+# first n pair: row A (gates up), channel, row B (gates down)
+YA, LA = 2.85, 3.35
+A1, A2, A3, A4, A5, A6 = 1.08, 1.41, 1.50, 1.92, 2.34, 2.76
+T1, T2, T3, T4 = 3.85, 4.27, 4.69, 5.11
+LB, YB = 5.61, 6.11
+B1, B2, B3, B4 = 6.40, 6.82, 7.32, 7.74
+PTAP1, NTAP1 = 8.36, 9.46
+# p pair: row C (gates up), channel, row D (gates down)
+C1, C2, C3 = 11.54, 11.96, 12.38
+YC, LC = 12.56, 13.06
+U1, U2, U3, U4 = 13.56, 13.98, 14.40, 14.82
+LD, YD = 15.32, 15.82
+D1, D2, D3 = 16.25, 16.67, 17.09
+NTAP2 = 18.32
 
 #--- devices ------------------------------------------------------------------
 # (side, kind, w, l, fingers, x of the Activ's left edge, gate-side edge, gates up)
 # side "m": drawn on the Q side and reflected; "c": drawn once as written.
 # Widths are totals. Stripe k of a device lies at x + 0.15 + k (l + 0.38).
 DEVICES = [
-    #--- row A. N2 (a) and N3 (b), four 0.95 um fingers each, run a b b a | b a a b
-    # across the axis; every island faces its mirror image.
-    ("m", "nmos", 0.95, 0.26, 1, -1.045, YA, True),  # a: Q -0.895, BL -0.255; gate QB
-    ("m", "nmos", 1.9, 0.26, 2, -2.835, YA, True),   # b b: BLB -2.685, QB -2.045, BLB -1.405; gate Q
-    ("m", "nmos", 0.95, 0.26, 1, -3.985, YA, True),  # a: BL -3.835, Q -3.195; gate QB
-    ("m", "nmos", 0.95, 0.26, 1, -5.135, YA, True),  # end dummy
-    ("m", "nmos", 0.4, 0.13, 1, -6.155, YA, True),   # Q inverter n: q_inv -6.005, VSS -5.495
-    # Q restore: VSS, pull, Q -7.535, pull, VSS; inner gates QB (NQA), outer s0_inv (NQB)
-    ("m", "nmos", 4.0, 0.13, 4, -8.705, YA, True),
-    #--- row B. P2 (a) and P3 (b) run b a | a b, P4 and P1 outside them, 2 um and 0.75 um fingers
-    ("m", "pmos", 2.0, 0.13, 1, -0.915, YB, False),  # P3: VDD -0.765, QB -0.255; gate S0
-    ("m", "pmos", 2.0, 0.13, 1, -1.935, YB, False),  # P2: VDD -1.785, Q -1.275; gate S1
-    ("m", "pmos", 0.75, 0.13, 1, -2.955, YB, False), # P4: VDD -2.805, QB -2.295; gate sen_buf
-    ("m", "pmos", 0.75, 0.13, 1, -3.975, YB, False), # P1: VDD -3.825, Q -3.315; gate sen_buf
-    ("m", "pmos", 0.75, 0.13, 1, -4.995, YB, False), # end dummy
-    ("m", "pmos", 2.0, 0.13, 2, -6.525, YB, False),  # Q inverter p: VDD, q_inv -5.865, VDD
-    ("m", "pmos", 0.25, 0.18, 1, -7.655, YB, False), # S0 precharge: S0 -7.505, VDD -6.885
-    ("m", "pmos", 2.0, 0.15, 2, -9.225, YB, False),  # P7: tail -9.075, S0 -8.545, tail -8.015; gate Q
-    #--- row C: S0 NOR p and P5
-    # S0 NOR p: s0_inv -8.045, feed, VDD -7.025, feed, s0_inv -6.005; outer gates S0, inner sen_b
-    ("m", "pmos", 1.2, 0.13, 4, -8.195, YC, True),
-    ("m", "pmos", 6.0, 0.13, 4, -5.645, YC, True),   # P5: VDD, S0 -4.985, VDD, S0 -3.965, VDD; gate S1
-    #--- row D: S0 NOR n, N6, N4
-    ("m", "nmos", 0.6, 0.13, 2, -8.04, YD, False),   # S0 NOR n: VSS -7.89, s0_inv -7.38, VSS -6.87
-    ("m", "nmos", 1.5, 0.13, 2, -6.51, YD, False),   # N6: tail -6.36, S0 -5.85, tail -5.34; gate q_inv
-    ("m", "nmos", 2.0, 0.13, 2, -4.98, YD, False),   # N4: VSS -4.83, tail -4.32, VSS -3.81; gate S1
+    #--- row A: N3 (low quad), end dummy, S0 pull-down stack, Q inverter
+    ("m", "nmos", 1.9, 0.26, 1, -1.14, YA, True),   # N3 b: BLB -0.99, QB -0.35, gate Q
+    ("m", "nmos", 1.9, 0.26, 1, -2.29, YA, True),   # dummy
+    ("m", "nmos", 1.5, 0.13, 2, -3.82, YA, True),   # N6: tail, S0 -3.16, tail; gate q_inv
+    ("m", "nmos", 2.0, 0.13, 2, -5.35, YA, True),   # N4: VSS, tail -4.69, VSS; gate S1
+    ("m", "nmos", 0.4, 0.13, 1, -6.37, YA, True),   # Q inverter n: q_inv -6.22, VSS -5.71
+    #--- row B: N2 (high quad), end dummy, Q restore stack, S0 NOR
+    ("m", "nmos", 1.9, 0.26, 1, -1.14, YB, False),  # N2 a: BL -0.99, Q -0.35, gate QB
+    ("m", "nmos", 1.9, 0.26, 1, -2.29, YB, False),  # dummy
+    # Q restore: VSS, pull, Q, pull, VSS; inner gates QB (NQA), outer s0_inv (NQB)
+    ("m", "nmos", 4.0, 0.13, 4, -4.84, YB, False),
+    # S0 NOR: VSS -8.295, s0_inv -7.785, VSS -7.275; gates S0 and sen_b
+    ("m", "nmos", 0.6, 0.13, 2, -8.445, YB, False),
+    #--- row C: P3 and P4 (low quads), end dummy, Q inverter p, S0 precharge, S0 NOR p
+    ("m", "pmos", 2.0, 0.13, 1, -1.01, YC, True),   # P3 b: VDD -0.86, QB -0.35, gate S0
+    ("m", "pmos", 0.75, 0.13, 1, -2.03, YC, True),  # P4 b: VDD -1.88, QB -1.37, gate sen_buf
+    ("m", "pmos", 0.75, 0.13, 1, -3.05, YC, True),  # dummy
+    ("m", "pmos", 2.0, 0.13, 2, -4.58, YC, True),   # Q inverter p: VDD, q_inv -3.92, VDD
+    ("m", "pmos", 0.25, 0.18, 1, -5.71, YC, True),  # S0 precharge: S0 -5.56, VDD -4.94
+    # S0 NOR p: s0_inv, feed, VDD, feed, s0_inv; outer gates S0, inner sen_b
+    ("m", "pmos", 1.2, 0.13, 4, -8.70, YC, True),
+    #--- row D: P2 and P1 (high quads), end dummy, P7, P5
+    ("m", "pmos", 2.0, 0.13, 1, -1.01, YD, False),  # P2 a: VDD -0.86, Q -0.35, gate S1
+    ("m", "pmos", 0.75, 0.13, 1, -2.03, YD, False), # P1 a: VDD -1.88, Q -1.37, gate sen_buf
+    ("m", "pmos", 0.75, 0.13, 1, -3.05, YD, False), # dummy
+    ("m", "pmos", 2.0, 0.15, 2, -4.62, YD, False),  # P7: tail -4.47, S0 -3.94, tail -3.41; gate Q
+    ("m", "pmos", 6.0, 0.13, 4, -7.24, YD, False),  # P5: VDD, S0 -6.58, VDD, S0 -5.56, VDD; gate S1
     #--- logic block, n row (gates down), left to right
     ("c", "nmos", 1.0, 0.13, 1, -9.00, L2, False),  # SEN inverter n: VSS, sen_b
     ("c", "nmos", 0.8, 0.13, 1, -7.70, L2, False),  # SEN buffer n: VSS, sen_buf
@@ -119,33 +118,34 @@ DEVICES = [
 # Each finger runs in poly from the edge to the pad line, a bar joins the
 # fingers there, and a contact sits at the pad; pad x None draws the bar only.
 GATES = [
-    #--- row A, pads on line LA; the restore stack's outer pair below the row
-    ("m", "qb",     [(-0.705, -0.445)], YA, -0.705, LA),
-    ("m", "q",      [(-2.495, -2.235), (-1.855, -1.595)], YA, -2.045, LA),
-    ("m", "qb",     [(-3.645, -3.385)], YA, -3.835, LA),
-    ("m", "VSS",    [(-4.795, -4.535)], YA, -4.665, LA),
-    ("m", "q",      [(-5.815, -5.685)], YA, -5.80, LA),
-    ("m", "qb",     [(-7.855, -7.725), (-7.345, -7.215)], YA, -7.535, LA),
-    ("m", "s0_inv", [(-8.365, -8.235), (-6.835, -6.705)], YA - 1.0, -8.045, BAR_A),
-    #--- row B, pads on line LB
-    ("m", "s0",     [(-0.575, -0.445)], YB, -0.255, LB),
-    ("m", "s1",     [(-1.595, -1.465)], YB, -1.53, LB),
-    ("m", "sen_buf", [(-2.615, -2.485)], YB, -2.55, LB),
-    ("m", "sen_buf", [(-3.635, -3.505)], YB, -3.315, LB),
-    ("m", "VDD",    [(-4.655, -4.525)], YB, -4.59, LB),
-    ("m", "q",      [(-6.185, -6.055), (-5.675, -5.545)], YB, -5.80, LB),
-    ("m", "sen_buf", [(-7.285, -7.105)], YB, -7.0, LB),
-    ("m", "q",      [(-8.885, -8.735), (-8.355, -8.205)], YB, -8.545, LB),
+    #--- row A, pads on line LA
+    ("m", "q",      [(-0.80, -0.54)], YA, -0.95, LA),
+    ("m", "VSS",    [(-1.95, -1.69)], YA, -1.82, LA),
+    ("m", "q_inv",  [(-3.48, -3.35), (-2.97, -2.84)], YA, -3.16, LA),
+    ("m", "s1",     [(-5.01, -4.88), (-4.50, -4.37)], YA, -4.69, LA),
+    ("m", "q",      [(-6.03, -5.90)], YA, -6.22, LA),
+    #--- row B, pads on line LB; the restore stack's outer pair above the row
+    ("m", "qb",     [(-0.80, -0.54)], YB, -0.45, LB),
+    ("m", "VSS",    [(-1.95, -1.69)], YB, -1.82, LB),
+    ("m", "qb",     [(-3.99, -3.86), (-3.48, -3.35)], YB, -3.67, LB),
+    ("m", "s0_inv", [(-4.50, -4.37), (-2.97, -2.84)], YB + 1.0, -3.67, B4),
+    ("m", "s0",     [(-8.105, -7.975)], YB, -8.14, LB),
+    ("m", "sen_b",  [(-7.595, -7.465)], YB, -7.53, LB),
     #--- row C, pads on line LC
-    ("m", "s0",     [(-7.855, -7.725)], YC, -7.79, LC),
-    ("m", "sen_b",  [(-7.345, -7.215), (-6.835, -6.705)], YC, -7.025, LC),
-    ("m", "s0",     [(-6.325, -6.195)], YC, -6.26, LC),
-    ("m", "s1",     [(-5.305, -5.175), (-4.795, -4.665), (-4.285, -4.155), (-3.775, -3.645)], YC, -4.85, LC),
+    ("m", "s0",     [(-0.67, -0.54)], YC, -0.95, LC),
+    ("m", "sen_buf", [(-1.69, -1.56)], YC, -1.625, LC),
+    ("m", "VDD",    [(-2.71, -2.58)], YC, -2.645, LC),
+    ("m", "q",      [(-4.24, -4.11), (-3.73, -3.60)], YC, -4.18, LC),
+    ("m", "sen_buf", [(-5.34, -5.16)], YC, -4.95, LC),
+    ("m", "s0",     [(-8.36, -8.23)], YC, -8.295, LC),
+    ("m", "s0",     [(-6.83, -6.70)], YC, -6.765, LC),
+    ("m", "sen_b",  [(-7.85, -7.72), (-7.34, -7.21)], YC, -7.53, LC),
     #--- row D, pads on line LD
-    ("m", "s0",     [(-7.70, -7.57)], YD, -7.79, LD),
-    ("m", "sen_b",  [(-7.19, -7.06)], YD, -7.025, LD),
-    ("m", "q_inv",  [(-6.17, -6.04), (-5.66, -5.53)], YD, -5.935, LD),
-    ("m", "s1",     [(-4.64, -4.51), (-4.13, -4.00)], YD, -4.85, LD),
+    ("m", "s1",     [(-0.67, -0.54)], YD, -0.45, LD),
+    ("m", "sen_buf", [(-1.69, -1.56)], YD, -1.625, LD),
+    ("m", "VDD",    [(-2.71, -2.58)], YD, -2.645, LD),
+    ("m", "q",      [(-4.28, -4.13), (-3.75, -3.60)], YD, -4.18, LD),
+    ("m", "s1",     [(-6.90, -6.77), (-6.39, -6.26), (-5.88, -5.75), (-5.37, -5.24)], YD, -6.07, LD),
     #--- logic block: each inverter's n and p share one poly across the channel
     ("c", "SEN",    [(-8.66, -8.53)], L2, -8.85, G3),
     ("c", "SEN",    [(-8.66, -8.53)], L1, None, G3),
@@ -170,101 +170,118 @@ GATES = [
 ]
 
 #--- wires and vias ---------------------------------------------------------------
-# Wires are centre lines (side, net, layer, x0, y0, x1, y1[, width]), run
-# past each end by 0.145 um where a via lands and by half a width elsewhere.
-# Vias are (side, net, kind, x, y): "1" Via1, "2" Via2, "12" both stacked,
-# each with its pads. Metal1 runs vertically (diffusion stripes and their
-# extensions, gate stubs), Metal2 horizontally on the tracks, Metal3
-# vertically on the spines.
+# Wires are centre lines (side, net, layer, x0, y0, x1, y1), drawn at the
+# layer's width and run past each end by half a width (Metal1) or 0.145 um
+# (Metal2, Metal3: a via's enclosure along the line). Vias are (side, net,
+# kind, x, y): "1" Via1, "2" Via2, "12" both stacked, each with its pads.
+# Metal1 runs vertically (diffusion stripes and their extensions), Metal2
+# horizontally on the tracks, Metal3 vertically on the spines.
 VSS_A = PTAP0 + 0.3
-VSS_D = PTAP2 + 0.3
-VDD_B = NTAP1 + 0.3
+VSS_B = PTAP1 + 0.3
+VDD_C = NTAP1 + 0.3
+VDD_D = NTAP2 + 0.3
 VDD_L = NTAP_L + 0.3
-TOP_A, TOP_B = YA - 0.95, YB + 2.0     # far edges of the first-stage quads
 
 WIRES = [
-    #--- supplies: stripes to their tap rows, straps joining the rows at both ends
-    ("m", "VSS", M1, -4.985, VSS_A, -4.985, LA), ("m", "VSS", M1, -4.985, LA, -4.665, LA, 0.31),
-    ("m", "VSS", M1, -4.345, VSS_A, -4.345, YA),
-    ("m", "VSS", M1, -5.495, VSS_A, -5.495, YA),
-    ("m", "VSS", M1, -8.555, VSS_A, -8.555, YA), ("m", "VSS", M1, -6.515, VSS_A, -6.515, YA),
-    ("m", "VDD", M1, -0.765, YB, -0.765, VDD_B), ("m", "VDD", M1, -1.785, YB, -1.785, VDD_B),
-    ("m", "VDD", M1, -2.805, YB, -2.805, VDD_B), ("m", "VDD", M1, -3.825, YB, -3.825, VDD_B),
-    ("m", "VDD", M1, -4.845, LB, -4.845, VDD_B), ("m", "VDD", M1, -4.845, LB, -4.59, LB, 0.31),
-    ("m", "VDD", M1, -4.335, YB, -4.335, VDD_B),
-    ("m", "VDD", M1, -6.375, YB, -6.375, VDD_B), ("m", "VDD", M1, -5.355, YB, -5.355, VDD_B),
-    ("m", "VDD", M1, -6.885, YB, -6.885, VDD_B),
-    ("m", "VDD", M1, -7.025, VDD_B, -7.025, YC),
-    ("m", "VDD", M1, -5.495, VDD_B, -5.495, YC), ("m", "VDD", M1, -4.475, VDD_B, -4.475, YC),
-    ("m", "VDD", M1, -3.455, VDD_B, -3.455, YC),
-    ("m", "VSS", M1, -7.89, YD, -7.89, VSS_D), ("m", "VSS", M1, -6.87, YD, -6.87, VSS_D),
-    ("m", "VSS", M1, -4.83, YD, -4.83, VSS_D), ("m", "VSS", M1, -3.81, YD, -3.81, VSS_D),
+    #--- supplies: stripes to their tap rows
+    ("m", "VSS", M1, -2.14, VSS_A, -2.14, LA), ("m", "VSS", M1, -2.14, LA, -1.82, LA, 0.31),
+    ("m", "VSS", M1, -1.50, VSS_A, -1.50, YA),
+    ("m", "VSS", M1, -5.20, VSS_A, -5.20, YA), ("m", "VSS", M1, -4.18, VSS_A, -4.18, YA),
+    ("m", "VSS", M1, -5.71, VSS_A, -5.71, YA),
+    ("m", "VSS", M1, -2.14, LB, -2.14, VSS_B), ("m", "VSS", M1, -2.14, LB, -1.82, LB, 0.31),
+    ("m", "VSS", M1, -1.50, YB, -1.50, VSS_B),
+    ("m", "VSS", M1, -4.69, YB, -4.69, VSS_B), ("m", "VSS", M1, -2.65, YB, -2.65, VSS_B),
+    ("m", "VSS", M1, -8.295, YB, -8.295, VSS_B), ("m", "VSS", M1, -7.275, YB, -7.275, VSS_B),
+    ("m", "VDD", M1, -0.86, VDD_C, -0.86, YC), ("m", "VDD", M1, -1.88, VDD_C, -1.88, YC),
+    ("m", "VDD", M1, -2.90, VDD_C, -2.90, YC), ("m", "VDD", M1, -2.39, VDD_C, -2.39, LC),
+    ("m", "VDD", M1, -2.645, LC, -2.39, LC, 0.31),
+    ("m", "VDD", M1, -4.43, VDD_C, -4.43, YC), ("m", "VDD", M1, -3.41, VDD_C, -3.41, YC),
+    ("m", "VDD", M1, -4.94, VDD_C, -4.94, YC), ("m", "VDD", M1, -7.53, VDD_C, -7.53, YC),
+    ("m", "VDD", M1, -0.86, YD, -0.86, VDD_D), ("m", "VDD", M1, -1.88, YD, -1.88, VDD_D),
+    ("m", "VDD", M1, -2.90, YD, -2.90, VDD_D), ("m", "VDD", M1, -2.39, LD, -2.39, VDD_D),
+    ("m", "VDD", M1, -2.645, LD, -2.39, LD, 0.31),
+    ("m", "VDD", M1, -7.09, YD, -7.09, VDD_D), ("m", "VDD", M1, -6.07, YD, -6.07, VDD_D),
+    ("m", "VDD", M1, -5.05, YD, -5.05, VDD_D),
     *[("c", "VSS", M1, x, L2, x, VSS_A) for x in
       (-8.85, -7.55, -5.85, -4.83, -4.25, -2.21, -1.58, -0.45, 0.62, 1.95, 3.99, 5.15, 6.35)],
     *[("c", "VDD", M1, x, VDD_L, x, L1) for x in (-8.85, -7.55, -6.53, -1.52, -0.45, 0.68, 5.13, 6.35)],
-    ("m", "VSS", M3, -9.40, VSS_A, -9.40, VSS_D),
-    ("m", "VDD", M3, -8.95, VDD_L, -8.95, VDD_B),
+    # straps joining the tap rows at both ends
+    ("m", "VSS", M3, -9.40, VSS_A, -9.40, VSS_B),
+    ("m", "VDD", M3, -8.95, VDD_L, -8.95, VDD_D),
 
-    #--- Q and QB: spines at -4.665 and +4.665 join the tracks of the three
-    # first-stage channels. Q and QB, S0 and S1, BL and BLB each cross the axis
-    # on tracks of their own, so their stubs are listed for both sides.
-    ("c", "q", M3, -4.665, SA3, -4.665, SB2), ("c", "qb", M3, 4.665, SA2, 4.665, SB3),
-    # channel below row A: BLB, QB, Q, BL from the ptap up
-    ("c", "BLB", M2, -2.685, SA1, 3.835, SA1), ("c", "qb", M2, -2.045, SA2, 7.535, SA2),
-    ("c", "q", M2, -7.535, SA3, 2.045, SA3), ("c", "BL", M2, -3.835, SA4, 2.685, SA4),
-    *[("c", "BL", M1, x, SA4, x, TOP_A) for x in (-3.835, -0.255, 1.405, 2.685)],
-    *[("c", "BLB", M1, x, SA1, x, TOP_A) for x in (-2.685, -1.405, 0.255, 3.835)],
-    *[("c", "q", M1, x, SA3, x, TOP_A) for x in (-3.195, -0.895, 2.045)],
-    *[("c", "qb", M1, x, SA2, x, TOP_A) for x in (-2.045, 0.895, 3.195)],
-    ("c", "q", M1, -7.535, SA3, -7.535, YA - 1.0), ("c", "qb", M1, 7.535, SA2, 7.535, YA - 1.0),
-    ("m", "q_pull", M2, -8.045, YA - 0.5, -7.025, YA - 0.5),
-    # gate channel: S0, Q, sen_buf, QB, S1 from row A up
-    ("c", "s0", M2, -5.30, T1, 1.53, T1), ("c", "q", M2, -8.545, T2, 7.535, T2),
-    ("c", "sen_buf", M2, -7.0, T3, 7.0, T3),
-    ("c", "qb", M2, -7.535, T4, 8.545, T4), ("c", "s1", M2, -1.53, T5, 5.30, T5),
-    *[("c", "q", M1, x, LA, x, T2) for x in (-2.045, 0.705, 3.835, 7.535)],
-    *[("c", "qb", M1, x, LA, x, T4) for x in (-7.535, -3.835, -0.705, 2.045)],
-    ("c", "q", M1, -5.80, LA, -5.80, LB), ("c", "qb", M1, 5.80, LA, 5.80, LB),
-    ("c", "q", M1, -8.545, LB, -8.545, T2), ("c", "qb", M1, 8.545, LB, 8.545, T4),
-    ("c", "s0", M1, -0.255, LB, -0.255, T1), ("c", "s0", M1, 1.53, LB, 1.53, T1),
-    ("c", "s1", M1, -1.53, LB, -1.53, T5), ("c", "s1", M1, 0.255, LB, 0.255, T5),
-    ("m", "sen_buf", M1, -2.55, LB, -2.55, T3), ("m", "sen_buf", M1, -3.315, LB, -3.315, T3),
-    ("m", "sen_buf", M1, -7.0, LB, -7.0, T3),
-    # channel above row B: S0 and S1 outside, Q, QB, the tails outside
-    ("m", "s0", M2, -8.545, SB1, -5.30, SB1),
-    ("c", "q", M2, -4.665, SB2, 2.295, SB2), ("c", "qb", M2, -2.295, SB3, 4.665, SB3),
-    ("m", "s0_tail", M2, -9.075, SB4, -6.515, SB4),
-    ("c", "q", M1, -1.275, TOP_B, -1.275, SB2), ("c", "q", M1, 0.255, TOP_B, 0.255, SB2),
-    ("c", "q", M1, -3.315, YB + 0.75, -3.315, SB2), ("c", "q", M1, 2.295, YB + 0.75, 2.295, SB2),
-    ("c", "qb", M1, -0.255, TOP_B, -0.255, SB3), ("c", "qb", M1, 1.275, TOP_B, 1.275, SB3),
-    ("c", "qb", M1, -2.295, YB + 0.75, -2.295, SB3), ("c", "qb", M1, 3.315, YB + 0.75, 3.315, SB3),
-    ("m", "s0", M1, -8.545, YB + 1.0, -8.545, SB1), ("m", "s0", M1, -7.505, YB + 0.3, -7.505, SB1),
-    ("m", "s0_tail", M1, -9.075, YB + 1.0, -9.075, SB4), ("m", "s0_tail", M1, -8.015, YB + 1.0, -8.015, SB4),
-    ("m", "q_inv", M1, -5.865, YB + 1.0, -5.865, YB + 1.2),
+    #--- Q: a spine at -4.18, QB's at +4.18
+    ("m", "q", M3, -4.18, A5, -4.18, D1),
+    ("c", "q", M2, -4.18, A5, 0.35, A5),            # row A crossing, from N2 b
+    ("c", "qb", M2, -0.35, A6, 4.18, A6),           # row A crossing, from N3 b
+    ("m", "q", M2, -4.18, B1, -0.35, B1),           # row B: N2 a, restore stack
+    ("m", "q_pull", M2, -4.18, B2, -3.16, B2),
+    ("c", "q", M2, -4.18, C2, 1.37, C2),            # row C crossing, from P2 b, P1 b
+    ("c", "qb", M2, -1.37, C3, 4.18, C3),           # row C crossing, from P3 b, P4 b
+    ("m", "q", M2, -4.18, D1, -0.35, D1),           # row D: P2 a, P1 a
+    # channel between rows A and B: Q on T1, QB on T4
+    ("c", "q", M2, -6.22, T1, 3.67, T1),
+    ("c", "q", M2, -0.95, LA, -0.95, T1), ("c", "q", M2, -6.22, LA, -6.22, T1),
+    ("c", "q", M3, 0.45, LB, 0.45, T1), ("c", "q", M3, 3.67, LB, 3.67, T1),
+    ("c", "qb", M2, -3.67, T4, 6.22, T4),
+    ("c", "qb", M2, -0.45, LB, -0.45, T4), ("c", "qb", M2, -3.67, LB, -3.67, T4),
+    ("c", "qb", M3, 0.95, LA, 0.95, T4), ("c", "qb", M3, 6.22, LA, 6.22, T4),
 
-    #--- S stage: spines for S0, its tail, s0_inv and sen_b
-    ("c", "s0", M3, -5.30, T1, -5.30, RD1), ("c", "s1", M3, 5.30, T5, 5.30, RD1),
-    ("m", "s0_tail", M3, -6.515, SB4, -6.515, RD2),
-    ("m", "s0_inv", M3, -8.045, BAR_A, -8.045, RD1),
-    ("m", "sen_b", M3, -7.025, G1, -7.025, LD),
-    ("m", "q_inv", M3, -5.935, BAR_L, -5.935, LD),
-    ("m", "s0_inv", M1, -8.045, RC1, -8.045, YC - 0.3), ("m", "s0_inv", M1, -6.005, RC1, -6.005, YC - 0.3),
-    ("m", "s0_inv", M2, -8.045, RC1, -6.005, RC1),
-    ("m", "s0_feed", M1, -7.535, RC2, -7.535, YC - 0.3), ("m", "s0_feed", M1, -6.515, RC2, -6.515, YC - 0.3),
-    ("m", "s0_feed", M2, -7.535, RC2, -6.515, RC2),
-    ("m", "s0", M2, -5.30, RC2, -3.965, RC2),
-    ("m", "s0", M1, -7.79, LC, -7.79, LD), ("m", "s1", M1, -4.85, LC, -4.85, LD),
-    ("c", "s0", M1, -6.26, LC, -6.26, V2), ("c", "s1", M1, 6.26, LC, 6.26, V3),
-    ("c", "s0", M2, -7.79, V2, 4.85, V2), ("c", "s1", M2, -4.85, V3, 7.79, V3),
-    ("m", "s0_inv", M2, -8.045, RD1, -7.38, RD1), ("m", "s0_inv", M1, -7.38, YD, -7.38, RD1 + 0.25),
-    ("m", "s0", M2, -5.85, RD1, -5.30, RD1),
-    ("m", "s0_tail", M2, -6.515, RD2, -4.32, RD2),
+    #--- S0: a spine at -5.56, S1's at +5.56
+    ("m", "s0", M3, -5.56, A1, -5.56, D2),
+    ("m", "s0", M1, -3.16, A1, -3.16, YA - 0.75),   # N6's drain down to its track
+    ("m", "s0", M2, -5.56, A1, -3.16, A1),
+    ("m", "s0", M1, -5.56, C2, -5.56, YC),          # S0 precharge drain
+    ("m", "s0", M2, -6.58, D2, -3.94, D2),          # P5 and P7 drains
+    # channel between rows A and B: S1 crosses on T2, S0 on T3
+    ("c", "s0", M2, -8.14, T3, 4.69, T3),
+    ("c", "s0", M2, -8.14, LB, -8.14, T3),
+    ("c", "s0", M3, 4.69, LA, 4.69, T3),
+    ("c", "s1", M2, -4.69, T2, 8.14, T2),
+    ("c", "s1", M2, 8.14, LB, 8.14, T2),
+    ("c", "s1", M3, -4.69, LA, -4.69, T2),
+    # channel between rows C and D: S0 on U1, S1 on U4
+    ("c", "s0", M2, -8.295, U1, 6.07, U1),
+    ("c", "s0", M2, -8.295, LC, -8.295, U1), ("c", "s0", M2, -6.765, LC, -6.765, U1),
+    ("c", "s0", M2, -0.95, LC, -0.95, U1),
+    ("c", "s0", M3, 0.45, LD, 0.45, U1), ("c", "s0", M3, 6.07, LD, 6.07, U1),
+    ("c", "s1", M2, -6.07, U4, 8.295, U4),
+    ("c", "s1", M2, -0.45, LD, -0.45, U4), ("c", "s1", M2, -6.07, LD, -6.07, U4),
+    ("c", "s1", M3, 0.95, LC, 0.95, U4), ("c", "s1", M3, 6.765, LC, 6.765, U4),
+    ("c", "s1", M3, 8.295, LC, 8.295, U4),
 
-    #--- sen_buf: a spine on the axis from the logic block to the gate channel
-    ("c", "sen_buf", M3, 0.0, G2, 0.0, T3),
+    #--- S-stage tail, q_inv, s0_inv, the NOR's feed
+    ("m", "s0_tail", M3, -2.65, A3, -2.65, D3),
+    ("m", "s0_tail", M1, -3.67, A3, -3.67, YA - 0.75), ("m", "s0_tail", M1, -2.65, A3, -2.65, YA - 0.75),
+    ("m", "s0_tail", M1, -4.69, A3, -4.69, YA - 1.0),
+    ("m", "s0_tail", M2, -4.69, A3, -2.65, A3),
+    ("m", "s0_tail", M1, -4.47, YD + 1.0, -4.47, D3), ("m", "s0_tail", M1, -3.41, YD + 1.0, -3.41, D3),
+    ("m", "s0_tail", M2, -4.47, D3, -2.65, D3),
+    ("m", "q_inv", M3, -3.16, BAR_L, -3.16, C1),
+    ("m", "q_inv", M1, -6.22, A4, -6.22, YA), ("m", "q_inv", M2, -6.22, A4, -3.16, A4),
+    ("m", "q_inv", M1, -3.92, C1, -3.92, YC), ("m", "q_inv", M2, -3.92, C1, -3.16, C1),
+    ("m", "s0_inv", M3, -6.51, B4, -6.51, C1),
+    ("m", "s0_inv", M1, -7.785, YB, -7.785, B4),
+    ("m", "s0_inv", M2, -7.785, B4, -3.67, B4),
+    ("m", "s0_inv", M1, -8.55, C1, -8.55, YC), ("m", "s0_inv", M1, -6.51, C1, -6.51, YC),
+    ("m", "s0_inv", M2, -8.55, C1, -6.51, C1),
+    ("m", "s0_feed", M1, -8.04, C2, -8.04, YC), ("m", "s0_feed", M1, -7.02, C2, -7.02, YC),
+    ("m", "s0_feed", M2, -8.04, C2, -7.02, C2),
+
+    #--- bit lines: BLB's spine at -1.70, BL's at +1.70, crossing in row B
+    ("m", "BLB", M2, -1.70, A2, -0.99, A2),
+    ("c", "BLB", M3, -1.70, A2, -1.70, B4), ("c", "BL", M3, 1.70, A2, 1.70, B3),
+    ("c", "BL", M2, -0.99, B3, 1.70, B3), ("c", "BLB", M2, -1.70, B4, 0.99, B4),
+
+    #--- sen_buf: a spine on the axis from the logic block to the p pair's channel
+    ("c", "sen_buf", M3, 0.0, G2, 0.0, U3),
+    ("m", "sen_buf", M1, -1.625, LC, -1.625, LD, 0.29),
+    ("c", "sen_buf", M2, -4.95, U2, 4.95, U2), ("c", "sen_buf", M2, -1.625, U3, 1.625, U3),
+    ("m", "sen_buf", M3, -4.95, LC, -4.95, U2),
+    #--- sen_b: a spine each side from the logic block to the NOR gates
+    ("m", "sen_b", M3, -7.53, G1, -7.53, LC),
 
     #--- logic block: outputs run through the channel, tracks G1 to G5
-    ("c", "sen_b", M1, -8.34, L1, -8.34, L2), ("c", "sen_b", M2, -8.34, G1, 7.025, G1),
+    ("c", "sen_b", M1, -8.34, L1, -8.34, L2), ("c", "sen_b", M2, -8.34, G1, 7.53, G1),
     ("c", "sen_buf", M1, -7.04, L1, -7.04, L2), ("c", "sen_buf", M2, -7.04, G2, 0.0, G2),
     ("c", "le_b", M1, 6.86, L1, 6.86, L2), ("c", "le_b", M2, 5.15, G2, 6.86, G2),
     ("c", "le_buf", M1, 5.66, L1, 5.66, L2), ("c", "le_buf", M2, -3.74, G3, 5.66, G3),
@@ -274,47 +291,66 @@ WIRES = [
     ("c", "hold_b", M2, -3.23, G5, 0.65, G5),
     ("c", "DOUT", M1, 0.06, L1, 0.06, L2),
     ("c", "reset_n", M2, -3.74, R1, -2.72, R1), ("c", "set_n", M2, 2.46, R1, 3.48, R1),
-    ("m", "q_inv", M2, -5.935, BAR_L, -3.16, BAR_L),
 ]
 
 VIAS = [
     # supplies
-    ("m", "VSS", "12", -9.40, VSS_A), ("m", "VSS", "12", -9.40, VSS_D),
-    ("m", "VDD", "12", -8.95, VDD_L), ("m", "VDD", "12", -8.95, VDD_B),
-    # first stage
-    ("c", "q", "2", -4.665, SA3), ("c", "q", "2", -4.665, T2), ("c", "q", "2", -4.665, SB2),
-    ("c", "qb", "2", 4.665, SA2), ("c", "qb", "2", 4.665, T4), ("c", "qb", "2", 4.665, SB3),
-    *[("c", "BL", "1", x, SA4) for x in (-3.835, -0.255, 1.405, 2.685)],
-    *[("c", "BLB", "1", x, SA1) for x in (-2.685, -1.405, 0.255, 3.835)],
-    *[("c", "q", "1", x, SA3) for x in (-7.535, -3.195, -0.895, 2.045)],
-    *[("c", "qb", "1", x, SA2) for x in (-2.045, 0.895, 3.195, 7.535)],
-    ("m", "q_pull", "1", -8.045, YA - 0.5), ("m", "q_pull", "1", -7.025, YA - 0.5),
-    *[("c", "q", "1", x, T2) for x in (-8.545, -5.80, -2.045, 0.705, 3.835, 7.535)],
-    *[("c", "qb", "1", x, T4) for x in (-7.535, -3.835, -0.705, 2.045, 5.80, 8.545)],
-    ("c", "s0", "1", -0.255, T1), ("c", "s0", "1", 1.53, T1),
-    ("c", "s1", "1", -1.53, T5), ("c", "s1", "1", 0.255, T5),
-    ("m", "sen_buf", "1", -2.55, T3), ("m", "sen_buf", "1", -3.315, T3), ("m", "sen_buf", "1", -7.0, T3),
-    ("c", "s0", "2", -5.30, T1), ("c", "s1", "2", 5.30, T5), ("c", "sen_buf", "2", 0.0, T3),
-    ("m", "s0", "1", -8.545, SB1), ("m", "s0", "1", -7.505, SB1), ("m", "s0", "2", -5.30, SB1),
-    *[("c", "q", "1", x, SB2) for x in (-3.315, -1.275, 0.255, 2.295)],
-    *[("c", "qb", "1", x, SB3) for x in (-2.295, -0.255, 1.275, 3.315)],
-    ("m", "s0_tail", "1", -9.075, SB4), ("m", "s0_tail", "1", -8.015, SB4), ("m", "s0_tail", "2", -6.515, SB4),
-    ("m", "q_inv", "12", -5.935, YA - 0.2), ("m", "q_inv", "12", -5.935, YB + 1.2),
-    # S stage
-    ("m", "s0_inv", "12", -8.045, BAR_A), ("m", "s0_inv", "12", -8.045, RC1), ("m", "s0_inv", "1", -6.005, RC1),
-    ("m", "s0_feed", "1", -7.535, RC2), ("m", "s0_feed", "1", -6.515, RC2),
-    ("m", "s0", "1", -4.985, RC2), ("m", "s0", "1", -3.965, RC2), ("m", "s0", "2", -5.30, RC2),
-    ("m", "sen_b", "12", -7.025, LC), ("m", "sen_b", "12", -7.025, LD),
-    ("m", "q_inv", "12", -5.935, LD),
-    ("c", "s0", "1", -7.79, V2), ("c", "s0", "1", -6.26, V2), ("c", "s0", "1", 4.85, V2),
-    ("c", "s1", "1", 7.79, V3), ("c", "s1", "1", 6.26, V3), ("c", "s1", "1", -4.85, V3),
-    ("c", "s0", "2", -5.30, V2), ("c", "s1", "2", 5.30, V3),
-    ("m", "s0_inv", "1", -7.38, RD1), ("m", "s0_inv", "2", -8.045, RD1),
-    ("m", "s0", "1", -5.85, RD1), ("m", "s0", "2", -5.30, RD1),
-    ("m", "s0_tail", "1", -6.36, RD2), ("m", "s0_tail", "1", -5.34, RD2), ("m", "s0_tail", "1", -4.32, RD2),
-    ("m", "s0_tail", "2", -6.515, RD2),
+    ("m", "VSS", "12", -9.40, VSS_A), ("m", "VSS", "12", -9.40, VSS_B),
+    ("m", "VDD", "12", -8.95, VDD_L), ("m", "VDD", "12", -8.95, VDD_C), ("m", "VDD", "12", -8.95, VDD_D),
+    # Q and QB
+    ("c", "q", "1", 0.35, A5), ("c", "q", "2", -4.18, A5),
+    ("c", "qb", "1", -0.35, A6), ("c", "qb", "2", 4.18, A6),
+    ("m", "q", "1", -3.67, B1), ("m", "q", "1", -0.35, B1), ("m", "q", "2", -4.18, B1),
+    ("m", "q_pull", "1", -4.18, B2), ("m", "q_pull", "1", -3.16, B2),
+    ("c", "q", "1", 0.35, C2), ("c", "q", "1", 1.37, C2), ("c", "q", "2", -4.18, C2),
+    ("c", "qb", "1", -0.35, C3), ("c", "qb", "1", -1.37, C3), ("c", "qb", "2", 4.18, C3),
+    ("m", "q", "1", -0.35, D1), ("m", "q", "1", -1.37, D1), ("m", "q", "2", -4.18, D1),
+    ("m", "q", "12", -4.18, LC), ("m", "q", "12", -4.18, LD),
+    ("c", "q", "1", -0.95, LA), ("c", "q", "1", -6.22, LA), ("c", "q", "2", -4.18, T1),
+    ("c", "q", "12", 0.45, LB), ("c", "q", "2", 0.45, T1),
+    ("c", "q", "12", 3.67, LB), ("c", "q", "2", 3.67, T1),
+    ("c", "qb", "1", -0.45, LB), ("c", "qb", "1", -3.67, LB), ("c", "qb", "2", 4.18, T4),
+    ("c", "qb", "12", 0.95, LA), ("c", "qb", "2", 0.95, T4),
+    ("c", "qb", "12", 6.22, LA), ("c", "qb", "2", 6.22, T4),
+    # S0 and S1
+    ("m", "s0", "1", -3.16, A1), ("m", "s0", "2", -5.56, A1),
+    ("m", "s0", "12", -5.56, C2),
+    ("m", "s0", "1", -6.58, D2), ("m", "s0", "12", -5.56, D2), ("m", "s0", "1", -3.94, D2),
+    ("c", "s0", "1", -8.14, LB), ("c", "s0", "2", -5.56, T3),
+    ("c", "s0", "12", 4.69, LA), ("c", "s0", "2", 4.69, T3),
+    ("c", "s1", "1", 8.14, LB), ("c", "s1", "2", 5.56, T2),
+    ("c", "s1", "12", -4.69, LA), ("c", "s1", "2", -4.69, T2),
+    ("c", "s0", "1", -8.295, LC), ("c", "s0", "1", -6.765, LC), ("c", "s0", "1", -0.95, LC),
+    ("c", "s0", "2", -5.56, U1),
+    ("c", "s0", "12", 0.45, LD), ("c", "s0", "2", 0.45, U1),
+    ("c", "s0", "12", 6.07, LD), ("c", "s0", "2", 6.07, U1),
+    ("c", "s1", "1", -0.45, LD), ("c", "s1", "1", -6.07, LD), ("c", "s1", "2", 5.56, U4),
+    ("c", "s1", "12", 0.95, LC), ("c", "s1", "2", 0.95, U4),
+    ("c", "s1", "12", 6.765, LC), ("c", "s1", "2", 6.765, U4),
+    ("c", "s1", "12", 8.295, LC), ("c", "s1", "2", 8.295, U4),
+    # tail, q_inv, s0_inv, feed
+    ("m", "s0_tail", "1", -4.69, A3), ("m", "s0_tail", "1", -3.67, A3), ("m", "s0_tail", "12", -2.65, A3),
+    ("m", "s0_tail", "1", -4.47, D3), ("m", "s0_tail", "1", -3.41, D3), ("m", "s0_tail", "2", -2.65, D3),
+    ("c", "q_inv", "12", -3.16, BAR_L),
+    ("c", "qb_inv", "12", 3.16, BAR_L),
+    ("m", "q_inv", "1", -6.22, A4), ("m", "q_inv", "2", -3.16, A4),
+    ("m", "q_inv", "12", -3.16, LA),
+    ("m", "q_inv", "1", -3.92, C1), ("m", "q_inv", "2", -3.16, C1),
+    ("m", "s0_inv", "1", -3.67, B4), ("m", "s0_inv", "1", -7.785, B4),
+    ("m", "s0_inv", "2", -6.51, B4),
+    ("m", "s0_inv", "1", -8.55, C1), ("m", "s0_inv", "12", -6.51, C1),
+    ("m", "s0_feed", "1", -8.04, C2), ("m", "s0_feed", "1", -7.02, C2),
+    # bit lines
+    ("m", "BLB", "1", -0.99, A2), ("c", "BLB", "2", -1.70, A2), ("c", "BL", "2", 1.70, A2),
+    ("c", "BL", "1", -0.99, B3), ("c", "BL", "2", 1.70, B3),
+    ("c", "BLB", "2", -1.70, B4), ("c", "BLB", "1", 0.99, B4),
+    # sen_buf and sen_b
+    ("c", "sen_buf", "2", 0.0, U2), ("c", "sen_buf", "2", 0.0, U3),
+    ("m", "sen_buf", "1", -1.625, U2), ("m", "sen_buf", "1", -1.625, U3),
+    ("m", "sen_buf", "12", -4.95, LC), ("m", "sen_buf", "2", -4.95, U2),
+    ("m", "sen_b", "12", -7.53, LB), ("m", "sen_b", "12", -7.53, LC),
     # logic block
-    ("c", "sen_b", "1", -8.34, G1), ("c", "sen_b", "1", -7.53, G1), ("m", "sen_b", "2", -7.025, G1),
+    ("c", "sen_b", "1", -8.34, G1), ("c", "sen_b", "1", -7.53, G1), ("c", "sen_b", "2", -7.53, G1), ("c", "sen_b", "2", 7.53, G1),
     ("c", "sen_buf", "1", -7.04, G2), ("c", "sen_buf", "2", 0.0, G2), ("c", "sen_buf", "1", -5.34, G2),
     ("c", "le_b", "1", 5.15, G2), ("c", "le_b", "1", 6.86, G2),
     ("c", "le_buf", "1", -3.74, G3), ("c", "le_buf", "1", 3.48, G3), ("c", "le_buf", "1", 5.66, G3),
@@ -323,20 +359,18 @@ VIAS = [
     ("c", "hold_b", "1", -3.23, G5), ("c", "hold_b", "1", -1.01, G5), ("c", "hold_b", "1", 0.65, G5),
     ("c", "reset_n", "1", -3.74, R1), ("c", "reset_n", "1", -2.72, R1),
     ("c", "set_n", "1", 2.46, R1), ("c", "set_n", "1", 3.48, R1),
-    ("c", "q_inv", "1", -3.16, BAR_L), ("c", "qb_inv", "1", 3.16, BAR_L),
-    ("m", "q_inv", "2", -5.935, BAR_L),
 ]
 
 #--- taps, wells, labels ----------------------------------------------------------
-TAPS = [("ptap1", PTAP0), ("ptap1", PTAP2), ("ntap1", NTAP_L), ("ntap1", NTAP1)]
-NWELLS = [(NTAP_L - 0.24, L1 + 0.31), (YB - 0.31, YC + 0.31)]
+TAPS = [("ptap1", PTAP0), ("ptap1", PTAP1), ("ntap1", NTAP_L), ("ntap1", NTAP1), ("ntap1", NTAP2)]
+NWELLS = [(NTAP_L - 0.24, L1 + 0.31), (NTAP1 - 0.24, NTAP2 + 0.84)]
 # p rows: x span, y span of their pSD
-PSDS = [(-9.41, 9.41, YB - 0.3, YB + 2.3), (-8.38, 8.38, YC - 1.8, YC + 0.3),
+PSDS = [(-8.88, 8.88, YC - 2.3, YC + 0.3), (-8.88, 8.88, YD - 0.3, YD + 2.3),
         (-9.18, 7.19, L1 - 1.8, L1 + 0.3)]
 LABELS = [("SEN", -8.85, G3), ("LE", 6.35, G3), ("DOUT", 0.06, -4.0), ("SL", -5.34, -1.0),
-          ("SEN_BUF", -7.04, -4.0), ("BL", -0.255, 3.5), ("BLB", 0.255, 3.5),
-          ("q", -0.895, 3.5), ("qb", 0.895, 3.5), ("s0", -5.85, YD + 0.3), ("s1", 5.85, YD + 0.3),
-          ("VDD", 0.0, VDD_B), ("VSS", 0.0, VSS_A)]
+          ("SEN_BUF", -7.04, -4.0), ("BL", 0.99, 2.0), ("BLB", -0.99, 2.0),
+          ("q", -0.35, 7.0), ("qb", 0.35, 7.0), ("s0", -3.94, 16.3), ("s1", 3.94, 16.3),
+          ("VDD", 0.0, VDD_C), ("VSS", 0.0, VSS_A)]
 
 #--- Q side reflected -------------------------------------------------------------
 SWAP = {"q": "qb", "s0": "s1", "BL": "BLB", "q_inv": "qb_inv", "s0_inv": "s1_inv",
