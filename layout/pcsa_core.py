@@ -1,24 +1,15 @@
 #!/usr/bin/env python3
 #---------------------------------------------------------------------------
-# pcsa_core.py  PCSA core layout: the kit's PCells, placed and wired by table
+# pcsa_core.py  PCSA core layout from the kit's PCells
 #---------------------------------------------------------------------------
-# Writes build/layout/pcsa_core.gds (or the path given); --png redraws
-# doc/pcsa_core_layout.png. Every position below is in um from the core's
-# axis (x = 0) and the top edge of its lowest p-tap (y = 0.6).
-#
-# The core above the logic block is drawn once for its Q side (x < 0) and
-# reflected about the axis with Q and QB, S0 and S1, BL and BLB swapped, so
-# the two halves of every matched pair are mirror images. N2 and N3, P2 and
-# P3, P1 and P4 are cross-quads: each is two fingers on a diagonal of a
-# 2 x 2 block, with a dummy at each end of each row, so each pair has a
-# common centroid and its two fingers carry current in opposite directions.
-# The other matched devices have an even number of fingers (source, drain,
-# source), so each faces the way its mirror faces. A net that must cross the
-# axis (Q, QB, S0, S1, BL, BLB) crosses once in each row or channel on a
-# track of its own; Q's and QB's crossings lie over the same diffusion
-# stripes, so each sees the same wiring below it.
+"""python3 layout/pcsa_core.py [GDS] [--points] [--png]
+
+Writes build/layout/pcsa_core.gds by default; --points lists the stub
+positions in each channel instead, for writing the track table, and --png
+redraws doc/pcsa_core_layout.png."""
 
 import json
+import math
 import os
 import subprocess
 import sys
@@ -26,396 +17,193 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "netlist" / "pcsa_core.sp"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
-#--- layers (GDS layer, datatype) ---------------------------------------------
-ACTIV, POLY, CONT, M1, M1_TEXT = (1, 0), (5, 0), (6, 0), (8, 0), (8, 25)
-VIA1, M2, VIA2, M3 = (19, 0), (10, 0), (29, 0), (30, 0)
-NWELL, PSD = (31, 0), (14, 0)
-WIDTH = {M1: 0.16, M2: 0.20, M3: 0.20}
-HALF = 9.60                     # half width of the tap rows
+#--- layers ------------------------------------------------------------------
+ACTIV   = (1, 0)
+POLY    = (5, 0)
+M1      = (8, 0)
+M1_TEXT = (8, 25)
+M2      = (10, 0)
+M3      = (30, 0)
+NWELL   = (31, 0)
+PSD     = (14, 0)
 
-#--- rows (y of the gate-side Activ edge), gate lines and tracks --------------
-# logic block: p row (gates up), gate channel, n row (gates down)
-NTAP_L = -7.63                  # n-tap row, 0.6 high
-L1 = -5.03                      # p row top
-G1, G2, G3, G4, G5 = -2.85, -3.27, -3.69, -4.11, -4.53
-L2 = -2.35                      # n row bottom
-R1, BAR_L = -1.50, -0.55        # track over the n row; S/D-side poly bars
-PTAP0 = 0.0                     # p-tap row, 0.6 high
-# first n pair: row A (gates up), channel, row B (gates down)
-YA, LA = 2.85, 3.35
-A1, A2, A3, A4, A5, A6 = 1.08, 1.41, 1.50, 1.92, 2.34, 2.76
-T1, T2, T3, T4 = 3.85, 4.27, 4.69, 5.11
-LB, YB = 5.61, 6.11
-B1, B2, B3, B4 = 6.40, 6.82, 7.32, 7.74
-PTAP1, NTAP1 = 8.36, 9.46
-# p pair: row C (gates up), channel, row D (gates down)
-C1, C2, C3 = 11.54, 11.96, 12.38
-YC, LC = 12.56, 13.06
-U1, U2, U3, U4 = 13.56, 13.98, 14.40, 14.82
-LD, YD = 15.32, 15.82
-D1, D2, D3 = 16.25, 16.67, 17.09
-NTAP2 = 18.32
+#--- dimensions (um) --------------------------------------------------------
+GRID        = 0.005
+PITCH       = 0.42   # Metal2 track pitch
+M1_SPACE    = 0.18
+M2_W        = 0.20
+M3_W        = 0.20
+M2_SPACE    = 0.21
+M3_SPACE    = 0.21
+M2_MIN_L    = 0.75   # 0.20 um wide, for the 0.144 um2 minimum area
+TRACK_END   = 0.20   # Metal2 beyond the outermost via centre
+STUB_W      = 0.16
+VIA_PAD     = (0.29, 0.21)   # Metal1 pad of a Via1, x and y
+PAD_Y       = 0.50   # gate contact centre beyond the Activ edge, clear of pSD
+CLEAR       = 0.35   # device edge to the first track
+GATE_CLEAR  = 0.40   # gate contact to the first track
+TAP_GAP     = 0.40   # last track to a tap's Activ
+TAP_H       = 1.0
+WELL_MARGIN = 0.40
+EDGE        = 1.2    # outermost device to the tap ends
+SIDE_CONTACT = 0.26  # Activ edge to a gate contact beside it
 
-#--- devices ------------------------------------------------------------------
-# (side, kind, w, l, fingers, x of the Activ's left edge, gate-side edge, gates up)
-# side "m": drawn on the Q side and reflected; "c": drawn once as written.
-# Widths are totals. Stripe k of a device lies at x + 0.15 + k (l + 0.38).
-DEVICES = [
-    #--- row A: N3 (low quad), end dummy, S0 pull-down stack, Q inverter
-    ("m", "nmos", 1.9, 0.26, 1, -1.14, YA, True),   # N3 b: BLB -0.99, QB -0.35, gate Q
-    ("m", "nmos", 1.9, 0.26, 1, -2.29, YA, True),   # dummy
-    ("m", "nmos", 1.5, 0.13, 2, -3.82, YA, True),   # N6: tail, S0 -3.16, tail; gate q_inv
-    ("m", "nmos", 2.0, 0.13, 2, -5.35, YA, True),   # N4: VSS, tail -4.69, VSS; gate S1
-    ("m", "nmos", 0.4, 0.13, 1, -6.37, YA, True),   # Q inverter n: q_inv -6.22, VSS -5.71
-    #--- row B: N2 (high quad), end dummy, Q restore stack, S0 NOR
-    ("m", "nmos", 1.9, 0.26, 1, -1.14, YB, False),  # N2 a: BL -0.99, Q -0.35, gate QB
-    ("m", "nmos", 1.9, 0.26, 1, -2.29, YB, False),  # dummy
-    # Q restore: VSS, pull, Q, pull, VSS; inner gates QB (NQA), outer s0_inv (NQB)
-    ("m", "nmos", 4.0, 0.13, 4, -4.84, YB, False),
-    # S0 NOR: VSS -8.295, s0_inv -7.785, VSS -7.275; gates S0 and sen_b
-    ("m", "nmos", 0.6, 0.13, 2, -8.445, YB, False),
-    #--- row C: P3 and P4 (low quads), end dummy, Q inverter p, S0 precharge, S0 NOR p
-    ("m", "pmos", 2.0, 0.13, 1, -1.01, YC, True),   # P3 b: VDD -0.86, QB -0.35, gate S0
-    ("m", "pmos", 0.75, 0.13, 1, -2.03, YC, True),  # P4 b: VDD -1.88, QB -1.37, gate sen_buf
-    ("m", "pmos", 0.75, 0.13, 1, -3.05, YC, True),  # dummy
-    ("m", "pmos", 2.0, 0.13, 2, -4.58, YC, True),   # Q inverter p: VDD, q_inv -3.92, VDD
-    ("m", "pmos", 0.25, 0.18, 1, -5.71, YC, True),  # S0 precharge: S0 -5.56, VDD -4.94
-    # S0 NOR p: s0_inv, feed, VDD, feed, s0_inv; outer gates S0, inner sen_b
-    ("m", "pmos", 1.2, 0.13, 4, -8.70, YC, True),
-    #--- row D: P2 and P1 (high quads), end dummy, P7, P5
-    ("m", "pmos", 2.0, 0.13, 1, -1.01, YD, False),  # P2 a: VDD -0.86, Q -0.35, gate S1
-    ("m", "pmos", 0.75, 0.13, 1, -2.03, YD, False), # P1 a: VDD -1.88, Q -1.37, gate sen_buf
-    ("m", "pmos", 0.75, 0.13, 1, -3.05, YD, False), # dummy
-    ("m", "pmos", 2.0, 0.15, 2, -4.62, YD, False),  # P7: tail -4.47, S0 -3.94, tail -3.41; gate Q
-    ("m", "pmos", 6.0, 0.13, 4, -7.24, YD, False),  # P5: VDD, S0 -6.58, VDD, S0 -5.56, VDD; gate S1
-    #--- logic block, n row (gates down), left to right
-    ("c", "nmos", 1.0, 0.13, 1, -9.00, L2, False),  # SEN inverter n: VSS, sen_b
-    ("c", "nmos", 0.8, 0.13, 1, -7.70, L2, False),  # SEN buffer n: VSS, sen_buf
-    ("c", "nmos", 4.0, 0.13, 2, -6.00, L2, False),  # N1 tail: VSS, SL -5.34, VSS
-    # reset stack: VSS, reset_n, hold_b, reset_n, VSS; outer gates q_inv, inner le_buf
-    ("c", "nmos", 5.0, 0.13, 4, -4.40, L2, False),
-    ("c", "nmos", 0.15, 0.13, 1, -1.73, L2, False), # keeper n of hold_b: VSS -1.58, hold_b
-    ("c", "nmos", 1.0, 0.13, 1, -0.60, L2, False),  # DOUT n: VSS, DOUT
-    ("c", "nmos", 0.15, 0.13, 1, 0.47, L2, False),  # keeper n of hold: VSS 0.62, hold
-    # set stack: VSS, set_n, hold, set_n, VSS; outer gates qb_inv, inner le_buf
-    ("c", "nmos", 5.0, 0.13, 4, 1.80, L2, False),
-    ("c", "nmos", 0.3, 0.13, 1, 5.00, L2, False),   # LE buffer n: VSS, le_buf
-    ("c", "nmos", 0.3, 0.13, 1, 6.20, L2, False),   # LE inverter n: VSS, le_b
-    #--- logic block, p row (gates up)
-    ("c", "pmos", 0.5, 0.13, 1, -9.00, L1, True),   # SEN inverter p
-    ("c", "pmos", 3.0, 0.13, 2, -7.70, L1, True),   # SEN buffer p: VDD, sen_buf, VDD
-    ("c", "pmos", 1.0, 0.13, 1, -1.67, L1, True),   # keeper p of hold_b: VDD -1.52, hold_b -1.01
-    ("c", "pmos", 1.5, 0.13, 1, -0.60, L1, True),   # DOUT p
-    ("c", "pmos", 1.0, 0.13, 1, 0.53, L1, True),    # keeper p of hold: VDD 0.68, hold 1.19
-    ("c", "pmos", 0.5, 0.15, 1, 4.98, L1, True),    # LE buffer p: VDD, le_buf 5.66
-    ("c", "pmos", 0.5, 0.13, 1, 6.20, L1, True),    # LE inverter p
-]
+#--- floorplan ----------------------------------------------------------------
+# Taps, channels and rows from the bottom up. The SEN and LE buffers and the
+# latch sit below the first stage, whose NMOS and PMOS rows face each other
+# across one gate channel. The NOR gates and P5, P6 sit above, past the
+# middle NWell tap.
+STACK = [("tap", "ntap_low"), ("channel", "logic_p_sd"), ("row", "logic_p"),
+         ("channel", "logic_gate"), ("row", "logic_n"), ("channel", "logic_n_sd"),
+         ("tap", "ptap_low"), ("channel", "first_n_sd"), ("row", "first_n"),
+         ("channel", "first_gate"), ("row", "first_p"), ("channel", "first_p_sd"),
+         ("tap", "ntap_high"), ("channel", "s_p_sd"), ("row", "s_p"),
+         ("channel", "s_gate"), ("row", "s_n"), ("channel", "s_n_sd"), ("tap", "ptap_high")]
 
-#--- gates ------------------------------------------------------------------------
-# (side, net, fingers (x0, x1), Activ edge the fingers leave from, pad x, pad y).
-# Each finger runs in poly from the edge to the pad line, a bar joins the
-# fingers there, and a contact sits at the pad; pad x None draws the bar only.
-GATES = [
-    #--- row A, pads on line LA
-    ("m", "q",      [(-0.80, -0.54)], YA, -0.95, LA),
-    ("m", "VSS",    [(-1.95, -1.69)], YA, -1.82, LA),
-    ("m", "q_inv",  [(-3.48, -3.35), (-2.97, -2.84)], YA, -3.16, LA),
-    ("m", "s1",     [(-5.01, -4.88), (-4.50, -4.37)], YA, -4.69, LA),
-    ("m", "q",      [(-6.03, -5.90)], YA, -6.22, LA),
-    #--- row B, pads on line LB; the restore stack's outer pair above the row
-    ("m", "qb",     [(-0.80, -0.54)], YB, -0.45, LB),
-    ("m", "VSS",    [(-1.95, -1.69)], YB, -1.82, LB),
-    ("m", "qb",     [(-3.99, -3.86), (-3.48, -3.35)], YB, -3.67, LB),
-    ("m", "s0_inv", [(-4.50, -4.37), (-2.97, -2.84)], YB + 1.0, -3.67, B4),
-    ("m", "s0",     [(-8.105, -7.975)], YB, -8.14, LB),
-    ("m", "sen_b",  [(-7.595, -7.465)], YB, -7.53, LB),
-    #--- row C, pads on line LC
-    ("m", "s0",     [(-0.67, -0.54)], YC, -0.95, LC),
-    ("m", "sen_buf", [(-1.69, -1.56)], YC, -1.625, LC),
-    ("m", "VDD",    [(-2.71, -2.58)], YC, -2.645, LC),
-    ("m", "q",      [(-4.24, -4.11), (-3.73, -3.60)], YC, -4.18, LC),
-    ("m", "sen_buf", [(-5.34, -5.16)], YC, -4.95, LC),
-    ("m", "s0",     [(-8.36, -8.23)], YC, -8.295, LC),
-    ("m", "s0",     [(-6.83, -6.70)], YC, -6.765, LC),
-    ("m", "sen_b",  [(-7.85, -7.72), (-7.34, -7.21)], YC, -7.53, LC),
-    #--- row D, pads on line LD
-    ("m", "s1",     [(-0.67, -0.54)], YD, -0.45, LD),
-    ("m", "sen_buf", [(-1.69, -1.56)], YD, -1.625, LD),
-    ("m", "VDD",    [(-2.71, -2.58)], YD, -2.645, LD),
-    ("m", "q",      [(-4.28, -4.13), (-3.75, -3.60)], YD, -4.18, LD),
-    ("m", "s1",     [(-6.90, -6.77), (-6.39, -6.26), (-5.88, -5.75), (-5.37, -5.24)], YD, -6.07, LD),
-    #--- logic block: each inverter's n and p share one poly across the channel
-    ("c", "SEN",    [(-8.66, -8.53)], L2, -8.85, G3),
-    ("c", "SEN",    [(-8.66, -8.53)], L1, None, G3),
-    ("c", "sen_b",  [(-7.36, -7.23)], L2, -7.53, G1),
-    ("c", "sen_b",  [(-7.36, -7.23)], L1, None, G1),
-    ("c", "sen_b",  [(-7.36, -7.23), (-6.85, -6.72)], L1, None, -4.75),
-    ("c", "sen_buf", [(-5.66, -5.53), (-5.15, -5.02)], L2, -5.34, G2),
-    ("c", "le_buf", [(-3.55, -3.42), (-3.04, -2.91)], L2, -3.74, G3),
-    ("c", "q_inv",  [(-4.06, -3.93), (-2.53, -2.40)], L2 + 1.25, -3.16, BAR_L),
-    ("c", "hold",   [(-1.36, -1.23)], L2, -1.55, G4),
-    ("c", "hold",   [(-1.33, -1.20)], L1, None, G4),
-    ("c", "hold",   [(-0.26, -0.13)], L2, -0.45, G4),
-    ("c", "hold",   [(-0.26, -0.13)], L1, None, G4),
-    ("c", "hold_b", [(0.84, 0.97)], L2, 0.65, G5),
-    ("c", "hold_b", [(0.87, 1.00)], L1, None, G5),
-    ("c", "le_buf", [(2.65, 2.78), (3.16, 3.29)], L2, 3.48, G3),
-    ("c", "qb_inv", [(2.14, 2.27), (3.67, 3.80)], L2 + 1.25, 3.16, BAR_L),
-    ("c", "le_b",   [(5.34, 5.47)], L2, 5.15, G2),
-    ("c", "le_b",   [(5.32, 5.47)], L1, None, G2),
-    ("c", "LE",     [(6.54, 6.67)], L2, 6.35, G3),
-    ("c", "LE",     [(6.54, 6.67)], L1, None, G3),
-]
+# Row kind and which way its gates face
+ROWS = {"logic_p": ("pmos", True), "logic_n": ("nmos", False),
+        "first_n": ("nmos", True), "first_p": ("pmos", False),
+        "s_p":     ("pmos", True), "s_n":     ("nmos", False)}
 
-#--- wires and vias ---------------------------------------------------------------
-# Wires are centre lines (side, net, layer, x0, y0, x1, y1), drawn at the
-# layer's width and run past each end by half a width (Metal1) or 0.145 um
-# (Metal2, Metal3: a via's enclosure along the line). Vias are (side, net,
-# kind, x, y): "1" Via1, "2" Via2, "12" both stacked, each with its pads.
-# Metal1 runs vertically (diffusion stripes and their extensions), Metal2
-# horizontally on the tracks, Metal3 vertically on the spines.
-VSS_A = PTAP0 + 0.3
-VSS_B = PTAP1 + 0.3
-VDD_C = NTAP1 + 0.3
-VDD_D = NTAP2 + 0.3
-VDD_L = NTAP_L + 0.3
+#--- placement ---------------------------------------------------------------
+# Core rows hold mirror pairs (Q side, QB side, x of the inner Activ edge
+# from the axis). N2 and N3 are split into single fingers (XN2.0 is the
+# first finger of XN2), which alternate N2, N3, N2, N3 across the axis
+# between two dummies. S0's devices are on the Q side, S1's on the QB side.
+# Devices that share an x are abutted and share a source/drain stripe.
+PAIRS = {
+    "first_n": [("XN3.0", "XN2.1",  0.15), ("XN2.0", "XN3.1",  1.38), ("dummy", "dummy",  2.61),
+                ("XNQA",  "XNQBA",  3.94), ("XIQN",  "XIQBN",  5.66), ("XN6",   "XN7",    7.07),
+                ("XN4",   "XN5",    8.28), ("XNQB",  "XNQBB",  9.86)],
+    "first_p": [("XP2",   "XP3",    0.15), ("XP1",   "XP4",    1.87), ("XPS0",  "XPS1",   3.08),
+                ("XIQP",  "XIQBP",  5.66), ("XP7",   "XP8",    7.07)],
+    "s_p":     [("XP5",   "XP6",    0.20), ("XIS0Q", "XIS1Q",  5.00), ("XIS0P", "XIS1P",  5.51)],
+    "s_n":     [("XIS0C", "XIS1C",  5.00), ("XIS0N", "XIS1N",  5.51)],
+}
 
-WIRES = [
-    #--- supplies: stripes to their tap rows
-    ("m", "VSS", M1, -2.14, VSS_A, -2.14, LA), ("m", "VSS", M1, -2.14, LA, -1.82, LA, 0.31),
-    ("m", "VSS", M1, -1.50, VSS_A, -1.50, YA),
-    ("m", "VSS", M1, -5.20, VSS_A, -5.20, YA), ("m", "VSS", M1, -4.18, VSS_A, -4.18, YA),
-    ("m", "VSS", M1, -5.71, VSS_A, -5.71, YA),
-    ("m", "VSS", M1, -2.14, LB, -2.14, VSS_B), ("m", "VSS", M1, -2.14, LB, -1.82, LB, 0.31),
-    ("m", "VSS", M1, -1.50, YB, -1.50, VSS_B),
-    ("m", "VSS", M1, -4.69, YB, -4.69, VSS_B), ("m", "VSS", M1, -2.65, YB, -2.65, VSS_B),
-    ("m", "VSS", M1, -8.295, YB, -8.295, VSS_B), ("m", "VSS", M1, -7.275, YB, -7.275, VSS_B),
-    ("m", "VDD", M1, -0.86, VDD_C, -0.86, YC), ("m", "VDD", M1, -1.88, VDD_C, -1.88, YC),
-    ("m", "VDD", M1, -2.90, VDD_C, -2.90, YC), ("m", "VDD", M1, -2.39, VDD_C, -2.39, LC),
-    ("m", "VDD", M1, -2.645, LC, -2.39, LC, 0.31),
-    ("m", "VDD", M1, -4.43, VDD_C, -4.43, YC), ("m", "VDD", M1, -3.41, VDD_C, -3.41, YC),
-    ("m", "VDD", M1, -4.94, VDD_C, -4.94, YC), ("m", "VDD", M1, -7.53, VDD_C, -7.53, YC),
-    ("m", "VDD", M1, -0.86, YD, -0.86, VDD_D), ("m", "VDD", M1, -1.88, YD, -1.88, VDD_D),
-    ("m", "VDD", M1, -2.90, YD, -2.90, VDD_D), ("m", "VDD", M1, -2.39, LD, -2.39, VDD_D),
-    ("m", "VDD", M1, -2.645, LD, -2.39, LD, 0.31),
-    ("m", "VDD", M1, -7.09, YD, -7.09, VDD_D), ("m", "VDD", M1, -6.07, YD, -6.07, VDD_D),
-    ("m", "VDD", M1, -5.05, YD, -5.05, VDD_D),
-    *[("c", "VSS", M1, x, L2, x, VSS_A) for x in
-      (-8.85, -7.55, -5.85, -4.83, -4.25, -2.21, -1.58, -0.45, 0.62, 1.95, 3.99, 5.15, 6.35)],
-    *[("c", "VDD", M1, x, VDD_L, x, L1) for x in (-8.85, -7.55, -6.53, -1.52, -0.45, 0.68, 5.13, 6.35)],
-    # straps joining the tap rows at both ends
-    ("m", "VSS", M3, -9.40, VSS_A, -9.40, VSS_B),
-    ("m", "VDD", M3, -8.95, VDD_L, -8.95, VDD_D),
+# Buffers and latch: x of the Activ's left side, left to right
+LOGIC = {
+    "logic_n": [("XSENBN", -9.60), ("XSENN", -8.04), ("XN1", -5.97),
+                ("XRSTB", -3.90), ("XRSTA", -3.39), ("XKN2", -1.83), ("XOUTN", -0.41),
+                ("XKN1", 1.15), ("XSETA", 2.77), ("XSETB", 3.28),
+                ("XLEN", 4.84), ("XLEBN", 6.40)],
+    "logic_p": [("XSENBP", -9.60), ("XSENP", -8.04), ("XKP2", -1.83), ("XOUTP", -0.41),
+                ("XKP1", 1.15), ("XLEP", 4.84), ("XLEBP", 6.40)],
+}
 
-    #--- Q: a spine at -4.18, QB's at +4.18
-    ("m", "q", M3, -4.18, A5, -4.18, D1),
-    ("c", "q", M2, -4.18, A5, 0.35, A5),            # row A crossing, from N2 b
-    ("c", "qb", M2, -0.35, A6, 4.18, A6),           # row A crossing, from N3 b
-    ("m", "q", M2, -4.18, B1, -0.35, B1),           # row B: N2 a, restore stack
-    ("m", "q_pull", M2, -4.18, B2, -3.16, B2),
-    ("c", "q", M2, -4.18, C2, 1.37, C2),            # row C crossing, from P2 b, P1 b
-    ("c", "qb", M2, -1.37, C3, 4.18, C3),           # row C crossing, from P3 b, P4 b
-    ("m", "q", M2, -4.18, D1, -0.35, D1),           # row D: P2 a, P1 a
-    # channel between rows A and B: Q on T1, QB on T4
-    ("c", "q", M2, -6.22, T1, 3.67, T1),
-    ("c", "q", M2, -0.95, LA, -0.95, T1), ("c", "q", M2, -6.22, LA, -6.22, T1),
-    ("c", "q", M3, 0.45, LB, 0.45, T1), ("c", "q", M3, 3.67, LB, 3.67, T1),
-    ("c", "qb", M2, -3.67, T4, 6.22, T4),
-    ("c", "qb", M2, -0.45, LB, -0.45, T4), ("c", "qb", M2, -3.67, LB, -3.67, T4),
-    ("c", "qb", M3, 0.95, LA, 0.95, T4), ("c", "qb", M3, 6.22, LA, 6.22, T4),
+# Devices drawn the other way round from their side's default, so that a
+# stripe meets its neighbour's
+FLIP = {"XN6", "XN7", "XP7", "XP8", "XN4", "XN5", "XIS0N", "XIS1N",
+        "XSETA", "XSETB", "XKN2", "XKP2", "XLEN", "XLEP"}
 
-    #--- S0: a spine at -5.56, S1's at +5.56
-    ("m", "s0", M3, -5.56, A1, -5.56, D2),
-    ("m", "s0", M1, -3.16, A1, -3.16, YA - 0.75),   # N6's drain down to its track
-    ("m", "s0", M2, -5.56, A1, -3.16, A1),
-    ("m", "s0", M1, -5.56, C2, -5.56, YC),          # S0 precharge drain
-    ("m", "s0", M2, -6.58, D2, -3.94, D2),          # P5 and P7 drains
-    # channel between rows A and B: S1 crosses on T2, S0 on T3
-    ("c", "s0", M2, -8.14, T3, 4.69, T3),
-    ("c", "s0", M2, -8.14, LB, -8.14, T3),
-    ("c", "s0", M3, 4.69, LA, 4.69, T3),
-    ("c", "s1", M2, -4.69, T2, 8.14, T2),
-    ("c", "s1", M2, 8.14, LB, 8.14, T2),
-    ("c", "s1", M3, -4.69, LA, -4.69, T2),
-    # channel between rows C and D: S0 on U1, S1 on U4
-    ("c", "s0", M2, -8.295, U1, 6.07, U1),
-    ("c", "s0", M2, -8.295, LC, -8.295, U1), ("c", "s0", M2, -6.765, LC, -6.765, U1),
-    ("c", "s0", M2, -0.95, LC, -0.95, U1),
-    ("c", "s0", M3, 0.45, LD, 0.45, U1), ("c", "s0", M3, 6.07, LD, 6.07, U1),
-    ("c", "s1", M2, -6.07, U4, 8.295, U4),
-    ("c", "s1", M2, -0.45, LD, -0.45, U4), ("c", "s1", M2, -6.07, LD, -6.07, U4),
-    ("c", "s1", M3, 0.95, LC, 0.95, U4), ("c", "s1", M3, 6.765, LC, 6.765, U4),
-    ("c", "s1", M3, 8.295, LC, 8.295, U4),
+# Gate contact beside the Activ (in, out: toward or away from the axis;
+# L, R: left, right) or at the finger nearest or farthest from the axis.
+# The rest have it over the middle of the device.
+CONTACT = {"XP5": "inner", "XP6": "inner", "XNQA": "inner", "XNQBA": "inner",
+           "XP2": "outer", "XP3": "outer",
+           "XIQP": "in", "XIQBP": "in", "XN6": "in", "XN7": "in", "XP7": "in", "XP8": "in",
+           "XN4": "out", "XN5": "out",
+           "XIS0Q": "in", "XIS1Q": "in", "XIS0P": "out", "XIS1P": "out",
+           "XSENBN": "L", "XSENP": "L", "XN1": "L", "XRSTB": "L", "XRSTA": "R",
+           "XKP2": "L", "XOUTP": "L", "XKP1": "L", "XSETA": "L", "XSETB": "R",
+           "XLEP": "R", "XLEBN": "R"}
 
-    #--- S-stage tail, q_inv, s0_inv, the NOR's feed
-    ("m", "s0_tail", M3, -2.65, A3, -2.65, D3),
-    ("m", "s0_tail", M1, -3.67, A3, -3.67, YA - 0.75), ("m", "s0_tail", M1, -2.65, A3, -2.65, YA - 0.75),
-    ("m", "s0_tail", M1, -4.69, A3, -4.69, YA - 1.0),
-    ("m", "s0_tail", M2, -4.69, A3, -2.65, A3),
-    ("m", "s0_tail", M1, -4.47, YD + 1.0, -4.47, D3), ("m", "s0_tail", M1, -3.41, YD + 1.0, -3.41, D3),
-    ("m", "s0_tail", M2, -4.47, D3, -2.65, D3),
-    ("m", "q_inv", M3, -3.16, BAR_L, -3.16, C1),
-    ("m", "q_inv", M1, -6.22, A4, -6.22, YA), ("m", "q_inv", M2, -6.22, A4, -3.16, A4),
-    ("m", "q_inv", M1, -3.92, C1, -3.92, YC), ("m", "q_inv", M2, -3.92, C1, -3.16, C1),
-    ("m", "s0_inv", M3, -6.51, B4, -6.51, C1),
-    ("m", "s0_inv", M1, -7.785, YB, -7.785, B4),
-    ("m", "s0_inv", M2, -7.785, B4, -3.67, B4),
-    ("m", "s0_inv", M1, -8.55, C1, -8.55, YC), ("m", "s0_inv", M1, -6.51, C1, -6.51, YC),
-    ("m", "s0_inv", M2, -8.55, C1, -6.51, C1),
-    ("m", "s0_feed", M1, -8.04, C2, -8.04, YC), ("m", "s0_feed", M1, -7.02, C2, -7.02, YC),
-    ("m", "s0_feed", M2, -8.04, C2, -7.02, C2),
+# Shared gates: poly runs straight across the gate channel, and only the
+# first device has a contact.
+BRIDGES = [("XIQP", "XIQN"), ("XIQBP", "XIQBN"), ("XIS0Q", "XIS0C"), ("XIS1Q", "XIS1C"),
+           ("XIS0P", "XIS0N"), ("XIS1P", "XIS1N"),
+           ("XSENBN", "XSENBP"), ("XSENP", "XSENN"), ("XKP2", "XKN2"), ("XOUTP", "XOUTN"),
+           ("XKP1", "XKN1"), ("XLEP", "XLEN"), ("XLEBN", "XLEBP")]
 
-    #--- bit lines: BLB's spine at -1.70, BL's at +1.70, crossing in row B
-    ("m", "BLB", M2, -1.70, A2, -0.99, A2),
-    ("c", "BLB", M3, -1.70, A2, -1.70, B4), ("c", "BL", M3, 1.70, A2, 1.70, B3),
-    ("c", "BL", M2, -0.99, B3, 1.70, B3), ("c", "BLB", M2, -1.70, B4, 0.99, B4),
+# Stripes that leave through the gate channel. Facing stripes of one net
+# are joined straight across it.
+GATE_SIDE = {
+    "XIQN": {"q_inv"}, "XIQP": {"q_inv"}, "XIQBN": {"qb_inv"}, "XIQBP": {"qb_inv"},
+    "XN6": {"s0", "s0_tail"}, "XP7": {"s0", "s0_tail"}, "XN4": {"s0_tail"},
+    "XN7": {"s1", "s1_tail"}, "XP8": {"s1", "s1_tail"}, "XN5": {"s1_tail"},
+    "XIS0P": {"s0_inv"}, "XIS0N": {"s0_inv"}, "XIS0C": {"s0_inv"},
+    "XIS1P": {"s1_inv"}, "XIS1N": {"s1_inv"}, "XIS1C": {"s1_inv"},
+    "XSENBN": {"sen_b"}, "XSENBP": {"sen_b"}, "XSENN": {"sen_buf"}, "XSENP": {"sen_buf"},
+    "XRSTA": {"hold_b"}, "XSETA": {"hold"}, "XKN2": {"hold_b"}, "XKP2": {"hold_b"},
+    "XOUTN": {"DOUT"}, "XOUTP": {"DOUT"}, "XKN1": {"hold"}, "XKP1": {"hold"},
+    "XLEN": {"le_buf"}, "XLEP": {"le_buf"}, "XLEBN": {"le_b"}, "XLEBP": {"le_b"},
+}
 
-    #--- sen_buf: a spine on the axis from the logic block to the p pair's channel
-    ("c", "sen_buf", M3, 0.0, G2, 0.0, U3),
-    ("m", "sen_buf", M1, -1.625, LC, -1.625, LD, 0.29),
-    ("c", "sen_buf", M2, -4.95, U2, 4.95, U2), ("c", "sen_buf", M2, -1.625, U3, 1.625, U3),
-    ("m", "sen_buf", M3, -4.95, LC, -4.95, U2),
-    #--- sen_b: a spine each side from the logic block to the NOR gates
-    ("m", "sen_b", M3, -7.53, G1, -7.53, LC),
+# Nets carried by a shared stripe of abutted devices only
+SHARED = {"set_n", "reset_n", "s0_feed", "s1_feed"}
+SPLIT = ("XN2", "XN3")
 
-    #--- logic block: outputs run through the channel, tracks G1 to G5
-    ("c", "sen_b", M1, -8.34, L1, -8.34, L2), ("c", "sen_b", M2, -8.34, G1, 7.53, G1),
-    ("c", "sen_buf", M1, -7.04, L1, -7.04, L2), ("c", "sen_buf", M2, -7.04, G2, 0.0, G2),
-    ("c", "le_b", M1, 6.86, L1, 6.86, L2), ("c", "le_b", M2, 5.15, G2, 6.86, G2),
-    ("c", "le_buf", M1, 5.66, L1, 5.66, L2), ("c", "le_buf", M2, -3.74, G3, 5.66, G3),
-    ("c", "hold", M1, 1.19, L1, 1.19, L2), ("c", "hold", M1, 2.97, G4, 2.97, L2),
-    ("c", "hold", M2, -1.55, G4, 2.97, G4),
-    ("c", "hold_b", M1, -1.01, L1, -1.01, L2), ("c", "hold_b", M1, -3.23, G5, -3.23, L2),
-    ("c", "hold_b", M2, -3.23, G5, 0.65, G5),
-    ("c", "DOUT", M1, 0.06, L1, 0.06, L2),
-    ("c", "reset_n", M2, -3.74, R1, -2.72, R1), ("c", "set_n", M2, 2.46, R1, 3.48, R1),
-]
+#--- wiring ------------------------------------------------------------------
+# Tracks of each channel from the bottom up, Metal2 unless marked ~ for
+# Metal1. Nets on one track must not overlap. Where q and qb (or s0 and s1)
+# overlap in x, their tracks and neighbours are chosen so that the pairs
+# load alike.
+TRACKS = {
+    "logic_p_sd": [],
+    "logic_gate": [["q_inv", "hold", "qb_inv", "~le_b"], ["sen_b"], ["sen_buf", "hold_b"], [],
+                   ["le_buf"]],
+    "logic_n_sd": [],
+    "first_n_sd": [["BL"], ["q", "qb_pull"], [], ["qb", "q_pull"], ["BLB"]],
+    "first_gate": [["s0_inv", "~s0_tail", "q_inv", "qb_inv", "~s1_tail", "s1_inv"], ["s1"], [], ["q"],
+                   [], ["sen_buf"], [], ["qb"], [], ["s0"]],
+    "first_p_sd": [["q", "qb"], ["s0", "s1"]],
+    "s_p_sd":     [["s0", "s1"]],
+    "s_gate":     [["s0_inv", "s1_inv"], ["s0"], ["sen_b"], ["s1"]],
+    "s_n_sd":     [],
+}
 
-VIAS = [
-    # supplies
-    ("m", "VSS", "12", -9.40, VSS_A), ("m", "VSS", "12", -9.40, VSS_B),
-    ("m", "VDD", "12", -8.95, VDD_L), ("m", "VDD", "12", -8.95, VDD_C), ("m", "VDD", "12", -8.95, VDD_D),
-    # Q and QB
-    ("c", "q", "1", 0.35, A5), ("c", "q", "2", -4.18, A5),
-    ("c", "qb", "1", -0.35, A6), ("c", "qb", "2", 4.18, A6),
-    ("m", "q", "1", -3.67, B1), ("m", "q", "1", -0.35, B1), ("m", "q", "2", -4.18, B1),
-    ("m", "q_pull", "1", -4.18, B2), ("m", "q_pull", "1", -3.16, B2),
-    ("c", "q", "1", 0.35, C2), ("c", "q", "1", 1.37, C2), ("c", "q", "2", -4.18, C2),
-    ("c", "qb", "1", -0.35, C3), ("c", "qb", "1", -1.37, C3), ("c", "qb", "2", 4.18, C3),
-    ("m", "q", "1", -0.35, D1), ("m", "q", "1", -1.37, D1), ("m", "q", "2", -4.18, D1),
-    ("m", "q", "12", -4.18, LC), ("m", "q", "12", -4.18, LD),
-    ("c", "q", "1", -0.95, LA), ("c", "q", "1", -6.22, LA), ("c", "q", "2", -4.18, T1),
-    ("c", "q", "12", 0.45, LB), ("c", "q", "2", 0.45, T1),
-    ("c", "q", "12", 3.67, LB), ("c", "q", "2", 3.67, T1),
-    ("c", "qb", "1", -0.45, LB), ("c", "qb", "1", -3.67, LB), ("c", "qb", "2", 4.18, T4),
-    ("c", "qb", "12", 0.95, LA), ("c", "qb", "2", 0.95, T4),
-    ("c", "qb", "12", 6.22, LA), ("c", "qb", "2", 6.22, T4),
-    # S0 and S1
-    ("m", "s0", "1", -3.16, A1), ("m", "s0", "2", -5.56, A1),
-    ("m", "s0", "12", -5.56, C2),
-    ("m", "s0", "1", -6.58, D2), ("m", "s0", "12", -5.56, D2), ("m", "s0", "1", -3.94, D2),
-    ("c", "s0", "1", -8.14, LB), ("c", "s0", "2", -5.56, T3),
-    ("c", "s0", "12", 4.69, LA), ("c", "s0", "2", 4.69, T3),
-    ("c", "s1", "1", 8.14, LB), ("c", "s1", "2", 5.56, T2),
-    ("c", "s1", "12", -4.69, LA), ("c", "s1", "2", -4.69, T2),
-    ("c", "s0", "1", -8.295, LC), ("c", "s0", "1", -6.765, LC), ("c", "s0", "1", -0.95, LC),
-    ("c", "s0", "2", -5.56, U1),
-    ("c", "s0", "12", 0.45, LD), ("c", "s0", "2", 0.45, U1),
-    ("c", "s0", "12", 6.07, LD), ("c", "s0", "2", 6.07, U1),
-    ("c", "s1", "1", -0.45, LD), ("c", "s1", "1", -6.07, LD), ("c", "s1", "2", 5.56, U4),
-    ("c", "s1", "12", 0.95, LC), ("c", "s1", "2", 0.95, U4),
-    ("c", "s1", "12", 6.765, LC), ("c", "s1", "2", 6.765, U4),
-    ("c", "s1", "12", 8.295, LC), ("c", "s1", "2", 8.295, U4),
-    # tail, q_inv, s0_inv, feed
-    ("m", "s0_tail", "1", -4.69, A3), ("m", "s0_tail", "1", -3.67, A3), ("m", "s0_tail", "12", -2.65, A3),
-    ("m", "s0_tail", "1", -4.47, D3), ("m", "s0_tail", "1", -3.41, D3), ("m", "s0_tail", "2", -2.65, D3),
-    ("c", "q_inv", "12", -3.16, BAR_L),
-    ("c", "qb_inv", "12", 3.16, BAR_L),
-    ("m", "q_inv", "1", -6.22, A4), ("m", "q_inv", "2", -3.16, A4),
-    ("m", "q_inv", "12", -3.16, LA),
-    ("m", "q_inv", "1", -3.92, C1), ("m", "q_inv", "2", -3.16, C1),
-    ("m", "s0_inv", "1", -3.67, B4), ("m", "s0_inv", "1", -7.785, B4),
-    ("m", "s0_inv", "2", -6.51, B4),
-    ("m", "s0_inv", "1", -8.55, C1), ("m", "s0_inv", "12", -6.51, C1),
-    ("m", "s0_feed", "1", -8.04, C2), ("m", "s0_feed", "1", -7.02, C2),
-    # bit lines
-    ("m", "BLB", "1", -0.99, A2), ("c", "BLB", "2", -1.70, A2), ("c", "BL", "2", 1.70, A2),
-    ("c", "BL", "1", -0.99, B3), ("c", "BL", "2", 1.70, B3),
-    ("c", "BLB", "2", -1.70, B4), ("c", "BLB", "1", 0.99, B4),
-    # sen_buf and sen_b
-    ("c", "sen_buf", "2", 0.0, U2), ("c", "sen_buf", "2", 0.0, U3),
-    ("m", "sen_buf", "1", -1.625, U2), ("m", "sen_buf", "1", -1.625, U3),
-    ("m", "sen_buf", "12", -4.95, LC), ("m", "sen_buf", "2", -4.95, U2),
-    ("m", "sen_b", "12", -7.53, LB), ("m", "sen_b", "12", -7.53, LC),
-    # logic block
-    ("c", "sen_b", "1", -8.34, G1), ("c", "sen_b", "1", -7.53, G1), ("c", "sen_b", "2", -7.53, G1), ("c", "sen_b", "2", 7.53, G1),
-    ("c", "sen_buf", "1", -7.04, G2), ("c", "sen_buf", "2", 0.0, G2), ("c", "sen_buf", "1", -5.34, G2),
-    ("c", "le_b", "1", 5.15, G2), ("c", "le_b", "1", 6.86, G2),
-    ("c", "le_buf", "1", -3.74, G3), ("c", "le_buf", "1", 3.48, G3), ("c", "le_buf", "1", 5.66, G3),
-    ("c", "hold", "1", -1.55, G4), ("c", "hold", "1", -0.45, G4), ("c", "hold", "1", 1.19, G4),
-    ("c", "hold", "1", 2.97, G4),
-    ("c", "hold_b", "1", -3.23, G5), ("c", "hold_b", "1", -1.01, G5), ("c", "hold_b", "1", 0.65, G5),
-    ("c", "reset_n", "1", -3.74, R1), ("c", "reset_n", "1", -2.72, R1),
-    ("c", "set_n", "1", 2.46, R1), ("c", "set_n", "1", 3.48, R1),
-]
-
-#--- taps, wells, labels ----------------------------------------------------------
-TAPS = [("ptap1", PTAP0), ("ptap1", PTAP1), ("ntap1", NTAP_L), ("ntap1", NTAP1), ("ntap1", NTAP2)]
-NWELLS = [(NTAP_L - 0.24, L1 + 0.31), (NTAP1 - 0.24, NTAP2 + 0.84)]
-# p rows: x span, y span of their pSD
-PSDS = [(-8.88, 8.88, YC - 2.3, YC + 0.3), (-8.88, 8.88, YD - 0.3, YD + 2.3),
-        (-9.18, 7.19, L1 - 1.8, L1 + 0.3)]
-LABELS = [("SEN", -8.85, G3), ("LE", 6.35, G3), ("DOUT", 0.06, -4.0), ("SL", -5.34, -1.0),
-          ("SEN_BUF", -7.04, -4.0), ("BL", 0.99, 2.0), ("BLB", -0.99, 2.0),
-          ("q", -0.35, 7.0), ("qb", 0.35, 7.0), ("s0", -3.94, 16.3), ("s1", 3.94, 16.3),
-          ("VDD", 0.0, VDD_C), ("VSS", 0.0, VSS_A)]
-
-#--- Q side reflected -------------------------------------------------------------
-SWAP = {"q": "qb", "s0": "s1", "BL": "BLB", "q_inv": "qb_inv", "s0_inv": "s1_inv",
-        "q_pull": "qb_pull", "s0_tail": "s1_tail", "s0_feed": "s1_feed"}
-SWAP.update({value: key for key, value in SWAP.items()})
+# Metal3 verticals join a net's tracks across channels: x from the axis and
+# the channels where each lands.
+RISERS = {
+    "sen_b":   [(-8.30, "logic_gate", "s_gate")],
+    "sen_buf": [(-3.60, "logic_gate", "first_gate")],
+    "q_inv":   [(-5.40, "logic_gate", "first_gate")],
+    "qb_inv":  [(5.40, "logic_gate", "first_gate")],
+    "q":       [(-2.40, "first_n_sd", "first_gate", "first_p_sd")],
+    "qb":      [(2.40, "first_n_sd", "first_gate", "first_p_sd")],
+    "s0":      [(-4.40, "first_gate", "first_p_sd", "s_p_sd", "s_gate")],
+    "s1":      [(4.40, "first_gate", "first_p_sd", "s_p_sd", "s_gate")],
+    "s0_inv":  [(-9.00, "first_gate", "s_gate")],
+    "s1_inv":  [(9.00, "first_gate", "s_gate")],
+}
 
 
-def both_sides(table, reflect):
-    out = []
-    for entry in table:
-        side, rest = entry[0], entry[1:]
-        out.append(rest)
-        if side == "m":
-            out.append(reflect(rest))
-    return out
+#--- netlist -----------------------------------------------------------------
+
+def microns(text):
+    return float(text.lower().rstrip("u"))
 
 
-def reflect_device(entry):
-    kind, w, l, ng, x, edge, up = entry
-    width = 0.68 + ng * l + (ng - 1) * 0.38 + (0.06 if w / ng < 0.3 else 0.0)
-    return (kind, w, l, ng, round(-x - width, 3), edge, up)
+def read_devices():
+    devices = {}
+    for line in NETLIST.read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        name, drain, gate, source, body, model = fields[:6]
+        values = dict(field.split("=") for field in fields[6:])
+        kind = "pmos" if "pmos" in model else "nmos"
+        devices[name] = dict(kind=kind, d=drain, g=gate, s=source, w=microns(values["w"]),
+                             l=microns(values["l"]), ng=int(values.get("ng", 1)))
+    for name in SPLIT:
+        device = devices.pop(name)
+        for finger in range(device["ng"]):
+            devices[f"{name}.{finger}"] = dict(device, w=device["w"] / device["ng"], ng=1)
+    pair = devices["XN2.0"]
+    devices["dummy"] = dict(pair, d="VSS", g="VSS", s="VSS")
+    return devices
 
 
-def reflect_gate(entry):
-    net, fingers, edge, pad_x, pad_y = entry
-    return (SWAP.get(net, net), [(-b, -a) for a, b in fingers], edge,
-            None if pad_x is None else -pad_x, pad_y)
+def variant(device):
+    name = f"{device['kind']}_w{device['w']:g}_l{device['l']:g}_ng{device['ng']}"
+    params = {"w": f"{device['w']:g}u", "l": f"{device['l']:g}u", "ng": str(device["ng"])}
+    return name.replace(".", "p"), device["kind"], params
 
 
-def reflect_wire(entry):
-    net, layer, x0, y0, x1, y1, *width = entry
-    return (SWAP.get(net, net), layer, -x0, y0, -x1, y1, *width)
-
-
-def reflect_via(entry):
-    net, kind, x, y = entry
-    return (SWAP.get(net, net), kind, -x, y)
-
-
-#--- PCells through KLayout -------------------------------------------------------
-
-def variant(kind, w, l, ng):
-    name = f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
-    return name, kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}
-
+#--- PCells through KLayout ---------------------------------------------------
 
 def draw_pcells(spec_path):
     """Runs inside KLayout: one static cell per variant, named as asked."""
@@ -444,7 +232,63 @@ def pcells(cells, gds):
                        check=True, env=environment, timeout=600)
 
 
-#--- picture ----------------------------------------------------------------------
+#--- geometry of one device ---------------------------------------------------
+
+def outline(cell):
+    """Activ box, S/D stripe centres and gate fingers in the cell's frame."""
+    def boxes(layer):
+        found = set()
+        for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.add((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+        return sorted(found)
+    activ = boxes(ACTIV)
+    box = (min(b[0] for b in activ), min(b[1] for b in activ),
+           max(b[2] for b in activ), max(b[3] for b in activ))
+    stripes = sorted({round((b[0] + b[2]) / 2, 3) for b in boxes(M1)})
+    fingers = sorted({(b[0], b[2]) for b in boxes(POLY)})
+    return box, stripes, fingers
+
+
+class Placed:
+    """One device at (x, edge): x is its Activ's left side, edge its gate-side edge."""
+
+    def __init__(self, name, row, device, shape, x, edge, gate_up, mirror):
+        box, stripes, fingers = shape
+        width, height = box[2] - box[0], box[3] - box[1]
+        self.name, self.row, self.device = name, row, device
+        self.gate_up, self.mirror = gate_up, mirror
+        self.x0, self.x1 = x, x + width
+        self.y0 = edge - height if gate_up else edge
+        self.y1 = self.y0 + height
+        self.ox = x + box[2] if mirror else x - box[0]
+        self.oy = self.y0 - box[1]
+        self.stripes = [self.map_x(cx) for cx in stripes]
+        self.fingers = sorted(tuple(sorted((self.map_x(a), self.map_x(b)))) for a, b in fingers)
+        self.centre = (self.x0 + self.x1) / 2
+        self.contact = self.centre
+        side = CONTACT.get(name)
+        left_half = self.x1 <= 0.0
+        if side in ("inner", "outer"):
+            pick = min if side == "inner" else max
+            finger = pick(self.fingers, key=lambda finger: abs(finger[0] + finger[1]))
+            self.contact = round((finger[0] + finger[1]) / 2, 3)
+        elif side:
+            to_right = {"L": False, "R": True, "in": left_half, "out": not left_half}[side]
+            self.contact = round(self.x1 + SIDE_CONTACT if to_right else self.x0 - SIDE_CONTACT, 3)
+        self.gate_edge = self.y1 if gate_up else self.y0
+        self.sd_edge = self.y0 if gate_up else self.y1
+        self.pad = self.gate_edge + PAD_Y if gate_up else self.gate_edge - PAD_Y
+
+    def map_x(self, local):
+        return self.ox - local if self.mirror else self.ox + local
+
+    def terminal(self, column):
+        return self.device["s"] if column % 2 == 0 else self.device["d"]
+
+
+#--- picture -------------------------------------------------------------------
+
 PICTURE = [(NWELL, "#d8d8a0"), (ACTIV, "#3c9a3c"), (POLY, "#c83232"), (M1, "#3c64c8"),
            (M2, "#9a5ac8"), (M3, "#e08c28")]
 
@@ -455,7 +299,7 @@ def render(cell, path):
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
     (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, axes = plt.subplots(figsize=(1.5 + 7.0 * (x1 - x0) / (y1 - y0), 7.5))
+    figure, axes = plt.subplots(figsize=(2.0 + 6.0 * (x1 - x0) / (y1 - y0), 7.0))
     for layer, colour in PICTURE:
         shapes = [polygon.points for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.55))
@@ -472,89 +316,397 @@ def render(cell, path):
     plt.close(figure)
 
 
-#--- drawing ----------------------------------------------------------------------
+#--- checks of the drawn wiring -------------------------------------------------
+
+def spacing_problems(rectangles, space, what):
+    """Pairs of rectangles of different nets closer than space."""
+    problems = []
+    ordered = sorted(rectangles, key=lambda item: item[0])
+    for index, (x0, y0, x1, y1, net) in enumerate(ordered):
+        for u0, v0, u1, v1, other in ordered[index + 1:]:
+            if u0 >= x1 + space:
+                break
+            if other == net:
+                continue
+            dx = max(0.0, u0 - x1, x0 - u1)
+            dy = max(0.0, v0 - y1, y0 - v1)
+            if dx < space - 1e-6 and dy < space - 1e-6:
+                problems.append(f"{what}: {net} and {other} closer than {space} um "
+                                f"near ({(x0 + x1) / 2:.2f}, {(y0 + y1) / 2:.2f})")
+    return problems
+
+
+#--- drawing -------------------------------------------------------------------
 
 def main():
     import gdstk
     paths = [arg for arg in sys.argv[1:] if not arg.startswith("--")]
     out = Path(paths[0]) if paths else ROOT / "build" / "layout" / "pcsa_core.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
+    devices = read_devices()
 
-    devices = both_sides(DEVICES, reflect_device)
-    cells = {variant(*entry[:4])[0]: variant(*entry[:4]) for entry in devices}
-    for kind in ("ptap1", "ntap1"):
-        cells[kind] = (kind, kind, {"w": f"{2 * HALF:.2f}u", "l": "0.6u"})
+    #--- PCells --------------------------------------------------------------------
+    vias = {"via_poly": ("GatPoly", "Metal1"), "via_m1": ("Metal1", "Metal2"),
+            "via_m2": ("Metal2", "Metal3"), "via_m13": ("Metal1", "Metal3")}
+    cells = {variant(device)[0]: variant(device) for device in devices.values()}
+    for name, (bottom, top) in vias.items():
+        cells[name] = (name, "via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1})
     device_gds = out.parent / "pcsa_core_devices.gds"
     pcells(list(cells.values()), device_gds)
     parts = {cell.name: cell for cell in gdstk.read_gds(str(device_gds)).cells}
+    shapes = {name: outline(parts[variant(device)[0]]) for name, device in devices.items()}
 
+    def width(name):
+        if not name:
+            return 0.0
+        box = shapes[name][0]
+        return box[2] - box[0]
+
+    def height(name):
+        box = shapes[name][0]
+        return box[3] - box[1]
+
+    #--- x positions ---------------------------------------------------------------
+    placements = []   # (row, name, x of the Activ's left side, mirrored)
+    for row, table in PAIRS.items():
+        for left, right, inner in table:
+            placements.append((row, left, -inner - width(left), True))
+            placements.append((row, right, inner, False))
+    for row, table in LOGIC.items():
+        for name, x in table:
+            placements.append((row, name, x, False))
+
+    placed_names = sorted(entry[1] for entry in placements if entry[1] != "dummy")
+    if placed_names != sorted(name for name in devices if name != "dummy"):
+        sys.exit("the placement tables do not list every device of the netlist exactly once")
+    for row, name, _, _ in placements:
+        if devices[name]["kind"] != ROWS[row][0]:
+            sys.exit(f"{name} is a {devices[name]['kind']} in the {ROWS[row][0]} row {row}")
+
+    #--- rows, channels and taps, bottom to top -----------------------------------------
+    def tallest(row):
+        return max(height(entry[1]) for entry in placements if entry[0] == row)
+
+    def facing(index, upward):
+        """What the item beside STACK[index] shows it: tap, gates or sd."""
+        kind, name = STACK[index]
+        if kind == "tap":
+            return "tap"
+        gate_up = ROWS[name][1]
+        return "gates" if gate_up != upward else "sd"
+
+    CLEARANCE = {"tap": TAP_GAP, "sd": CLEAR, "gates": PAD_Y + GATE_CLEAR}
+    rows, level, tap_y = {}, {}, {}
+    y = 0.0
+    for index, (kind, name) in enumerate(STACK):
+        if kind == "tap":
+            tap_y[name] = y
+            y += TAP_H
+        elif kind == "row":
+            gate_up = ROWS[name][1]
+            rows[name] = y + tallest(name) if gate_up else y
+            y += tallest(name)
+        else:
+            start = y + CLEARANCE[facing(index - 1, False)]
+            count = max(len(TRACKS[name]), 1)
+            level[name] = [start + k * PITCH for k in range(count)]
+            y = start + (count - 1) * PITCH + CLEARANCE[facing(index + 1, True)]
+
+    def channel_beside(row, upward):
+        index = STACK.index(("row", row))
+        return STACK[index + (1 if upward else -1)][1]
+
+    def tap_beyond(channel, upward):
+        index = STACK.index(("channel", channel))
+        kind, name = STACK[index + (1 if upward else -1)]
+        return name if kind == "tap" else None
+
+    placed = []
+    for row, name, x, mirror in placements:
+        gate_up = ROWS[row][1]
+        placed.append(Placed(name, row, devices[name], shapes[name], round(x, 3), rows[row],
+                             gate_up, mirror != (name in FLIP)))
+    by_name = {part.name: part for part in placed if part.name != "dummy"}
+
+    half = max(max(abs(part.x0), abs(part.x1)) for part in placed) + EDGE
+    half = round(half + 0.005, 2)
+    straps = [(kind, x) for kind, inset in (("ptap", 0.6), ("ntap", 1.2))
+              for x in (-half + inset, half - inset)]
+
+    #--- connection points ---------------------------------------------------------------
+    # points[channel][net] = x of every stub that ends on the net's tracks
+    points = {channel: {} for channel in TRACKS}
+    shared_at = {}
+    bridged = {second for _, second in BRIDGES}
+    gate_stripes = []   # (part, x, net) that leave through the gate channel
+    for part in placed:
+        gate_up = part.gate_up
+        sd_channel = channel_beside(part.row, not gate_up)
+        gate_channel = channel_beside(part.row, gate_up)
+        for column, x in enumerate(part.stripes):
+            net = part.terminal(column)
+            if net in SHARED:
+                shared_at.setdefault(net, set()).add((part.row, round(x, 3)))
+            elif net in ("VDD", "VSS"):
+                if not tap_beyond(sd_channel, not gate_up):
+                    sys.exit(f"{part.name}: {net} has no tap beyond {sd_channel}")
+            elif net in GATE_SIDE.get(part.name, ()):
+                points[gate_channel].setdefault(net, []).append(x)
+                gate_stripes.append((part, x, net))
+            else:
+                points[sd_channel].setdefault(net, []).append(x)
+        if part.name != "dummy" and part.name not in bridged:
+            points[gate_channel].setdefault(part.device["g"], []).append(part.contact)
+    for net, places in shared_at.items():
+        if len(places) != 1:
+            sys.exit(f"{net} is not one shared stripe: {sorted(places)}")
+
+    # Facing stripes of one net, joined straight across the gate channel
+    strap_pairs, strapped = [], set()
+    for index, (part, x, net) in enumerate(gate_stripes):
+        for other, u, other_net in gate_stripes[index + 1:]:
+            if other_net == net and other.row != part.row and abs(u - x) < 0.05 and \
+                    channel_beside(part.row, part.gate_up) == channel_beside(other.row, other.gate_up):
+                strap_pairs.append((part, x, other, u, net))
+                strapped.update({(part.name, x), (other.name, u)})
+
+    channels_of = {}
+    for channel, nets in points.items():
+        for net in nets:
+            channels_of.setdefault(net, []).append(channel)
+    risers = []   # (net, x, channels)
+    for net, entries in RISERS.items():
+        for x, *served in entries:
+            missing = [channel for channel in served if channel not in channels_of.get(net, [])]
+            if missing:
+                sys.exit(f"riser of {net} at {x}: no stub of {net} in {', '.join(missing)}")
+            risers.append((net, x, served))
+            for channel in served:
+                points[channel][net].append(x)
+
+    if "--points" in sys.argv:
+        for channel, nets in points.items():
+            for net, xs in sorted(nets.items(), key=lambda item: min(item[1])):
+                print(f"{channel:12s} {net:8s} " + " ".join(f"{x:6.2f}" for x in sorted(set(xs))))
+        return
+
+    def bare(name):
+        return name.lstrip("~")
+
+    problems = []
+    for net, found in sorted(channels_of.items()):
+        groups = {channel: {channel} for channel in found}
+        for riser_net, _, served in risers:
+            if riser_net == net and served:
+                merged = set().union(*(groups[channel] for channel in served))
+                for channel in merged:
+                    groups[channel] = merged
+        if len(found) > 1 and len({id(group) for group in groups.values()}) > 1:
+            problems.append(f"{net}: in {', '.join(found)} and not joined by risers")
+    for channel, nets in points.items():
+        assigned = [bare(net) for track in TRACKS[channel] for net in track]
+        for net, xs in sorted(nets.items(), key=lambda item: min(item[1])):
+            direct = max(xs) - min(xs) < 0.05 and len(channels_of[net]) == 1
+            if net not in assigned and not direct:
+                problems.append(f"{channel}: {net} {min(xs):.2f} .. {max(xs):.2f} has no track")
+    if problems:
+        sys.exit("\n".join(problems))
+
+    #--- tracks -------------------------------------------------------------------------
+    track_y, track_boxes, metal1_tracks = {}, [], []
+    for channel, tracks in TRACKS.items():
+        for index, names in enumerate(tracks):
+            for name in names:
+                net = bare(name)
+                if net not in points[channel]:
+                    problems.append(f"{channel}: {net} has a track but no stub")
+                    continue
+                xs = points[channel][net]
+                y = level[channel][index]
+                if name.startswith("~"):
+                    metal1_tracks.append((min(xs) - STUB_W / 2, y - STUB_W / 2,
+                                          max(xs) + STUB_W / 2, y + STUB_W / 2, net))
+                    track_y.setdefault((channel, net), []).append((y, M1))
+                    continue
+                middle, length = (min(xs) + max(xs)) / 2, max(max(xs) - min(xs) + 2 * TRACK_END, M2_MIN_L)
+                track_boxes.append((middle - length / 2, y - M2_W / 2, middle + length / 2, y + M2_W / 2, net))
+                track_y.setdefault((channel, net), []).append((y, M2))
+    problems += spacing_problems(track_boxes, M2_SPACE, "Metal2")
+    riser_boxes = []
+    for net, x, served in risers:
+        ys = [y for channel in served for y, metal in track_y[(channel, net)] if metal == M2]
+        riser_boxes.append((x - 0.145, min(ys) - 0.1, x + 0.145, max(ys) + 0.1, net))
+    for kind, x in straps:
+        riser_boxes.append((x - 0.145, -1.0, x + 0.145, 1000.0, "VSS" if kind == "ptap" else "VDD"))
+    problems += spacing_problems(riser_boxes, M3_SPACE, "Metal3")
+    if problems:
+        sys.exit("\n".join(problems))
+
+    #--- taps ------------------------------------------------------------------------------
+    tap_cells = {kind: (f"{kind}_w{2 * half:g}".replace(".", "p"), kind,
+                        {"w": f"{2 * half:.2f}u", "l": f"{TAP_H:g}u"})
+                 for kind in ("ptap1", "ntap1")}
+    tap_gds = out.parent / "pcsa_core_taps.gds"
+    pcells(list(tap_cells.values()), tap_gds)
+    for cell in gdstk.read_gds(str(tap_gds)).cells:
+        parts[cell.name] = cell
+
+    #--- drawing ---------------------------------------------------------------------------
     library = gdstk.Library("pcsa_core", unit=1e-6, precision=1e-9)
     top = library.new_cell("pcsa_core")
 
     def box(layer, x0, y0, x1, y1):
         (x0, x1), (y0, y1) = sorted((x0, x1)), sorted((y0, y1))
-        x0, y0, x1, y1 = (round(value / 0.005) * 0.005 for value in (x0, y0, x1, y1))
+        x0, y0, x1, y1 = (round(value / GRID) * GRID for value in (x0, y0, x1, y1))
         top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
-    def square(layer, x, y, width, height=None):
-        height = width if height is None else height
-        box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    def place(name, x, y, mirror=False):
+        top.add(gdstk.Reference(parts[name], (x, y), rotation=math.pi if mirror else 0,
+                                x_reflection=mirror))
 
-    # devices: the PCell's Activ starts at its origin
-    for kind, w, l, ng, x, edge, up in devices:
-        # Under 0.3 um a finger's contacts sit on wider Activ, 0.3 um high.
-        height = max(w / ng, 0.3)
-        y = edge - height if up else edge
-        top.add(gdstk.Reference(parts[variant(kind, w, l, ng)[0]], (x, y)))
-    for kind, y in TAPS:
-        top.add(gdstk.Reference(parts[kind], (-HALF, y)))
+    stubs, metal1, vias_at = {}, [], {}
+    def stub(net, x, y0, y1, half_width=STUB_W / 2):
+        box(M1, x - half_width, y0, x + half_width, y1)
+        metal1.append((x - half_width, min(y0, y1), x + half_width, max(y0, y1), net))
+        stubs.setdefault(net, []).append((x, (y0 + y1) / 2))
 
-    # gates: fingers to the pad line, a bar, a contact
-    for net, fingers, edge, pad_x, pad_y in both_sides(GATES, reflect_gate):
-        for a, b in fingers:
-            box(POLY, a, edge, b, pad_y + (0.15 if pad_y > edge else -0.15))
-        low = min(a for a, _ in fingers)
-        high = max(b for _, b in fingers)
-        if pad_x is not None:
-            low, high = min(low, pad_x - 0.15), max(high, pad_x + 0.15)
-            square(CONT, pad_x, pad_y, 0.16)
-            square(M1, pad_x, pad_y, 0.31)
-        box(POLY, low, pad_y - 0.15, high, pad_y + 0.15)
+    # A net with all its stubs at one x needs no track: they meet mid-channel.
+    direct_y = {channel: level[channel][len(level[channel]) // 2] for channel in level}
 
-    vias = both_sides(VIAS, reflect_via)
-    landings = {(round(x, 3), round(y, 3)) for _, _, x, y in vias}
-    for net, layer, x0, y0, x1, y1, *width in both_sides(WIRES, reflect_wire):
-        half = (width[0] if width else WIDTH[layer]) / 2
+    def via(net, x, y):
+        # Two stubs of one net that land close together share one via.
+        near = [other for other in vias_at.setdefault((net, y), []) if abs(other - x) < 0.5]
+        if near:
+            box(M1, min(x, near[0]) - STUB_W / 2, y - 0.08, max(x, near[0]) + STUB_W / 2, y + 0.08)
+            metal1.append((min(x, near[0]) - STUB_W / 2, y - 0.08, max(x, near[0]) + STUB_W / 2, y + 0.08, net))
+            return
+        vias_at[(net, y)].append(x)
+        place("via_m1", x, y)
+        metal1.append((x - VIA_PAD[0] / 2, y - VIA_PAD[1] / 2, x + VIA_PAD[0] / 2, y + VIA_PAD[1] / 2, net))
 
-        def run(x, y):
-            return 0.145 if layer != M1 and (round(x, 3), round(y, 3)) in landings else half
-        if x0 == x1:
-            (y0, y1) = sorted((y0, y1))
-            box(layer, x0 - half, y0 - run(x0, y0), x0 + half, y1 + run(x0, y1))
-        elif y0 == y1:
-            (x0, x1) = sorted((x0, x1))
-            box(layer, x0 - run(x0, y0), y0 - half, x1 + run(x1, y0), y0 + half)
-        else:
-            sys.exit(f"{net}: wire ({x0}, {y0}) to ({x1}, {y1}) is neither horizontal nor vertical")
+    def drop(net, x, start, channel, reach=True):
+        """Stub from start to the net's tracks in channel, with a via on each Metal2 one."""
+        ys = track_y.get((channel, net))
+        if not ys:
+            if reach:
+                stub(net, x, start, direct_y[channel])
+            return
+        if reach:
+            stub(net, x, start, max((y for y, _ in ys), key=lambda y: abs(y - start)))
+        for y, metal in ys:
+            if metal == M2:
+                via(net, x, y)
 
-    for net, kind, x, y in vias:
-        if "1" in kind:
-            square(VIA1, x, y, 0.19)
-            square(M1, x, y, 0.29)
-            square(M2, x, y, 0.20)
-        if "2" in kind:
-            square(VIA2, x, y, 0.19)
-            square(M2, x, y, 0.20)
-            square(M3, x, y, 0.20)
-        if kind == "12":
-            square(M2, x, y, 0.48, 0.30)
+    for name, y in tap_y.items():
+        kind = "ntap1" if name.startswith("ntap") else "ptap1"
+        place(tap_cells[kind][0], -half, y)
 
-    for y0, y1 in NWELLS:
-        box(NWELL, -HALF - 0.24, y0, HALF + 0.24, y1)
-    for x0, x1, y0, y1 in PSDS:
-        box(PSD, x0, y0, x1, y1)
-    for text, x, y in LABELS:
-        top.add(gdstk.Label(text, (x, y), layer=M1_TEXT[0], texttype=M1_TEXT[1]))
+    # straps across gate channels
+    for part, x, other, u, net in strap_pairs:
+        inward = 0.1 if part.gate_up else -0.1
+        other_inward = 0.1 if other.gate_up else -0.1
+        low, high = min(x, u), max(x, u)
+        box(M1, low - STUB_W / 2, part.gate_edge - inward, high + STUB_W / 2, other.gate_edge - other_inward)
+        metal1.append((low - STUB_W / 2, min(part.gate_edge, other.gate_edge),
+                       high + STUB_W / 2, max(part.gate_edge, other.gate_edge), net))
+        stubs.setdefault(net, []).append(((x + u) / 2, (part.gate_edge + other.gate_edge) / 2))
+
+    firsts = {first: second for first, second in BRIDGES}
+    for part in placed:
+        gate_up = part.gate_up
+        sd_channel = channel_beside(part.row, not gate_up)
+        gate_channel = channel_beside(part.row, gate_up)
+        place(variant(part.device)[0], part.ox, part.oy, part.mirror)
+
+        # source and drain stubs
+        inward = 0.1 if gate_up else -0.1
+        for column, x in enumerate(part.stripes):
+            net = part.terminal(column)
+            if net in SHARED:
+                continue
+            if net in ("VDD", "VSS"):
+                tap = tap_beyond(sd_channel, not gate_up)
+                stub(net, x, part.sd_edge + inward, tap_y[tap] + TAP_H / 2)
+            elif net in GATE_SIDE.get(part.name, ()):
+                drop(net, x, part.gate_edge - inward, gate_channel, (part.name, x) not in strapped)
+            else:
+                drop(net, x, part.sd_edge + inward, sd_channel)
+
+        # gate fingers, bar and contact
+        gate_edge, pad = part.gate_edge, part.pad
+        if part.name in bridged:
+            for x0, x1 in part.fingers:
+                box(POLY, x0, gate_edge, x1, pad)
+            if len(part.fingers) > 1:
+                box(POLY, part.fingers[0][0], pad - 0.15, part.fingers[-1][1], pad + 0.15)
+            continue
+        for x0, x1 in part.fingers:
+            box(POLY, x0, gate_edge, x1, pad)
+
+        # A shared gate widens to both fingers only past both pads, clear of the Activ.
+        if part.name in firsts:
+            partner = by_name[firsts[part.name]]
+            for x0, x1 in part.fingers:
+                for u0, u1 in partner.fingers:
+                    if abs((x0 + x1) - (u0 + u1)) < 0.1:
+                        box(POLY, min(x0, u0), pad, max(x1, u1), partner.pad)
+        box(POLY, min(part.fingers[0][0], part.contact - 0.15), pad - 0.15,
+            max(part.fingers[-1][1], part.contact + 0.15), pad + 0.15)
+        place("via_poly", part.contact, pad)
+        metal1.append((part.contact - 0.13, pad - 0.08, part.contact + 0.13, pad + 0.08, part.device["g"]))
+        if part.name == "dummy":
+            x = part.stripes[0]
+            toward = -0.08 if gate_up else 0.08
+            box(M1, x - STUB_W / 2, gate_edge - 0.1 if gate_up else gate_edge + 0.1,
+                x + STUB_W / 2, pad - toward)
+            box(M1, x - toward, pad - 0.08, part.contact, pad + 0.08)
+            continue
+        drop(part.device["g"], part.contact, pad, gate_channel)
+
+    for x0, y0, x1, y1, net in metal1_tracks:
+        box(M1, x0, y0, x1, y1)
+    problems += spacing_problems(metal1 + metal1_tracks, M1_SPACE, "Metal1")
+    if problems:
+        sys.exit("\n".join(problems))
+
+    # Metal2 tracks and Metal3 risers
+    for x0, y0, x1, y1, _ in track_boxes:
+        box(M2, x0, y0, x1, y1)
+    for net, x, served in risers:
+        ys = [y for channel in served for y, metal in track_y[(channel, net)] if metal == M2]
+        for y in ys:
+            place("via_m2", x, y)
+        box(M3, x - M3_W / 2, min(ys) - 0.1, x + M3_W / 2, max(ys) + 0.1)
+
+    # Supply straps at both ends join the taps of each kind.
+    for kind, x in straps:
+        ys = [y + TAP_H / 2 for name, y in tap_y.items() if name.startswith(kind)]
+        for y in ys:
+            place("via_m13", x, y)
+            box(M2, x - M2_MIN_L / 2, y - M2_W / 2, x + M2_MIN_L / 2, y + M2_W / 2)
+        box(M3, x - M3_W / 2, min(ys) - 0.1, x + M3_W / 2, max(ys) + 0.1)
+
+    # NWell over each PMOS row and the NWell tap beside it
+    for row, (kind, gate_up) in ROWS.items():
+        if kind != "pmos":
+            continue
+        members = [part for part in placed if part.row == row]
+        low = min(part.y0 for part in members) - WELL_MARGIN
+        high = max(part.y1 for part in members) + WELL_MARGIN
+        tap = tap_beyond(channel_beside(row, not gate_up), not gate_up)
+        low, high = min(low, tap_y[tap]), max(high, tap_y[tap] + TAP_H)
+        box(NWELL, -half, low, half, high)
+        box(PSD, min(part.x0 for part in members) - 0.3, min(part.y0 for part in members) - 0.3,
+            max(part.x1 for part in members) + 0.3, max(part.y1 for part in members) + 0.3)
+
+    #--- labels ----------------------------------------------------------------------------
+    for net in ("SEN", "LE", "BL", "BLB", "SL", "DOUT", "q", "qb", "s0", "s1"):
+        x, y = stubs[net][0]
+        top.add(gdstk.Label(net, (x, y), layer=M1_TEXT[0], texttype=M1_TEXT[1]))
+    x, y = stubs["sen_buf"][0]
+    top.add(gdstk.Label("SEN_BUF", (x, y), layer=M1_TEXT[0], texttype=M1_TEXT[1]))
+    for net, tap in (("VDD", "ntap_high"), ("VSS", "ptap_low")):
+        top.add(gdstk.Label(net, (0.0, tap_y[tap] + TAP_H / 2), layer=M1_TEXT[0], texttype=M1_TEXT[1]))
 
     library.add(*top.dependencies(True))
     library.write_gds(str(out))
