@@ -397,22 +397,26 @@ new failure hunt of the S stage was needed.
      - The drawn wiring, not the devices, sets most of the offset.
      - serious
      - A redrawn core with rows on the Q-QB and S0-S1 wiring differences.
-     - Not built yet; listed in signoff/pending (layout_redraw).
+     - Not built yet; four redraws, none in the column (design note 29);
+       listed in signoff/pending (layout_redraw).
    * - W15
      - The matching of the plan is not drawn.
      - serious
      - Common-centroid and interdigitated pairs with dummies.
-     - Not built yet; listed in signoff/pending (layout_redraw).
+     - Not built yet; four redraws, none in the column (design note 29);
+       listed in signoff/pending (layout_redraw).
    * - W16
      - The layout script is a netlist-driven generator with a router.
      - serious
      - A short literal layout script.
-     - Not built yet; listed in signoff/pending (layout_redraw).
+     - Not built yet; four redraws, none in the column (design note 29);
+       listed in signoff/pending (layout_redraw).
    * - W17
      - Layout details: unmatched risers and loads, empty tracks.
      - minor
      - Mended in the redrawn core.
-     - Not built yet; listed in signoff/pending (layout_redraw).
+     - Not built yet; four redraws, none in the column (design note 29);
+       listed in signoff/pending (layout_redraw).
 
 6 Findings of the review of the plan's later work
 =================================================

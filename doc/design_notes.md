@@ -523,3 +523,66 @@ keeps t_as, the WE lead of 0.5 ns, t_pre and t_wr. The routed engine meets
 it with 0.17 ns of setup slack, and the d_cosim delay of make selftest is
 0.85 ns, the bound of the project row on the flow's reported output
 arrival (`signoff sim` of the flow bench, working tree of commit 0759207).
+
+## 29 Core redraw against the read time and energy of the column
+
+Four redraws of the core as a literal layout table were built, and none
+is in the column. Each is the script layout/pcsa_core.py of one commit,
+taken out again by the commit after it. Wiring is the extracted
+capacitance on a net (`signoff extract` of pcsa_core), read time and
+energy are `signoff sim` of the read bench at ss_1p08V_m40C and of the
+energy bench at tt_1p20V_25C with the attempt's GDS. Today's drawn core
+has Q 10.81 and QB 10.18 fF, S0 10.88 and S1 11.82 fF, sen_buf 5.64 fF
+and the S tails 1.78 fF, reads in 1.44 ns and costs 482 fJ (limits 1.5 ns
+and 500 fJ).
+
+1. Commit 3c0497f: N2 and N3, P2 and P3, P1 and P4 as cross-quads in two
+   n rows and two p rows, the S stage spread over all four, the SEN and
+   LE buffers and the latch below. DRC and LVS pass, 532 um2. Q 14.22
+   and QB 13.48 fF, S0 16.79 and S1 15.80 fF, sen_buf 12.1 fF, tails
+   5.7 fF; 1.574 ns and 517.1 fJ.
+2. N2 and N3 as four 0.95 um fingers each in one n row (a b b a | b a a b:
+   a common centroid, and the mirror image of each island is an island of
+   the other device), P2 and P3 interdigitated (b a | a b) with P4 and P1
+   outside them and end dummies, in one p row facing it across one gate
+   channel, the S stage in a row pair above, tracks at the 0.42 um pitch:
+   Q 18.11 and QB 19.40 fF, with a sen_buf track running 17.8 um between
+   their tracks (not simulated).
+3. Commit bbe4a6d: the second with tracks 0.6 to 0.84 um apart and the S0
+   precharge next to the quad. DRC, LVS and the pcsa_core configuration
+   pass (574 um2). Q 14.06 and QB 16.03 fF, S0 12.88 and S1 11.18 fF,
+   sen_buf 9.57 fF; 1.529 ns and 516.9 fJ.
+4. Commit a9a15c1: the third with every half the mirror image of the
+   other. Q, QB, BL, BLB, S0 and S1 each keep a piece on each side of the
+   axis in every channel, on tracks shared with the mirror pair (Q's left
+   piece and QB's right piece on one track), and change sides once, on
+   short crossing tracks near the axis; P5 and N4 at the axis. DRC, LVS
+   and the pcsa_core configuration pass (623 um2, S0 to QB 2.85 um, S0 to
+   Q 2.84 um). Q 14.43 and QB 14.35 fF (0.084 fF apart), S0 10.28 and S1
+   10.15 fF (0.130 fF apart), sen_buf 7.44 fF, sen_b 11.51 fF, tails
+   5.08 fF; 1.538 ns and 501.4 fJ.
+
+Causes. In the first three attempts each pair crossed the axis on two
+whole tracks at different heights, so Q's and QB's neighbours differed
+(1.97 fF in the third); the fourth ends that, and meets both wiring
+limits of the plan. What none of them meets is the read time. The read
+of 0 sets it, and it follows Q's capacitance by about 27 ps per fF (the
+third and the fourth attempt and today's core lie on that line). The
+fourth attempt carries 3.6 fF more on Q than today's core: 3.3 fF to QB
+(today 0.9), where the tracks and stubs of the two meet at the crossings
+and in the P row, 3.0 fF to VDD (today 1.5) from the single-finger P2
+and P1 islands, whose drain stripes sit beside VDD stripes and whose
+stubs run beside VDD stubs, and two risers of 12 um for each of Q and QB.
+
+Fix not landed. The common centroid of N2 and N3 and the interdigitated
+P2 and P3 cost more wiring and diffusion on Q than the 60 ps and 18 fJ
+that today's column has left to its read-time and energy limits, so the
+redraw needs room in the read path first: a read of 0 that is as fast as
+a read of 1 (today's core reads a 1 in 1.337 ns and a 0 in 1.442 ns at
+ss in the fresh-clone CI run at commit 67b9d87, because the latch's
+keeper completes a reset while the set stack pulls hold down directly;
+the read of 1 follows QB by about 29 ps per fF), or a
+faster SEN-to-RWL path (241 ps at ss), or the write literals' 18 fJ of
+every read (datasheet section 5). Drawing P2 and P3, P1 and P4 with their
+drains away from QB's (source stripes between them) would take part of
+the 3.3 fF.
