@@ -5,12 +5,12 @@
 compares them, --sweep CORNER [JOBS] runs the bench for every written row."""
 
 import concurrent.futures
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import report  # noqa: E402
 OUT = ROOT / "benches" / "write_strike.sp"
 SLICE_OUT = ROOT / "benches" / "write_slice.sp"
 HOLD_OUT = ROOT / "benches" / "write_hold.sp"
@@ -325,15 +325,15 @@ def sweep(corner, workers=4):
     config.write_text('include = "signoff/cresa.toml"\n\n' + "\n".join(benches))
 
     def one(row):
-        out = f"build/write_sweep/{corner}/row{row}"
-        done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), f"write_strike_row{row}",
-                               "--corner", corner, "--out", out], cwd=ROOT, capture_output=True, text=True)
-        log = ROOT / out / "spec" / f"write_strike_row{row}" / corner / "run.log"
-        text_ = log.read_text() if log.is_file() else ""
-        found = dict(re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text_))
-        if done.returncode or not set(FIGURES) <= set(found):
-            return row, None, (done.stdout + done.stderr)[-300:]
-        return row, {name: float(found[name]) for name in FIGURES}, ""
+        try:
+            runs = report.simulate(str(config.relative_to(ROOT)), f"write_strike_row{row}",
+                                   f"build/write_sweep/{corner}/row{row}", [corner], 1)
+        except report.ReportError as error:
+            return row, None, str(error)
+        found = runs.get(corner, {})
+        if not set(FIGURES) <= set(found):
+            return row, None, "figures missing from the run log"
+        return row, {name: found[name] for name in FIGURES}, ""
 
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         results = sorted(pool.map(one, range(16)))

@@ -86,7 +86,7 @@ def blocks_body(data):
     # Three runs of one read. Q is switched onto a source at the far rail,
     # then at the band edge, 2.7 ns in, for I_D, V_BL and I_band. The third
     # run kicks Q and then BL with a small charge for C_Q and C_BL, and
-    # times the first stage from SEN to a 90 % split for T_F.
+    # times the first stage from SEN to a 90 % split of Q and QB.
     away = 1 - 2 * data
     vdd = float(os.environ["SIGNOFF_VDD"])
     full = (1 - data) * vdd
@@ -123,8 +123,8 @@ meas tran vbl_after  find v(x0.bl) at=3.402n
 let half = 0.5 * supply
 let split = 0.9 * supply
 let gap = abs(v(x0.xcore.q) - v(x0.xcore.qb))
-meas tran tf_start when v(x0.sen)=half rise=1
-meas tran tf_end when gap=split rise=1
+meas tran split_start when v(x0.sen)=half rise=1
+meas tran split_end when gap=split rise=1
 .endc
 """
 
@@ -163,7 +163,7 @@ def measures(log, names, source):
 
 
 BLOCK_MEASURES = ("id_full_a", "vbl_full_v", "id_band_a", "vbl_band_v", "vq_before", "vq_after",
-                  "vbl_before", "vbl_after", "tf_start", "tf_end")
+                  "vbl_before", "vbl_after", "split_start", "split_end")
 
 
 def block_figures(values, data, vdd):
@@ -179,7 +179,7 @@ def block_figures(values, data, vdd):
         "v_bl":   values["vbl_full_v"],
         "i_d":    abs(values["id_full_a"]),
         "i_band": abs(values["id_band_a"]),
-        "t_f":    values["tf_end"] - values["tf_start"],
+        "t_split": values["split_end"] - values["split_start"],
         "vdd":    vdd,
     }
 
@@ -244,7 +244,7 @@ def main():
         lines[f"c_q{data}_ff"]    = 1e15 * fitted[data]["c_q"]
         lines[f"i_d{data}_ua"]    = 1e6 * fitted[data]["i_d"]
         lines[f"i_band{data}_ua"] = 1e6 * fitted[data]["i_band"]
-        lines[f"t_f{data}_ns"]    = 1e9 * fitted[data]["t_f"]
+        lines[f"t_split{data}_ns"] = 1e9 * fitted[data]["t_split"]
     lines["c_bl_ff"] = 1e15 * fitted[0]["c_bl"]
     lines["v_bl_v"]  = fitted[0]["v_bl"]
     for key, value in lines.items():

@@ -284,7 +284,7 @@ def test_measures_reject_missing_garbled_or_repeated(log):
 
 def test_block_kick_in_the_wrong_direction_fails():
     values = dict(id_full_a=-5e-4, vbl_full_v=0.5, id_band_a=-1.8e-4, vbl_band_v=0.1, vq_before=0.0,
-                  vq_after=-0.09, vbl_before=0.0, vbl_after=0.08, tf_start=1e-9, tf_end=1.8e-9)
+                  vq_after=-0.09, vbl_before=0.0, vbl_after=0.08, split_start=1e-9, split_end=1.8e-9)
     with pytest.raises(bench.BenchError):
         bench.block_figures(values, 0, 1.2)
 

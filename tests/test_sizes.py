@@ -1,7 +1,6 @@
 #---------------------------------------------------------------------------
 # test_sizes.py  netlist sizes against design/size.py
 #---------------------------------------------------------------------------
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,16 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "design"))
 import size  # noqa: E402
-
-
-def devices(cell):
-    """{instance: (w_um, l_um)} of a netlist's MOS lines."""
-    found = {}
-    for line in (ROOT / "netlist" / f"{cell}.sp").read_text().splitlines():
-        match = re.match(r"(?i)\s*(X\w+)\s.*\bsg13_lv_[np]mos\s+w=([\d.]+)u\s+l=([\d.]+)u", line)
-        if match:
-            found[match[1].upper()] = (float(match[2]), float(match[3]))
-    return found
+from netlists import devices  # noqa: E402
 
 
 @pytest.fixture(scope="module")

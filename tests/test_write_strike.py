@@ -10,25 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "design"))
 import gen_write_strike as gen  # noqa: E402
-
-
-def subcircuits():
-    """{name: (ports, nets)} of every subcircuit in the netlists."""
-    found = {}
-    for path in (ROOT / "netlist").glob("*.sp"):
-        name = None
-        for line in path.read_text().splitlines():
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                name = words[1]
-                found[name] = ([word for word in words[2:] if "=" not in word], set())
-            elif words[0].lower().startswith(".ends"):
-                name = None
-            elif name and words[0][0] in "XxNn":
-                found[name][1].update(word for word in words[1:] if "=" not in word)
-    return found
+from netlists import subcircuits  # noqa: E402
 
 
 def slice_instances(text):
@@ -61,12 +43,9 @@ def test_every_struck_node_is_an_inner_node_of_the_slice(row):
             continue
         cell = instances[parts[0]][0]
         for part in parts[1:-1]:
-            child = next(words for words in (line.split() for line in
-                         (ROOT / "netlist" / "decoder.sp").read_text().splitlines()) if words[:1] == [part.upper()]
-                         or words[:1] == [part])
-            cell = [word for word in child[1:] if "=" not in word][-1]
-        ports, inner = cells[cell]
-        assert parts[-1] in inner and parts[-1] not in ports, node
+            children = {name.lower(): child for name, child in cells[cell]["instances"].items()}
+            cell = children[part.lower()][0]
+        assert parts[-1] in cells[cell]["nets"] and parts[-1] not in cells[cell]["ports"], node
 
 
 @pytest.mark.parametrize("row", [0, 6, 9, 15])

@@ -323,25 +323,33 @@ bench takes about 12.7 CPU-minutes a corner, against the plan's 5
 16 rows written in turn (row R, with rows R xor 1 and R xor 4 idle) and
 writes a table to build/write_sweep/. Its first run at ss, on the working
 tree of commit 7ffbcc4, found rows 1 and 3 at a write ratio of 1.97 (a
-struck zero literal, design note 26). The run on the working tree of
-commit a38a3d5 gave the table below. Seven rows ran out of signoff's
-30-minute limit for one run, because eight sweep runs shared the machine
-with other work; the sweep now gives each run 60 minutes. Rows 1 and 3
-were run alone on the same tree (`signoff sim` of the sweep's own
-configuration).
+struck zero literal, design note 26). The table below comes from the run
+on the working tree of commit a38a3d5, in which eight sweep runs shared
+the machine and seven stopped at signoff's 30-minute limit for one run
+(the sweep now gives each run 60 minutes). Those rows, and rows 1 and 3,
+were then run alone with the sweep's own configuration (`signoff sim`):
+rows 1 and 3 on the working tree of commit a38a3d5, rows 2, 4, 5, 6, 7
+and 9 on that of commit 67b9d87, and row 10 on that of commit 2adc93e,
+whose netlists and benches are those of a38a3d5. Every row is met.
 
-| Written row | Largest idle strip current (uA) | Charge above threshold (fC) | Smallest write ratio | Largest current against the data (uA) | Result |
+| Written row | Largest idle strip current (uA) | Charge above threshold (fC) | Smallest write ratio | Largest current against the data (uA) | Run |
 |---|---|---|---|---|---|
-| 0 | 70.4 | 0 | 2.26 | 43.1 | met |
-| 1 | 70.2 | 0 | 2.27 | 44.0 | met (run alone) |
-| 3 | 70.1 | 0 | 2.28 | 43.4 | met (run alone) |
-| 8 | 70.2 | 0 | 2.27 | 44.1 | met |
-| 11 | 69.9 | 0 | 2.30 | 42.6 | met |
-| 12 | 70.0 | 0 | 2.29 | 42.1 | met |
-| 13 | 69.8 | 0 | 2.31 | 42.6 | met |
-| 14 | 69.9 | 0 | 2.30 | 43.3 | met |
-| 15 | 69.6 | 0 | 2.32 | 42.8 | met |
-| 2, 4, 5, 6, 7, 9, 10 | | | | | not measured: the run was stopped at 30 minutes |
+| 0 | 70.4 | 0 | 2.26 | 43.1 | sweep |
+| 1 | 70.2 | 0 | 2.27 | 44.0 | alone |
+| 2 | 70.3 | 0 | 2.27 | 44.0 | alone |
+| 3 | 70.1 | 0 | 2.28 | 43.4 | alone |
+| 4 | 70.3 | 0 | 2.27 | 43.9 | alone |
+| 5 | 70.0 | 0 | 2.29 | 43.5 | alone |
+| 6 | 70.1 | 0 | 2.28 | 41.9 | alone |
+| 7 | 69.9 | 0 | 2.30 | 42.5 | alone |
+| 8 | 70.2 | 0 | 2.27 | 44.1 | sweep |
+| 9 | 70.0 | 0 | 2.29 | 42.8 | alone |
+| 10 | 70.1 | 0 | 2.28 | 42.7 | alone |
+| 11 | 69.9 | 0 | 2.30 | 42.6 | sweep |
+| 12 | 70.0 | 0 | 2.29 | 42.1 | sweep |
+| 13 | 69.8 | 0 | 2.31 | 42.6 | sweep |
+| 14 | 69.9 | 0 | 2.30 | 43.3 | sweep |
+| 15 | 69.6 | 0 | 2.32 | 42.8 | sweep |
 
 A planted fault that draws the series wordline pull-downs at 0.3 um
 (tests/faults/weak_wwl_hold.patch) lets a strike on an idle WWL open its

@@ -92,8 +92,8 @@ The two-high NAND stacks of the 32 wordline gates leak only about three
 times less than one device at ff, 1.32 V, 85 C, so the first decoder
 leaked 131 nA. Smaller SEN and WE devices and a 3/0.35 um WWL driver
 pull-up bring it to 126 nA with the faster address path of note 11
-(tests/cases/decoder_leakage.sp at ff_1p32V_85C, worst of the 16 held
-addresses, hand run at commit a16607a: 125.7 nA).
+(tests/cases/decoder_leakage.sp of commit a16607a, since removed, at
+ff_1p32V_85C, worst of the 16 held addresses, hand run: 125.7 nA).
 
 ## 11 Address glitch on a deselected wordline
 
