@@ -583,6 +583,24 @@ ss in the fresh-clone CI run at commit 67b9d87, because the latch's
 keeper completes a reset while the set stack pulls hold down directly;
 the read of 1 follows QB by about 29 ps per fF), or a
 faster SEN-to-RWL path (241 ps at ss), or the write literals' 18 fJ of
-every read (datasheet section 5). Drawing P2 and P3, P1 and P4 with their
-drains away from QB's (source stripes between them) would take part of
-the 3.3 fF.
+every read (datasheet section 5).
+
+Two ways of finding that room in the latch were run, on the fourth
+attempt's layout and on the schematic core (`signoff sim` of read at ss
+and energy at tt, working trees not committed). The read of 0 waits for
+the reset stack to pull hold_b down against the keeper PMOS of hold_b,
+and then for the keeper PMOS of hold to pull hold up; the read of 1 needs
+only the set stack's fight. On the fourth attempt, a keeper PMOS of
+hold_b at 0.6 um read in 1.503 ns (0) and 1.463 ns (1) for 504.8 fJ, at
+0.45 um in 1.493 and 1.468 ns for 508.0 fJ (with P2, P3, P1 and P4 drawn
+with their drains away from the other side's, which moved Q by 0.06 fF);
+a DOUT PMOS of 0.8 um read in 1.528 and 1.518 ns for 500.0 fJ. On the
+schematic core (1.279 and 1.194 ns, 440.3 fJ today), a keeper PMOS in
+series with a PMOS gated by the stack's own input (q_inv for hold_b,
+qb_inv for hold), so that a keeper never fights its stack, saved 12 fJ
+at 1 um but made the read of 0 110 ps slower; with the hold pair at 2.5
+um and the hold_b pair at 1 um it read in 1.254 and 1.204 ns for 437.9
+fJ, and at 3.5 and 0.8 um in 1.224 and 1.229 ns for 444.0 fJ. Neither
+gives the 40 ps and 2 fJ that the fourth attempt needs with a margin, so
+the latch that issue 12 draws, and the read path ahead of it, have to
+make the room together.
