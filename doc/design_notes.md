@@ -600,7 +600,9 @@ series with a PMOS gated by the stack's own input (q_inv for hold_b,
 qb_inv for hold), so that a keeper never fights its stack, saved 12 fJ
 at 1 um but made the read of 0 110 ps slower; with the hold pair at 2.5
 um and the hold_b pair at 1 um it read in 1.254 and 1.204 ns for 437.9
-fJ, and at 3.5 and 0.8 um in 1.224 and 1.229 ns for 444.0 fJ. Neither
-gives the 40 ps and 2 fJ that the fourth attempt needs with a margin, so
-the latch that issue 12 draws, and the read path ahead of it, have to
-make the room together.
+fJ, and at 3.5 and 0.8 um in 1.224 and 1.229 ns for 444.0 fJ. The read
+group gates and wordline drivers of the decoder at one and a half times
+their width took 35 ps off both reads on the schematic core, for 21 fJ
+more. None of these gives the 40 ps and 2 fJ that the fourth attempt
+needs with a margin, so the latch that issue 12 draws, and the read path
+ahead of it, have to make the room together.
