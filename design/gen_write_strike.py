@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-import report  # noqa: E402
+import runs  # noqa: E402
 OUT = ROOT / "benches" / "write_strike.sp"
 SLICE_OUT = ROOT / "benches" / "write_slice.sp"
 HOLD_OUT = ROOT / "benches" / "write_hold.sp"
@@ -326,11 +326,10 @@ def sweep(corner, workers=4):
 
     def one(row):
         try:
-            runs = report.simulate(str(config.relative_to(ROOT)), f"write_strike_row{row}",
-                                   f"build/write_sweep/{corner}/row{row}", [corner], 1)
-        except report.ReportError as error:
+            found = runs.simulate(str(config.relative_to(ROOT)), f"write_strike_row{row}",
+                                  f"build/write_sweep/{corner}/row{row}", [corner], 1).get(corner, {})
+        except runs.RunError as error:
             return row, None, str(error)
-        found = runs.get(corner, {})
         if not set(FIGURES) <= set(found):
             return row, None, "figures missing from the run log"
         return row, {name: found[name] for name in FIGURES}, ""

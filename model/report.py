@@ -5,7 +5,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import cresa  # noqa: E402
+from runs import RunError, simulate  # noqa: E402
 
 CORNERS = ("tt_1p20V_25C", "ss_1p08V_m40C", "ff_1p32V_85C", "sf_1p08V_85C", "fs_1p08V_m40C")
 TYPICAL = "tt_1p20V_25C"
@@ -29,37 +29,8 @@ MODEL_FIGURES = ("model_recovery0_ns", "model_recovery1_ns", "tran_recovery0_ns"
 SNODE_FIGURES = ("c_n_ff", "i_d_ua", "t_f_ns", "qc_fc")
 
 
-class ReportError(RuntimeError):
+class ReportError(RunError):
     pass
-
-
-#--- signoff runs ------------------------------------------------------------------
-
-def simulate(config, bench, out, corners, jobs, at=(), samples=None):
-    """One signoff sim call; the figures of each run folder, keyed by its name."""
-    folder = ROOT / out
-    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "-j", str(jobs),
-               "--out", out]
-    for setting in at:
-        command += ["--at", setting]
-    if samples is not None:
-        command += ["--samples", str(samples)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        raise ReportError(f"{bench}: signoff sim exit {done.returncode}: {(done.stdout + done.stderr)[-400:]}")
-
-    runs = {}
-    for log in sorted(folder.glob(f"spec/{bench}/*/*.log")):
-        if log.name not in ("run.log", "command.log"):
-            continue
-        text = log.read_text()
-        if re.search(r"(?im)^\s*error\b|fatal|timestep too small", text):
-            raise ReportError(f"{bench}: {log.relative_to(ROOT)} holds an error")
-        runs[log.parent.name] = {name: float(value) for name, value in
-                                 re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
-    if not runs:
-        raise ReportError(f"{bench}: no run logs under {out} ({done.stdout[-300:]})")
-    return runs
 
 
 def figure(runs, key, name):
@@ -239,6 +210,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ReportError, cresa.ModelError, OSError, ValueError) as problem:
+    except (RunError, cresa.ModelError, OSError, ValueError) as problem:
         print(f"make model: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -20,26 +20,34 @@ def statements(text):
     return joined
 
 
+def cells(text, stem=""):
+    """{name: cell} of every subcircuit in one netlist's text. A cell holds
+    the file's stem, its ports, every net its elements touch, and its
+    elements as {name: (subcircuit, model or value; the nets before it;
+    {parameter: value})}."""
+    found = {}
+    cell = None
+    for words in statements(text):
+        head = words[0].lower()
+        if head == ".subckt":
+            cell = {"file": stem, "ports": [word for word in words[2:] if "=" not in word],
+                    "nets": set(), "instances": {}}
+            found[words[1]] = cell
+        elif head.startswith(".ends"):
+            cell = None
+        elif cell is not None and head[0] in "xnrc":
+            pins = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            cell["instances"][words[0]] = (pins[-1], pins[:-1], values)
+            cell["nets"].update(pins[:-1])
+    return found
+
+
 def subcircuits():
-    """{name: cell} of every subcircuit in netlist/*.sp. A cell holds its
-    file's stem, its ports, every net its instances touch, and its instances
-    as {name: (subcircuit or model, pins, {parameter: value})}."""
+    """{name: cell} of every subcircuit in netlist/*.sp."""
     found = {}
     for path in sorted((ROOT / "netlist").glob("*.sp")):
-        cell = None
-        for words in statements(path.read_text()):
-            head = words[0].lower()
-            if head == ".subckt":
-                cell = {"file": path.stem, "ports": [word for word in words[2:] if "=" not in word],
-                        "nets": set(), "instances": {}}
-                found[words[1]] = cell
-            elif head.startswith(".ends"):
-                cell = None
-            elif cell is not None and head[0] in "xn":
-                pins = [word for word in words[1:] if "=" not in word]
-                values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-                cell["instances"][words[0]] = (pins[-1], pins[:-1], values)
-                cell["nets"].update(pins[:-1])
+        found.update(cells(path.read_text(), path.stem))
     return found
 
 

@@ -10,31 +10,20 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "design"))
 import gen_write_strike as gen  # noqa: E402
-from netlists import subcircuits  # noqa: E402
+from netlists import cells, subcircuits  # noqa: E402
 
 
 def slice_instances(text):
     """{instance: (subcircuit, nets)} of the slice, and its own nets."""
-    instances, nets = {}, set()
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            inside = True
-            nets.update(words[2:])
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0][0] in "xr" and not line.startswith("*"):
-            pins = [word for word in words[1:] if "=" not in word]
-            instances[words[0]] = (pins[-1], pins[:-1])
-            nets.update(pins[:-1])
-    return instances, nets
+    cell = cells(text)["write_slice"]
+    instances = {name: (model, pins) for name, (model, pins, _) in cell["instances"].items()}
+    return instances, cell["nets"] | set(cell["ports"])
 
 
 @pytest.mark.parametrize("row", [0, 5, 15])
 def test_every_struck_node_is_an_inner_node_of_the_slice(row):
     # A name that is a subcircuit's port would make a new, floating node.
-    cells = subcircuits()
+    netlist = subcircuits()
     instances, nets = slice_instances(gen.slice_text(row))
     for node in gen.NODES + gen.HOLD_NODES:
         parts = node.split(".")
@@ -43,9 +32,9 @@ def test_every_struck_node_is_an_inner_node_of_the_slice(row):
             continue
         cell = instances[parts[0]][0]
         for part in parts[1:-1]:
-            children = {name.lower(): child for name, child in cells[cell]["instances"].items()}
+            children = {name.lower(): child for name, child in netlist[cell]["instances"].items()}
             cell = children[part.lower()][0]
-        assert parts[-1] in cells[cell]["nets"] and parts[-1] not in cells[cell]["ports"], node
+        assert parts[-1] in netlist[cell]["nets"] and parts[-1] not in netlist[cell]["ports"], node
 
 
 @pytest.mark.parametrize("row", [0, 6, 9, 15])
