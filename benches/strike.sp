@@ -1,39 +1,38 @@
-* pcsa_core single-node strike bench, 150 fC
+* pcsa_core single-node strike bench, 150 fC, after a read of the other value
 *---------------------------------------------------------------------------
 .param charge=150f
 .param peak={charge/100p}
 
-.include column_slice.sp
+.param t_pre=2n at_pin=0 pin_delay=0
+.param t_sen2={5n+t_pre}
+.param t_strike={t_sen2+at_pin*pin_delay+1.7n}
 
-*--- supplies and stimulus ----------------------------------------------------
-vdd     vdd     0  {vdd}
-vbench  vbench  0  {vdd}
-vsen    sen_in  0  pwl(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0)
-vle     le_in   0  pwl(0 0 0.95n 0 1.05n {vdd} 4.65n {vdd} 4.7n {vdd/2} 4.75n 0)
-vrwl    rwl_in  0  pwl(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0)
+.include column_slice.sp
+.include strike_cycle.sp
 
 *--- eight cases: data 0 then data 1, struck node q, qb, s0, s1 ---------------
-x0  sen_in le_in rwl_in dout0 vdd vbench  column_slice  data=0
-x1  sen_in le_in rwl_in dout1 vdd vbench  column_slice  data=0
-x2  sen_in le_in rwl_in dout2 vdd vbench  column_slice  data=0
-x3  sen_in le_in rwl_in dout3 vdd vbench  column_slice  data=0
-x4  sen_in le_in rwl_in dout4 vdd vbench  column_slice  data=1
-x5  sen_in le_in rwl_in dout5 vdd vbench  column_slice  data=1
-x6  sen_in le_in rwl_in dout6 vdd vbench  column_slice  data=1
-x7  sen_in le_in rwl_in dout7 vdd vbench  column_slice  data=1
+x0  a0_in sen_in le_in dout0 vdd vbench  column_slice  data=0
+x1  a0_in sen_in le_in dout1 vdd vbench  column_slice  data=0
+x2  a0_in sen_in le_in dout2 vdd vbench  column_slice  data=0
+x3  a0_in sen_in le_in dout3 vdd vbench  column_slice  data=0
+x4  a0_in sen_in le_in dout4 vdd vbench  column_slice  data=1
+x5  a0_in sen_in le_in dout5 vdd vbench  column_slice  data=1
+x6  a0_in sen_in le_in dout6 vdd vbench  column_slice  data=1
+x7  a0_in sen_in le_in dout7 vdd vbench  column_slice  data=1
 
-*--- strikes at 2.7 ns, each driving its node away from its stored value ------
-i0  0            x0.xcore.q   exp(0 {peak} 2.7n 50p 2.7n 150p)
-i1  x1.xcore.qb  0            exp(0 {peak} 2.7n 50p 2.7n 150p)
-i2  0            x2.xcore.s0  exp(0 {peak} 2.7n 50p 2.7n 150p)
-i3  x3.xcore.s1  0            exp(0 {peak} 2.7n 50p 2.7n 150p)
-i4  x4.xcore.q   0            exp(0 {peak} 2.7n 50p 2.7n 150p)
-i5  0            x5.xcore.qb  exp(0 {peak} 2.7n 50p 2.7n 150p)
-i6  x6.xcore.s0  0            exp(0 {peak} 2.7n 50p 2.7n 150p)
-i7  0            x7.xcore.s1  exp(0 {peak} 2.7n 50p 2.7n 150p)
+*--- strikes, each driving its node away from its stored value -------------------
+i0  0            x0.xcore.q   exp(0 {peak} {t_strike} 50p {t_strike} 150p)
+i1  x1.xcore.qb  0            exp(0 {peak} {t_strike} 50p {t_strike} 150p)
+i2  0            x2.xcore.s0  exp(0 {peak} {t_strike} 50p {t_strike} 150p)
+i3  x3.xcore.s1  0            exp(0 {peak} {t_strike} 50p {t_strike} 150p)
+i4  x4.xcore.q   0            exp(0 {peak} {t_strike} 50p {t_strike} 150p)
+i5  0            x5.xcore.qb  exp(0 {peak} {t_strike} 50p {t_strike} 150p)
+i6  x6.xcore.s0  0            exp(0 {peak} {t_strike} 50p {t_strike} 150p)
+i7  0            x7.xcore.s1  exp(0 {peak} {t_strike} 50p {t_strike} 150p)
 
 .control
-save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+save v(vdd) v(x0.sen) v(sen2_mark) v(strike_mark) v(close_mark) v(stop_mark)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 save v(x0.xcore.q) v(x0.xcore.qb) v(x0.xcore.s0) v(x0.xcore.s1)
 save v(x1.xcore.q) v(x1.xcore.qb) v(x1.xcore.s0) v(x1.xcore.s1)
 save v(x2.xcore.q) v(x2.xcore.qb) v(x2.xcore.s0) v(x2.xcore.s1)
@@ -42,22 +41,44 @@ save v(x4.xcore.q) v(x4.xcore.qb) v(x4.xcore.s0) v(x4.xcore.s1)
 save v(x5.xcore.q) v(x5.xcore.qb) v(x5.xcore.s0) v(x5.xcore.s1)
 save v(x6.xcore.q) v(x6.xcore.qb) v(x6.xcore.s0) v(x6.xcore.s1)
 save v(x7.xcore.q) v(x7.xcore.qb) v(x7.xcore.s0) v(x7.xcore.s1)
-tran 5p 5.5n 0 10p
+
+* Declared before the first run, so that they stay in the const plot
+let pin_delay = 0
+let stop = 0
+
+*--- first pass: SEN pin delay behind the source edge's midpoint
+tran 5p 1.6n
+let half = 0.5 * v(vdd)[0]
+meas tran pin_at when v(x0.sen)=$&half rise=1
+let pin_delay = pin_at - 1n
+let stop = v(stop_mark)[0] * 1e-9 + pin_delay
+alterparam pin_delay = $&pin_delay
+reset
+
+*--- both reads
+tran 5p $&stop 0 10p
 
 * DOUT is sampled after SEN falls too, so the closed latch must hold through
 * precharge.
-
-let supply   = vecmax(v(vdd))
+let supply   = v(vdd)[0]
 let band     = 0.1 * supply
-let before   = (time ge 2.6n) and (time lt 2.7n)
-let window   = (time ge 2.7n) and (time le 4.7n)
-let sampled  = (time ge 5.4n)
-let since    = time - 2.7n
+let t_hit    = v(strike_mark)[0] * 1e-9
+let t_close  = v(close_mark)[0] * 1e-9
+let t_end    = v(stop_mark)[0] * 1e-9
+let before   = (time ge (t_hit - 0.1n)) and (time lt t_hit)
+let window   = (time ge t_hit) and (time le t_close)
+let sampled  = (time ge (t_end - 0.1n))
+let since    = time - t_hit
+
+* S levels at the struck read's SEN rise, at the slice's pin
+let rise_at  = v(sen2_mark)[0] * 1e-9 + pin_delay
+let at_rise  = (time ge rise_at) and (time le (rise_at + 10p))
 
 * Expected rails for data 0 (q, qb, s0, s1 at 0, 1, 0, 1) and data 1.
 let errors = 0
 let recovery = 0
 let s_low = -10
+let s_pre = 10
 let k = 0
 while k lt 8
   let data = (k ge 4)
@@ -80,6 +101,10 @@ while k lt 8
   let wrong = vecmax(abs(dout - q_rail) * sampled) gt (supply / 2)
   let errors = errors + wrong
 
+  let level = vecmin(at_rise * s0_node + (1 - at_rise) * 10)
+  let s_pre = s_pre + (level lt s_pre) * (level - s_pre)
+  let level = vecmin(at_rise * s1_node + (1 - at_rise) * 10)
+  let s_pre = s_pre + (level lt s_pre) * (level - s_pre)
   let s_node = data * s1_node + (1 - data) * s0_node
   let level = vecmax(before * s_node - (1 - before) * 10)
   let s_low = s_low + (level gt s_low) * (level - s_low)
@@ -88,9 +113,13 @@ end
 
 let recovery_ns = recovery * 1e9
 let s_low_v = s_low
+let s_precharge = s_pre / supply
+let pin_delay_ps = pin_delay * 1e12
 print errors
 print recovery_ns
 print s_low_v
+print s_precharge
+print pin_delay_ps
 .endc
 
 .end

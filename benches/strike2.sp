@@ -1,41 +1,56 @@
-* pcsa_core double-node strike bench, 100 fC on q and qb
+* pcsa_core double-node strike bench, 100 fC on q and qb, after a read of the other value
 *---------------------------------------------------------------------------
 .param charge=100f
 .param peak={charge/100p}
 
-.include column_slice.sp
+.param t_pre=2n at_pin=0 pin_delay=0
+.param t_sen2={5n+t_pre}
+.param t_strike={t_sen2+at_pin*pin_delay+1.7n}
 
-*--- supplies and stimulus ----------------------------------------------------
-vdd     vdd     0  {vdd}
-vbench  vbench  0  {vdd}
-vsen    sen_in  0  pwl(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0)
-vle     le_in   0  pwl(0 0 0.95n 0 1.05n {vdd} 4.65n {vdd} 4.7n {vdd/2} 4.75n 0)
-vrwl    rwl_in  0  pwl(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0)
+.include column_slice.sp
+.include strike_cycle.sp
 
 *--- two cases: data 0 and data 1 ---------------------------------------------
-x0  sen_in le_in rwl_in dout0 vdd vbench  column_slice  data=0
-x1  sen_in le_in rwl_in dout1 vdd vbench  column_slice  data=1
+x0  a0_in sen_in le_in dout0 vdd vbench  column_slice  data=0
+x1  a0_in sen_in le_in dout1 vdd vbench  column_slice  data=1
 
-*--- strikes at 2.7 ns on q and qb, each away from its stored value -----------
-iq0   0            x0.xcore.q   exp(0 {peak} 2.7n 50p 2.7n 150p)
-iqb0  x0.xcore.qb  0            exp(0 {peak} 2.7n 50p 2.7n 150p)
-iq1   x1.xcore.q   0            exp(0 {peak} 2.7n 50p 2.7n 150p)
-iqb1  0            x1.xcore.qb  exp(0 {peak} 2.7n 50p 2.7n 150p)
+*--- strikes on q and qb, each away from its stored value -------------------------
+iq0   0            x0.xcore.q   exp(0 {peak} {t_strike} 50p {t_strike} 150p)
+iqb0  x0.xcore.qb  0            exp(0 {peak} {t_strike} 50p {t_strike} 150p)
+iq1   x1.xcore.q   0            exp(0 {peak} {t_strike} 50p {t_strike} 150p)
+iqb1  0            x1.xcore.qb  exp(0 {peak} {t_strike} 50p {t_strike} 150p)
 
 .control
-save v(vdd) v(dout0) v(dout1)
+save v(vdd) v(x0.sen) v(strike_mark) v(close_mark) v(stop_mark) v(dout0) v(dout1)
 save v(x0.xcore.q) v(x0.xcore.qb) v(x0.xcore.s0) v(x0.xcore.s1)
 save v(x1.xcore.q) v(x1.xcore.qb) v(x1.xcore.s0) v(x1.xcore.s1)
-tran 5p 5.5n 0 10p
+
+* Declared before the first run, so that they stay in the const plot
+let pin_delay = 0
+let stop = 0
+
+*--- first pass: SEN pin delay behind the source edge's midpoint
+tran 5p 1.6n
+let half = 0.5 * v(vdd)[0]
+meas tran pin_at when v(x0.sen)=$&half rise=1
+let pin_delay = pin_at - 1n
+let stop = v(stop_mark)[0] * 1e-9 + pin_delay
+alterparam pin_delay = $&pin_delay
+reset
+
+*--- both reads
+tran 5p $&stop 0 10p
 
 * DOUT is sampled after SEN falls too, so the closed latch must hold through
 * precharge.
-
-let supply   = vecmax(v(vdd))
+let supply   = v(vdd)[0]
 let band     = 0.1 * supply
-let window   = (time ge 2.7n) and (time le 4.7n)
-let sampled  = (time ge 5.4n)
-let since    = time - 2.7n
+let t_hit    = v(strike_mark)[0] * 1e-9
+let t_close  = v(close_mark)[0] * 1e-9
+let t_end    = v(stop_mark)[0] * 1e-9
+let window   = (time ge t_hit) and (time le t_close)
+let sampled  = (time ge (t_end - 0.1n))
+let since    = time - t_hit
 
 * Expected rails for data 0 (q, qb, s0, s1 at 0, 1, 0, 1) and data 1.
 let errors = 0
@@ -58,8 +73,10 @@ while k lt 2
 end
 
 let recovery_ns = recovery * 1e9
+let pin_delay_ps = pin_delay * 1e12
 print errors
 print recovery_ns
+print pin_delay_ps
 .endc
 
 .end
