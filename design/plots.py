@@ -1,9 +1,11 @@
 #---------------------------------------------------------------------------
 # plots.py  datasheet waveform plots from signoff sim runs
 #---------------------------------------------------------------------------
-"""Writes doc/strike_tt.png and doc/read_corners.png from signoff sim runs."""
+"""python3 design/plots.py [strikes] [reads]: writes doc/strike_tt.png and doc/read_corners.png
+from signoff sim runs."""
 
 import subprocess
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -72,10 +74,12 @@ def plot_strikes():
         time, waves = strike_waves(node, data)
         for index, name in enumerate((*NODES, "dout")):
             axis.plot(time * 1e9, waves[:, index], label=name.upper() if name != "dout" else "DOUT")
-        axis.axvline(2.7, color="grey", linestyle=":", linewidth=0.8)
+        # The struck read follows a read of the other value; the strike lands
+        # 1.7 ns after its SEN rise at 7.0 ns.
+        axis.axvline(8.7, color="grey", linestyle=":", linewidth=0.8)
         axis.set_title(f"150 fC on {node.upper()}, data {data}, tt", fontsize=9)
         axis.set_xlabel("time (ns)")
-        axis.set_xlim(0.5, 5.5)
+        axis.set_xlim(4.5, 11.5)
     axes[0].set_ylabel("V")
     axes[-1].legend(fontsize=7, loc="center right")
     figure.tight_layout()
@@ -84,10 +88,11 @@ def plot_strikes():
     print(f"wrote {out.relative_to(ROOT)}")
 
 
-def main():
-    plot_strikes()
-    plot_reads()
+def main(argv):
+    plots = {"strikes": plot_strikes, "reads": plot_reads}
+    for name in argv or plots:
+        plots[name]()
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -114,9 +114,11 @@ def sizes(tables):
         f"S-stage start on a falling q; L = 0.15 um cuts standby leakage "
         f"(between {off_p13:.1f} at 0.13 um and {off_p18:.1f} nA/um at 0.18 um, ff)")
     add("pcsa_core", "XP1 XP4", 1.5, 0.13,
-        "q and qb precharge: until q and qb are back up the S pull-downs fight the S precharge")
-    add("pcsa_core", "XPS0 XPS1", 0.25, 0.18,
-        "S-node precharge: the S pull-downs fight it until q and qb are back up, and it has all of precharge")
+        "q and qb precharge, with BL and BLB through N2 and N3; the S precharge waits for it")
+    add("pcsa_core", "XPS0 XPS0Q XPS1 XPS1Q", 1.3, 0.13,
+        "S-node precharge stack of a SEN and a q_inv device, on once q is back up and the S pull-down "
+        "is off: the S node within 10 % of VDD in the 0.6 ns left of a 1.8 ns precharge at ss and 85 C; "
+        "equal widths, so the abutted devices share one stripe")
     add("pcsa_core", "XIQN XIQBN", 0.4, 0.13, "q inverter, skewed for a high threshold")
     add("pcsa_core", "XIQP XIQBP", 2.0, 0.13,
         "q inverter pull-up, five times the NMOS so q_inv rises early into the latch stack and N6")

@@ -497,3 +497,26 @@ slices. The table uses the same columns.
        (doc/crossings.md, section 5): a struck WBL pull-up gate leaves
        1.90 times the flip charge, missed and listed in signoff/pending
        (write_strike_ss85c); the five sign-off corners hold at least 2.26.
+
+7 Faults found after landing
+============================
+
+The table lists faults found in the landed column, with the fix and the
+covering test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - After a read of the other value the low S node is not precharged by
+       SEN rise at ss, so strikes flip the bit.
+     - serious
+     - S precharge stacked with a q_inv-gated device (design note 30).
+     - strike and strike2 after a read of the other value; project rows at
+       the SEN pin, 1.8 ns precharge, ss at 85 C, s_precharge.

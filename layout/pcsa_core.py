@@ -78,8 +78,8 @@ PAIRS = {
     "first_n": [("XN3.0", "XN2.1",  0.15), ("XN2.0", "XN3.1",  1.38), ("dummy", "dummy",  2.61),
                 ("XNQA",  "XNQBA",  3.94), ("XIQN",  "XIQBN",  5.66), ("XN6",   "XN7",    7.07),
                 ("XN4",   "XN5",    8.28), ("XNQB",  "XNQBB",  9.86)],
-    "first_p": [("XP2",   "XP3",    0.15), ("XP1",   "XP4",    1.87), ("XPS0",  "XPS1",   3.08),
-                ("XIQP",  "XIQBP",  5.66), ("XP7",   "XP8",    7.07)],
+    "first_p": [("XP2",   "XP3",    0.15), ("XP1",   "XP4",    1.87), ("XPS0",  "XPS1",   3.30),
+                ("XPS0Q", "XPS1Q",  3.81), ("XIQP",  "XIQBP",  5.66), ("XP7",   "XP8",    7.07)],
     "s_p":     [("XP5",   "XP6",    0.20), ("XIS0Q", "XIS1Q",  5.00), ("XIS0P", "XIS1P",  5.51)],
     "s_n":     [("XIS0C", "XIS1C",  5.00), ("XIS0N", "XIS1N",  5.51)],
 }
@@ -104,7 +104,7 @@ FLIP = {"XN6", "XN7", "XP7", "XP8", "XN4", "XN5", "XIS0N", "XIS1N",
 # The rest have it over the middle of the device.
 CONTACT = {"XP5": "inner", "XP6": "inner", "XNQA": "inner", "XNQBA": "inner",
            "XP2": "outer", "XP3": "outer",
-           "XIQP": "in", "XIQBP": "in", "XN6": "in", "XN7": "in", "XP7": "in", "XP8": "in",
+           "XPS0Q": "out", "XPS1Q": "out", "XIQP": "in", "XIQBP": "in", "XN6": "in", "XN7": "in", "XP7": "in", "XP8": "in",
            "XN4": "out", "XN5": "out",
            "XIS0Q": "in", "XIS1Q": "in", "XIS0P": "out", "XIS1P": "out",
            "XSENBN": "L", "XSENP": "L", "XN1": "L", "XRSTB": "L", "XRSTA": "R",
@@ -133,7 +133,7 @@ GATE_SIDE = {
 }
 
 # Nets carried by a shared stripe of abutted devices only
-SHARED = {"set_n", "reset_n", "s0_feed", "s1_feed"}
+SHARED = {"set_n", "reset_n", "s0_feed", "s1_feed", "s0_pre", "s1_pre"}
 SPLIT = ("XN2", "XN3")
 
 #--- wiring ------------------------------------------------------------------

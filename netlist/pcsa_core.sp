@@ -24,10 +24,13 @@ XN1     SL       sen_buf  VSS      VSS  sg13_lv_nmos  w=4u     l=0.13u  ng=2
 *--- precharge ----------------------------------------------------------------
 XP1     q        sen_buf  VDD      VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ng=1
 XP4     qb       sen_buf  VDD      VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ng=1
-* The S nodes have all of precharge to rise, and until Q and QB are back
-* up their pull-downs fight these devices, so they are small.
-XPS0    s0       sen_buf  VDD      VDD  sg13_lv_pmos  w=0.25u  l=0.18u  ng=1
-XPS1    s1       sen_buf  VDD      VDD  sg13_lv_pmos  w=0.25u  l=0.18u  ng=1
+* Each S node is precharged only once its Q side is back up (q_inv low),
+* when its pull-down through P7 and N6 is off, so the precharge never
+* fights it and can be fast enough for the shortest t_pre at ss.
+XPS0    s0_pre   sen_buf  VDD      VDD  sg13_lv_pmos  w=1.3u   l=0.13u  ng=1
+XPS0Q   s0       q_inv    s0_pre   VDD  sg13_lv_pmos  w=1.3u   l=0.13u  ng=1
+XPS1    s1_pre   sen_buf  VDD      VDD  sg13_lv_pmos  w=1.3u   l=0.13u  ng=1
+XPS1Q   s1       qb_inv   s1_pre   VDD  sg13_lv_pmos  w=1.3u   l=0.13u  ng=1
 
 *--- first stage --------------------------------------------------------------
 * N2 and N3 are 1 um2 each for matching, at a W/L that leaves P2 and P3

@@ -606,3 +606,48 @@ their width took 35 ps off both reads on the schematic core, for 21 fJ
 more. None of these gives the 40 ps and 2 fJ that the fourth attempt
 needs with a margin, so the latch that issue 12 draws, and the read path
 ahead of it, have to make the room together.
+
+## 30 The S precharge after a read of the other value
+
+A read leaves one S node low, and the S precharge devices (0.25/0.18 um)
+must bring it back before the next SEN rise. Their pull-down through P7,
+N6 and N4 stays on until Q is back up, which takes about 1.2 ns at ss
+because P1 charges BL through N2 as well, so the small devices had only the
+last part of the precharge. After a read of the other value the S node
+stood at 0.74 of VDD at the struck read's SEN rise at ss_1p08V_m40C and at
+0.53 at ss, 1.08 V, 85 C with a 1.8 ns precharge. The S stage then started
+unbalanced and regenerated late or stalled with Q, S0 and S1 in the middle
+of the rails, and a strike 1.7 ns after SEN rise met a core that was not
+yet hardened. The strike benches had started from the DC operating point,
+with both S nodes fully precharged, so they never showed it.
+
+The strike benches now read the other value first, on the decoder's own
+read path (commit 04f1c72). On the core of commit bb4e685 they gave 1 wrong
+bit and no recovery at ss_1p08V_m40C, 6 wrong bits with a 1.8 ns precharge,
+2 at ss and 85 C, and 2 in the double strike with a 1.8 ns precharge.
+
+Attempts, each `signoff sim` of the strike bench at ss with a 1.8 ns
+precharge and 85 C, of the read bench at ss_1p08V_m40C and of the energy
+bench at tt, on uncommitted working trees:
+
+1. One 0.5/0.13 um device per S node (schematic): the S node was back up,
+   but the fight with the pull-down then cost 18 fJ a read (458.7 against
+   440.3 fJ), which the extracted core's 18 fJ of room would not hold.
+2. A stack of a SEN device and a device gated by q_inv (qb_inv for S1), so
+   the precharge starts only once the pull-down is off: at 0.6 and 0.4 um
+   the extracted S node reached only 0.53 of VDD and the pair stalled,
+   because the extracted S nodes carry about 11 fF of wiring that the
+   schematic lacks and q_inv falls only when Q is nearly at VDD.
+3. The stack at 1.2 and 0.8 um: 0.898 of VDD, no error, read time 1.472 ns.
+4. The stack at 1.0 um (SEN) and 1.6 um (q_inv): 0.959 of VDD, read time
+   1.477 ns, 481.3 fJ. With the SEN device at the S node instead the read
+   took 1.482 ns, so the q_inv device sits there. The two abutted devices
+   of unequal width failed DRC where they share a stripe (the wider one's
+   contact bar against the other's contacts).
+5. Both at 1.3 um: 0.970 of VDD, read time 1.477 ns, 481.3 fJ, and DRC and
+   LVS pass.
+
+The fifth is in the column. It reads about 35 ps slower at ss than the
+core of commit bb4e685 (1.442 ns), mostly from the q_inv gate and its stub
+across the gate channel (Q gained 0.27 fF where the stub crosses its
+track).
