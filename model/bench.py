@@ -25,17 +25,29 @@ class BenchError(RuntimeError):
 #--- decks -------------------------------------------------------------------
 
 # The strike benches' column slice, rebuilt here so that the deck takes
-# pcsa_core, bitcell and hbridge from $SIGNOFF_NETLIST alone.
+# pcsa_core, bitcell, hbridge and the decoder's read path from
+# $SIGNOFF_NETLIST alone. As in the strike benches, row 1 holds the other
+# value and is read first, and the struck read of row 0 starts at 7.0 ns.
 SLICE = """
-.subckt model_slice sen_in le_in rwl_in DOUT VDD VBENCH data=0
+.subckt model_slice a0_in sen_in le_in DOUT VDD VBENCH data=0
 xsen     sen   sen_in  VBENCH  0  sg13g2_buf_1
 xle      le    le_in   VBENCH  0  sg13g2_buf_1
-xrwl     rwl   rwl_in  VBENCH  0  sg13g2_buf_1
+xa0      a0    a0_in   VBENCH  0  sg13g2_buf_1
 xcore    sen le bl blb sl DOUT strobe VDD 0  pcsa_core
-xcstrobe strobe 0  cparasitic  c=9f
+xpre     0 a0 c0 c1 c2 c3  VDD 0  decoder_predecode
+xgroup   VDD strobe rg0 rgb0  VDD 0  decoder_read_group
+xdrv0    c0 VDD rg0 rgb0 0 0 0 0 0 rwl0 wwl0  VDD 0  decoder_row
+xdrv1    c1 VDD rg0 rgb0 0 0 0 0 0 rwl1 wwl1  VDD 0  decoder_row
+xcstrobe strobe 0  cparasitic  c=7f
+xcrg0    rg0   0  cparasitic  c=6f
+xcc0     c0    0  cparasitic  c=8f
+xcc1     c1    0  cparasitic  c=8f
+xcrwl0   rwl0  0  cparasitic  c=5f
+xcrwl1   rwl1  0  cparasitic  c=5f
 xbridge  0 0 0 wbl sl VDD 0  hbridge
-xrow0    bl blb wbl sl rwl 0 0  bitcell  data={data} tmr=1.5
-""" + "".join(f"xrow{row:<4} bl blb wbl sl 0   0 0  bitcell  data={{data}} tmr=1.5\n" for row in range(1, 16)) + """\
+xrow0    bl blb wbl sl rwl0 wwl0 0  bitcell  data={data} tmr=1.5
+xrow1    bl blb wbl sl rwl1 wwl1 0  bitcell  data={1-data} tmr=1.5
+""" + "".join(f"xrow{row:<4} bl blb wbl sl 0    0    0  bitcell  data={{data}} tmr=1.5\n" for row in range(2, 16)) + """\
 xcbl     bl    0  cparasitic  c=10f
 xcblb    blb   0  cparasitic  c=10f
 xcsl     sl    0  cparasitic  c=12f
@@ -46,10 +58,10 @@ xcout    DOUT  0  cparasitic  c=5f
 
 vdd     vdd     0  {vdd}
 vbench  vbench  0  {vdd}
-vsen    sen_in  0  pwl(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0)
-vle     le_in   0  pwl(0 0 0.95n 0 1.05n {vdd} 4.65n {vdd} 4.75n 0)
-vrwl    rwl_in  0  pwl(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0)
-x0  sen_in le_in rwl_in dout0 vdd vbench  model_slice  data={data}
+vsen    sen_in  0  pwl(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0 6.95n 0 7.05n {vdd} 10.95n {vdd} 11.05n 0)
+vle     le_in   0  pwl(0 0 0.95n 0 1.05n {vdd} 4.65n {vdd} 4.75n 0 6.95n 0 7.05n {vdd} 10.65n {vdd} 10.75n 0)
+va0     a0_in   0  pwl(0 {vdd} 5.95n {vdd} 6.05n 0)
+x0  a0_in sen_in le_in dout0 vdd vbench  model_slice  data={data}
 """
 
 
@@ -61,19 +73,19 @@ def deck(title, data, body):
 
 
 def strike_body(data, charge):
-    # Away from the stored value, 1.7 ns after SEN; recovered means inside the
-    # band from the last miss until the latch closes at 4.7 ns.
+    # Away from the stored value, 1.7 ns after the struck read's SEN; recovered
+    # means inside the band from the last miss until the latch closes at 10.7 ns.
     direction = "0 x0.xcore.q" if data == 0 else "x0.xcore.q 0"
     return f"""
-istrike {direction} exp(0 {{{charge}/100p}} 2.7n 50p 2.7n 150p)
+istrike {direction} exp(0 {{{charge}/100p}} 8.7n 50p 8.7n 150p)
 .control
 save v(vdd) v(x0.xcore.q) v(x0.xcore.qb) v(x0.bl) v(x0.xcore.s0) v(x0.xcore.s1)
-tran 2p 4.8n 0 5p
+tran 2p 10.8n 0 5p
 let supply = vecmax(v(vdd))
 let rail   = {data} * supply
-let window = (time ge 2.7n) and (time le 4.7n)
+let window = (time ge 8.7n) and (time le 10.7n)
 let miss   = abs(v(x0.xcore.q) - rail) gt (0.1 * supply)
-let last   = vecmax(miss * window * (time - 2.7n))
+let last   = vecmax(miss * window * (time - 8.7n))
 let tran_recovery_s = last
 let q_swing_v = vecmax(abs(v(x0.xcore.q) - rail) * window)
 print tran_recovery_s q_swing_v
@@ -83,8 +95,8 @@ wrdata strike_waves.txt v(x0.xcore.q) v(x0.xcore.qb) v(x0.bl) v(x0.xcore.s0) v(x
 
 
 def blocks_body(data):
-    # Three runs of one read. Q is switched onto a source at the far rail,
-    # then at the band edge, 2.7 ns in, for I_D, V_BL and I_band. The third
+    # Three runs of the two reads. Q is switched onto a source at the far rail,
+    # then at the band edge, 8.7 ns in, for I_D, V_BL and I_band. The third
     # run kicks Q and then BL with a small charge for C_Q and C_BL, and
     # times the first stage from SEN to a 90 % split of Q and QB.
     away = 1 - 2 * data
@@ -94,37 +106,37 @@ def blocks_body(data):
     return f"""
 .param force_level=0 force_on=1
 .model model_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
-vclose  close  0  pwl(0 0 2.7n 0 2.71n {{force_on}})
+vclose  close  0  pwl(0 0 8.7n 0 8.71n {{force_on}})
 vforce  force  0  {{force_level}}
 sforce  force  x0.xcore.q  close 0  model_switch
-ikickq  0  x0.xcore.q  pwl(0 0 2.9n 0 2.9005n {{2m*{away}*(1-force_on)}} 2.9015n {{2m*{away}*(1-force_on)}} 2.902n 0)
-ikickb  0  x0.bl       pwl(0 0 3.4n 0 3.4005n {{2m*{away}*(1-force_on)}} 3.4015n {{2m*{away}*(1-force_on)}} 3.402n 0)
+ikickq  0  x0.xcore.q  pwl(0 0 8.9n 0 8.9005n {{2m*{away}*(1-force_on)}} 8.9015n {{2m*{away}*(1-force_on)}} 8.902n 0)
+ikickb  0  x0.bl       pwl(0 0 9.4n 0 9.4005n {{2m*{away}*(1-force_on)}} 9.4015n {{2m*{away}*(1-force_on)}} 9.402n 0)
 .control
 save v(vdd) v(x0.xcore.q) v(x0.xcore.qb) v(x0.bl) v(x0.sen) i(vforce)
 alterparam force_level={full}
 reset
-tran 1p 3.0n 0 5p
+tran 1p 9.0n 0 5p
 let supply = vecmax(v(vdd))
-meas tran id_full_a avg i(vforce) from=2.8n to=2.95n
-meas tran vbl_full_v avg v(x0.bl) from=2.8n to=2.95n
+meas tran id_full_a avg i(vforce) from=8.8n to=8.95n
+meas tran vbl_full_v avg v(x0.bl) from=8.8n to=8.95n
 alterparam force_level={band}
 reset
-tran 1p 3.0n 0 5p
-meas tran id_band_a avg i(vforce) from=2.8n to=2.95n
-meas tran vbl_band_v avg v(x0.bl) from=2.8n to=2.95n
+tran 1p 9.0n 0 5p
+meas tran id_band_a avg i(vforce) from=8.8n to=8.95n
+meas tran vbl_band_v avg v(x0.bl) from=8.8n to=8.95n
 alterparam force_on=0
 reset
-tran 1p 3.6n 0 5p
+tran 1p 9.6n 0 5p
 let supply = vecmax(v(vdd))
-meas tran vq_before find v(x0.xcore.q) at=2.9n
-meas tran vq_after  find v(x0.xcore.q) at=2.902n
-meas tran vbl_before find v(x0.bl) at=3.4n
-meas tran vbl_after  find v(x0.bl) at=3.402n
+meas tran vq_before find v(x0.xcore.q) at=8.9n
+meas tran vq_after  find v(x0.xcore.q) at=8.902n
+meas tran vbl_before find v(x0.bl) at=9.4n
+meas tran vbl_after  find v(x0.bl) at=9.402n
 let half = 0.5 * supply
 let split = 0.9 * supply
 let gap = abs(v(x0.xcore.q) - v(x0.xcore.qb))
-meas tran split_start when v(x0.sen)=half rise=1
-meas tran split_end when gap=split rise=1
+meas tran split_start when v(x0.sen)=half rise=1 td=6.5n
+meas tran split_end when gap=split rise=1 td=6.5n
 .endc
 """
 
