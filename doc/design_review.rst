@@ -514,9 +514,8 @@ covering test or run.
      - Fix
      - Covered by
    * - L1
-     - After a read of the other value the low S node is not precharged by
-       SEN rise at ss, so strikes flip the bit.
+     - Low S node not precharged by the next SEN rise after a read of the
+       other value at ss; strikes flip the bit.
      - serious
-     - S precharge stacked with a q_inv-gated device (design note 30).
-     - strike and strike2 after a read of the other value; project rows at
-       the SEN pin, 1.8 ns precharge, ss at 85 C, s_precharge.
+     - S precharge through a q_inv-gated stack (design note 30).
+     - strike, strike2 and their project rows; s_precharge.

@@ -42,34 +42,42 @@ reviews in doc/design_review.rst.
 
 The table gives each row of the specification, and the project's own rows,
 with its worst figure over the corners that the row covers. The figures
-come from the fresh-clone CI run (`bash .ci/run`, both configurations) at
-commit 0759207, except those marked (a), which the hardened write path's
-last three changes moved and which come from `signoff sim` of the same
-benches on the working tree of commit a38a3d5 (the final design). Rows
-marked "extracted core" simulate the drawn core's extraction (capacitance
-only) inside the schematic column. signoff prints such rows as met "on the
-schematic", because it names the cells of each bench that have no layout
-(the pin buffers, bit cells, decoder and H-bridge, which the specification
-does not ask to draw, and the bench's kit buffers). Parts not built yet,
-the write-path bench's CPU time and the two missed stretch rows are listed
-in signoff/pending.
+come from `signoff sim` of each row's bench on the working tree of commit
+d4372f2, and from `signoff run signoff/pcsa_core.toml` there, except for
+these. The model rows come from `signoff sim` of the model bench on the
+working tree of commit 4854273, which changed only that bench. Rows marked
+(a) are the write path's, which the S precharge change left alone, from
+`signoff sim` on the working tree of commit a38a3d5. The logic rows come
+from the fresh-clone CI run at commit 0759207. Rows marked "extracted
+core" simulate the drawn core's extraction (capacitance only) inside the
+schematic column. signoff prints such rows as met "on the schematic",
+because it names the cells of each bench that have no layout (the pin
+buffers, bit cells, decoder and H-bridge, which the specification does not
+ask to draw, and the bench's kit buffers). Every strike row strikes after
+a read of the other value. Parts not built yet, the write-path bench's CPU
+time and the two missed stretch rows are listed in signoff/pending.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | rw_typical: write, then read, 16 bits | 0 errors | 0 | tt_1p20V_25C | extracted core |
 | rw_every_corner | 0 errors | 0 | all five corners | extracted core |
-| read_time: SEN rise to valid DOUT | 1.5 ns | 1.44 ns | ss_1p08V_m40C | extracted core |
-| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 (split 167 to 290 mV, offset -187 to +328 Ohm) | 40 samples at tt | extracted core |
+| read_time: SEN rise to valid DOUT | 1.5 ns | 1.477 ns | ss_1p08V_m40C | extracted core |
+| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 (split 126 to 278 mV, offset -375 to +456 Ohm) | 40 samples at tt | extracted core |
 | strike_single: 150 fC on Q, QB, S0 or S1 | 0 errors | 0 | all five corners | extracted core |
-| strike_single_recovery | 1.0 ns | 0.56 ns | ss_1p08V_m40C | extracted core |
+| strike_single_recovery | 1.0 ns | 0.575 ns | ss_1p08V_m40C | extracted core |
 | strike_double: 100 fC on Q and QB | 0 errors | 0 | all five corners | extracted core |
-| strike_double_recovery | 1.5 ns | 0.57 ns | ss_1p08V_m40C | extracted core |
-| read_energy: worst address transition, pins counted (a) | 500 fJ | 482 fJ | tt_1p20V_25C | extracted core |
-| standby_leakage (a) | 400 nA | 369 nA | ff_1p32V_85C | extracted core |
+| strike_double_recovery | 1.5 ns | 0.585 ns | ss_1p08V_m40C | extracted core |
+| read_energy: worst address transition, pins counted | 500 fJ | 481 fJ | tt_1p20V_25C | extracted core |
+| standby_leakage | 400 nA | 370 nA | ff_1p32V_85C | extracted core |
 | strike_500fc (stretch) | 0 errors | 2, missed | all five corners | extracted core |
-| read_energy_stretch (stretch) (a) | 250 fJ | 482 fJ, missed | tt_1p20V_25C | extracted core |
-| write_disturb: unselected strip in column_rw (project row) (a) | 100 uA | 15 uA | ff_1p32V_85C | extracted core |
-| sl_standby: SL level in standby (project row) | 10 mV | 0.050 mV | ff_1p32V_85C | extracted core |
+| read_energy_stretch (stretch) | 250 fJ | 481 fJ, missed | tt_1p20V_25C | extracted core |
+| strike_single_pin, strike_double_pin: strike 1.7 ns after SEN at the column pin (project rows) | 0 errors; 1.0 and 1.5 ns | 0; 0.569 and 0.569 ns | all five corners, recovery at ss_1p08V_m40C | extracted core |
+| strike_single_short_precharge, strike_double_short_precharge: 1.8 ns precharge (project rows) | 0 errors; 1.0 and 1.5 ns | 0; 0.575 and 0.585 ns | all five corners, recovery at ss_1p08V_m40C | extracted core |
+| strike_single_ss_85c, strike_double_ss_85c: both precharge times and placements (project rows) | 0 errors; 1.0 and 1.5 ns | 0; 0.585 and 0.585 ns | ss, 1.08 V, 85 C | extracted core |
+| s_precharge: low S node at the next SEN rise, 1.8 ns precharge (project row) | at least 0.9 of VDD | 0.984 | ss_1p08V_m40C | extracted core |
+| s_precharge_ss_85c (project row) | at least 0.9 of VDD | 0.970 | ss, 1.08 V, 85 C | extracted core |
+| write_disturb: unselected strip in column_rw (project row) | 100 uA | 15 uA | ff_1p32V_85C | extracted core |
+| sl_standby: SL level in standby (project row) | 10 mV | 0.045 mV | ff_1p32V_85C | extracted core |
 | write_strike_idle: 150 fC on 82 write-path nodes, idle strips (project row) (a) | 100 uA | 72.9 uA | ff_1p32V_85C | schematic |
 | write_strike_charge: charge above threshold into idle strips (project row) (a) | 0 fC | 0 | all five corners | schematic |
 | write_strike_ratio: written row under the strikes (project row) (a) | at least 2 | 2.26 | ss_1p08V_m40C | schematic |
@@ -78,14 +86,14 @@ in signoff/pending.
 | restore_wl_ratio: P2, P3 against N2, N3 (project row) | at least 2 | 2.105 | all five corners | netlist of the extracted core |
 | core_decisions: core alone (pcsa_core.toml) | 0 errors | 0 | all five corners | extracted layout |
 | s0_qb_spacing, s1_q_spacing (pcsa_core.toml) | at least 1.62 um | 3.192 um | drawn core | layout |
-| s0_q_spacing, s1_qb_spacing (pcsa_core.toml) | at least 0.6 um | 0.950 um | drawn core | layout |
+| s0_q_spacing, s1_qb_spacing (pcsa_core.toml) | at least 0.6 um | 1.600 um | drawn core | layout |
 | latchup_ties (LU.b), wide_metal_space (pcsa_core.toml) | 0 | 0 (farthest N+ 4.43 um from a tie) | drawn core | layout |
 | DRC and LVS of the drawn core | 0 errors, match | 0, match | pcsa_core | layout |
-| model_agreement: model against transistors, Q recovery after 150 fC | 20 % | 16.1 % | ss_1p08V_m40C | model, parameters from the extracted core |
-| model_agreement_75fc: the same after 75 fC (project row) | 20 % | 3.3 % | ss_1p08V_m40C | model, parameters from the extracted core |
-| model_recovery: the model's Q recovery (project row) | 1.0 ns | 0.553 ns | ss_1p08V_m40C | model, parameters from the extracted core |
+| model_agreement: model against transistors, Q recovery after 150 fC | 20 % | 15.2 % | fs_1p08V_m40C | model, parameters from the extracted core |
+| model_agreement_75fc: the same after 75 fC (project row) | 20 % | 3.9 % | ss_1p08V_m40C | model, parameters from the extracted core |
+| model_recovery: the model's Q recovery (project row) | 1.0 ns | 0.555 ns | ss_1p08V_m40C | model, parameters from the extracted core |
 | snode_critical_charge: high S node, bisected (project row) | at least 150 fC | 219 fC | ss_1p08V_m40C | extracted core |
-| pcsa_offset: no mismatch sample (project row) | 150 Ohm | 96 Ohm | ff_1p32V_85C | extracted core |
+| pcsa_offset: no mismatch sample (project row) | 150 Ohm | 92 Ohm | ff_1p32V_85C | extracted core |
 | pcsa_noise: first stage (project row) | 20 Ohm | 9.4 Ohm | sf_1p08V_85C | extracted core |
 | logic_bench: self-checking bench around the column model | 0 failures | 0 | Icarus | RTL |
 | logic_reset: reset test in Icarus | 0 unknown outputs | 0 | Icarus | RTL |
@@ -112,13 +120,15 @@ low fails rw_typical, P2 drawn at a sixth of its width fails
 model_recovery, a descending March element run upwards and a start branch
 that keeps done and fail fail logic_bench, the wordline pull-downs drawn
 at 0.3 um fail write_hold_idle, and the S precharge devices drawn on each
-other's side fail s0_qb_spacing. The drawn core is 25.24 x 33.29 um
-(840 um2).
+other's side fail s0_qb_spacing (found again, with the S precharge
+stacks, by `signoff run signoff/pcsa_core.toml` on the working tree of
+commit d4372f2, which ended SIGNOFF PASS). The drawn core is 25.24 x
+33.29 um (840 um2).
 
 `make selftest` (the March engine on the transistor column through
-d_cosim at tt) passed on the working tree of commit 0759207, and `make
-model` ran on that of commit 7ffbcc4; neither is part of CI (datasheet,
-sections 7 and 8).
+d_cosim at tt) passed on the working tree of commit 0759207, before the
+S precharge change, and was not run again; `make model` ran on that of
+commit 4854273. Neither is part of CI (datasheet, sections 7 and 8).
 
 ## Set-up
 
@@ -134,7 +144,7 @@ Two commands cover the main job and the tests:
 | `make tables` | gm/ID, current and FO4 tables of sg13_lv from ngspice sweeps, into build/tables/ |
 | `make sizes` | first-cut device sizes from the tables, each with its reason |
 | `make read CORNER=ss` | writes the alternating pattern over its inverse, then reads it (`signoff sim`) |
-| `make strike NODE=Qb Q=150f` | one strike on Q, Qb, S0 or S1 at tt (DATA=0 or 1; `signoff sim`) |
+| `make strike NODE=Qb Q=150f` | one strike on Q, Qb, S0 or S1 at tt after a read of the other value (DATA=0 or 1; `signoff sim`) |
 | `make gds` | draws the PCSA core into build/layout/pcsa_core.gds |
 | `make layout` | draws the core, prints its area, spacings and rule checks, and runs `signoff run signoff/pcsa_core.toml` |
 | `make model` | model figures per corner: recovery against the transistors at 150 and 75 fC, PCSA offset (40-sample trim search at each corner), noise and read error, the S node's critical charge against its bisection; draws doc/model_*.png (about 45 minutes on 3 cores, runs in build/model/) |

@@ -111,3 +111,35 @@ and its starved NAND pull-down takes long to turn it back on, so the
 written row gets 1.90 and 1.97 times the flip charge. No idle strip comes
 near the threshold. The design review had foreseen the case at 2.3, and
 the crossing stands in signoff/pending.
+
+## 6 Runs after the S precharge change
+
+The S precharge became a stack of a SEN device and a device gated by the
+Q side's inverter (design note 30), and every strike bench now strikes
+after a read of the other value. The read and strike crossings were run
+again with `signoff sim` on the working tree of commit d4372f2, extracted
+core. The table lists them. Crossing 3 is a set of project rows now
+(strike_single_ss_85c and strike_double_ss_85c, at both precharge times
+and both strike placements).
+
+| Crossing | Bench | Command | errors | t_valid_ns | recovery_ns | Result |
+|---|---|---|---|---|---|---|
+| 2 ff, 1.08 V, 85 C | read | `signoff sim signoff/cresa.toml read --corner ff_1p32V_85C --at vdd=1.08` | 0 | 0.929 | | met |
+| 2 ff, 1.08 V, 85 C | strike | `signoff sim signoff/cresa.toml strike --corner ff_1p32V_85C --at vdd=1.08` | 0 | | 0.474 | met |
+| 2 ff, 1.08 V, 85 C | strike2 | `signoff sim signoff/cresa.toml strike2 --corner ff_1p32V_85C --at vdd=1.08` | 0 | | 0.404 | met |
+| 3 ss, 1.08 V, 85 C | read | `signoff sim signoff/cresa.toml read --corner ss_1p08V_m40C --at temp=85` | 0 | 1.433 | | met |
+| 3 ss, 1.08 V, 85 C | strike | `signoff sim signoff/cresa.toml strike --corner ss_1p08V_m40C --at temp=85 --at t_pre=2n,1.8n --at at_pin=0,1` | 0 | | 0.585 | met |
+| 3 ss, 1.08 V, 85 C | strike2 | the same for strike2 | 0 | | 0.585 | met |
+| 4 ff, 1.32 V, -40 C | read | `signoff sim signoff/cresa.toml read --corner ff_1p32V_85C --at temp=-40` | 0 | 0.662 | | met |
+| 4 ff, 1.32 V, -40 C | strike | `signoff sim signoff/cresa.toml strike --corner ff_1p32V_85C --at temp=-40` | 0 | | 0.332 | met |
+| 4 ff, 1.32 V, -40 C | strike2 | `signoff sim signoff/cresa.toml strike2 --corner ff_1p32V_85C --at temp=-40` | 0 | | 0.242 | met |
+| 5 ss, TMR -10 %, barrier +2 % | read | `signoff sim signoff/cresa.toml read --corner ss_1p08V_m40C --at dtmr=-0.1 --at dtox=0.02` | 0 | 1.522 | | missed: read time above 1.5 ns |
+
+Crossing 5 read in 1.487 ns before the change (section 4). The q_inv
+and qb_inv gates of the new stacks slow both reads by about 20 ps
+(`signoff sim` of the read bench at ss_1p08V_m40C on the schematic core,
+with and without those gates, on uncommitted working trees, design note
+30), so the read of 0 at crossing 5 now misses
+the limit by 22 ps. The sign-off corners hold (1.477 ns at ss), and the
+miss stands in signoff/pending. Not run again: column_rw, mismatch and
+strike_one at the crossings.

@@ -19,7 +19,12 @@ bit cells, decoder and H-bridge from their schematics with estimated wire
 loads (the kit's cparasitic) and the MTJ bench model. The last three
 changes of the write path (design note 26) came after that run, and the
 figures that they move come from `signoff sim` of the same benches on the
-working tree of commit a38a3d5, as the tables say.
+working tree of commit a38a3d5, as the tables say. The S precharge was
+changed after both (design note 30), and every strike bench now strikes
+after a read of the other value. The figures that this moves, the read,
+strike, energy, leakage and model figures among them, come from `signoff
+sim` on the working tree of commit d4372f2, and the model bench's from
+that of commit 4854273, which changed only that bench, as the tables say.
 
 ## 2 Pins
 
@@ -84,14 +89,17 @@ In evaluation the first stage (N2, N3 and the cell) splits Q and QB. The
 S stage then regenerates. P2 and P3, gated by S1 and S0, restore a high
 node, and two series NMOS gated by the other first-stage node and by a NOR
 of the S node with SEN restore a low node without waiting on the cell. The
-S nodes are precharged with Q and QB, pulled fully low through an NMOS
-beside P7 and P8, and held high by P5 and P6, which out-source a 150 fC
-strike. The high S node (S1 with data 0) holds 200 fC and flips by 250 fC
-at ss, sf and fs, holds 250 fC and flips by 300 fC at tt, and holds 350 fC
-at ff (`signoff sim` of strike_one with charges of 200 to 350 fC on the
-extracted core, working tree of commit b1ac190). The snode bench's
-bisection on S0 with data 1 gives 219 to 375 fC at the five corners
-(section 7).
+S nodes are pulled fully low through an NMOS beside P7 and P8, and held
+high by P5 and P6, which out-source a 150 fC strike. Each S node is
+precharged through two PMOS in series, one gated by sen_buf and one by the
+inverter of its own Q side (q_inv for S0, qb_inv for S1). The second one
+turns on only once Q is back up, when the S node's pull-down through P7 and
+N6 is off, so the precharge never fights it. In precharge P1 charges BL
+through N2 as well, so Q is back up 1.0 to 1.2 ns after SEN falls at the
+slow corners, and the stack brings the S node that the last read pulled low within 10 %
+of VDD in the rest of a 1.8 ns precharge (section 3.1). The snode bench's
+bisection on the high S node (S0 with data 1), after a read of the other
+value, gives 219 to 375 fC at the five corners (section 7).
 
 No stability or start-up figure applies to CRESA, because it holds no
 feedback amplifier and no self-biased block. The PCSA is a clocked
@@ -114,7 +122,9 @@ b1ac190). The write parameters come from the
 sweeps of doc/timing.md, section 2, on the design of commit 0e6bb2a, and
 were not swept again. Every quoted minimum was then run at once at ss and
 at ff_1p32V_85C on the design of commit 7ffbcc4, with no error
-(doc/timing.md, section 5). Times are taken between
+(doc/timing.md, section 5), and again at ss, at ss, 1.08 V, 85 C and at
+ff on the design of commit d4372f2, with its new S precharge
+(doc/timing.md, section 6). Times are taken between
 the starts of the 100 ps edges at the bench buffers' inputs. The bench
 counts a read outside 10 % of its rail, a read time above 1.5 ns, a write
 that delivers less than twice the 200 fC flip charge, a strip current
@@ -135,30 +145,55 @@ D setup and hold are set at ff, where the faster H-bridge drives the
 strips the wrong way sooner when D changes while WE is high, so D must be
 valid when WE rises and held until WE has fallen. With every quoted
 minimum at once (a read cycle of 3.7 ns and a write of 3.2 ns) the bench
-gave no error at ss and ff, with a read time of 1.44 ns and a write ratio
-of 2.73 at ss. The address
-setup and the precharge are longer than before the energy changes (0.2 and
-1.5 ns), for the reasons of design note 23.
+gave no error at ss, at ss and 85 C and at ff, with a read time of
+1.48 ns at ss and 1.46 ns at ss and 85 C. For
+the bench's data-0 write the write ratio is 2.73 at ss and 2.06 at ss and
+85 C; a data-1 write draws less strip current (section 4) and has less
+margin, and was not run at these minima. The address setup and the
+precharge are longer than before the energy changes (0.2 and 1.5 ns), for
+the reasons of design note 23.
+
+The quoted t_pre also holds the strike rows. After a read of the other
+value and a 1.8 ns precharge, the S node that the last read pulled low is
+back at 0.984 of VDD at the struck read's SEN rise at ss_1p08V_m40C and at
+0.970 at ss, 1.08 V, 85 C (the project rows s_precharge and
+s_precharge_ss_85c, at least 0.9), and every 150 fC and 100 fC strike row
+holds there (section 4).
 
 ## 4 Characteristics
 
 The table gives the figures at each corner. Read time is from SEN rise at
-the column pin to DOUT within 10 % of VDD of its expected rail. Recovery
-is from the strike's start until Q, QB, S0 and S1 are all within 10 % of
-VDD of their stored rails and stay there until LE falls. The smallest selected
-strip current is taken from 1.5 ns after WE rises to the end of the pulse
-in the column_rw bench's sixteen writes.
+the column pin to DOUT within 10 % of VDD of its expected rail. Every
+strike follows a read of the other value at the bench cycle, so the struck
+read starts from the state that a read leaves. The strike lands 1.7 ns
+after SEN rise, taken as the strike benches take it, at the midpoint of
+the SEN source edge at the bench buffer's input (about 0.05 to 0.1 ns
+before SEN's 50 % point at the column pin), and LE falls 2 ns after it.
+Recovery is from the strike's start until Q, QB, S0 and S1 are all within
+10 % of VDD of their stored rails and stay there until LE falls. The
+smallest selected strip current is taken from 1.5 ns after WE rises to the
+end of the pulse in the column_rw bench's sixteen writes.
 
 | Corner | Read time (ns) | Strike recovery, 150 fC (ns) | Double strike recovery, 100 fC (ns) | Smallest selected strip current (uA) | Largest unselected strip current (uA) | P2/N2 drive current |
 |---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.91 | 0.42 | 0.34 | 487 | 11 | 0.54 |
-| ss_1p08V_m40C | 1.44 | 0.56 | 0.57 | 323 | 11 | 0.46 |
-| ff_1p32V_85C | 0.66 | 0.37 | 0.29 | 649 | 15 | 0.73 |
-| sf_1p08V_85C | 1.12 | 0.53 | 0.47 | 361 | 8 | 0.73 |
-| fs_1p08V_m40C | 1.16 | 0.46 | 0.42 | 388 | 8 | 0.39 |
+| tt_1p20V_25C | 0.938 | 0.418 | 0.338 | 487 | 11 | 0.54 |
+| ss_1p08V_m40C | 1.477 | 0.575 | 0.585 | 323 | 11 | 0.46 |
+| ff_1p32V_85C | 0.681 | 0.374 | 0.294 | 649 | 15 | 0.73 |
+| sf_1p08V_85C | 1.150 | 0.532 | 0.472 | 361 | 8 | 0.73 |
+| fs_1p08V_m40C | 1.193 | 0.472 | 0.422 | 388 | 8 | 0.39 |
 
-The strip currents are `signoff sim` of column_rw on the working tree of
-commit a38a3d5, the rest the CI run at commit 0759207.
+Every figure is `signoff sim` of column_rw, read, strike, strike2 and
+drive on the working tree of commit d4372f2.
+
+The strike rows hold beyond the bench cycle as well. With the strike
+1.7 ns after SEN's 50 % point at the column pin, with the quoted minimum
+precharge of 1.8 ns, and at slow process, 1.08 V and 85 C (both precharge
+times and both placements), no 150 fC or 100 fC strike changed the
+captured bit, and the worst recovery was 0.585 ns for a single strike and
+0.585 ns for a double strike (the project rows strike_single_pin,
+strike_single_short_precharge, strike_single_ss_85c and their strike2
+twins, `signoff sim` of strike and strike2 on the working tree of commit
+d4372f2).
 
 The column writes, then reads, the address-parity pattern 0110 1001 1001
 0110 over its inverse with no error at every corner. Every 150 fC strike on
@@ -168,11 +203,12 @@ project row restore_wl_ratio). Their drive current at full gate drive with
 half the supply across them is 0.39 to 0.73 of N2's (the drive bench), since
 a PMOS carries less current per W/L. Forty mismatch samples at tt decide
 correctly between 3.47 and 4.51 kOhm in both orders, with a first-stage
-split of 167 to 290 mV. Their offsets, bisected on the BLB load, lie
-between -187 and +328 Ohm (mean 80, sigma 119 Ohm), which leaves at least
-712 Ohm of the 1040 Ohm between the two loads. The column_rw bench takes
-its split 0.8 ns after SEN rise, where at ss the first stage has only
-begun (8 mV), because RWL rises about 0.4 ns after SEN there.
+split of 126 to 278 mV. Their offsets, bisected on the BLB load, lie
+between -375 and +456 Ohm (mean 54, sigma 139 Ohm), which leaves at least
+585 Ohm of the 1040 Ohm between the two loads (`signoff sim` of mismatch
+with its 40 samples on the working tree of commit d4372f2). The column_rw
+bench takes its split 0.8 ns after SEN rise, where at ss the first stage has only
+begun (7 mV), because RWL rises about 0.4 ns after SEN there.
 
 The table below gives the energy and leakage figures. The read energy is
 taken on the worst address transition (row 15 after row 0 and row 0 after
@@ -182,30 +218,32 @@ drivers put into the column's pins.
 
 | Figure | Value | Corner |
 |---|---|---|
-| Read energy, worse of the two reads, pins included | 482 fJ | tt_1p20V_25C |
-| Read energy with the core's schematic | 440 fJ | tt_1p20V_25C |
-| Standby leakage, whole column idle | 369 nA | ff_1p32V_85C |
+| Read energy, worse of the two reads, pins included | 481 fJ | tt_1p20V_25C |
+| Read energy with the core's schematic | 442 fJ | tt_1p20V_25C |
+| Standby leakage, whole column idle | 370 nA | ff_1p32V_85C |
 | SL level in standby | 0.045 mV | ff_1p32V_85C |
 
 Each figure is `signoff sim` of the energy or leakage bench on the working
-tree of commit a38a3d5, the schematic one with --schematic. The hardened
+tree of commit d4372f2, the schematic one with --schematic. The hardened
 write path added 8 fJ (the write literal gates on the address pins) and
 74 nA (mostly the on gates of the wordline drivers' series pull-downs).
-The 250 fJ read energy stretch goal is missed (482 fJ). The 500 fC stretch goal is missed as well: with P5 and P6
-at 6 um a 500 fC strike on the high S node flips the pair (2 errors at
-every corner), since the energy row is binding and the stretch row gates
-nothing (design note 19).
+The 250 fJ read energy stretch goal is missed (481 fJ). The 500 fC stretch
+goal is missed as well: with P5 and P6 at 6 um a 500 fC strike on the high
+S node flips the pair (2 errors at every corner, strike500 after a read of
+the other value on the same tree), since the energy row is binding and the
+stretch row gates nothing (design note 19).
 
 Figure 1 shows DOUT through a read of 0 after a 1 and a read of 1 after a
 0 at every corner (`signoff sim` of benches/read.sp on the working tree of
-commit b1ac190, extracted core, made by design/plots.py). The dotted line
+commit 4854273, extracted core, made by design/plots.py). The dotted line
 marks SEN rise at the bench buffer.
 
 ![Reads at every corner](read_corners.png)
 
-Figure 2 shows Q, QB, S0, S1 and DOUT through a read of 0 with a 150 fC
-strike on QB and on S1 at 2.7 ns (`signoff sim` of benches/strike_one.sp at
-tt on the extracted core, the same working tree, made by design/plots.py).
+Figure 2 shows Q, QB, S0, S1 and DOUT through a read of 1 and a read of 0
+with a 150 fC strike on QB and on S1 at 8.7 ns, 1.7 ns after the second
+SEN rise (`signoff sim` of benches/strike_one.sp at tt on the extracted
+core, working tree of commit d4372f2, made by design/plots.py).
 
 ![Strike waveforms at tt](strike_tt.png)
 
@@ -221,18 +259,18 @@ tail switch, the output latch and DOUT's load. The bit cells have no supply
 pin. Their read current is charge that the core has already drawn to
 precharge BL and BLB. The table gives the read of row 0 after row 15
 (data 1), the larger of the two at every corner, in fJ (`signoff sim` of
-energy_blocks at each corner, working tree of commit a38a3d5, extracted
+energy_blocks at each corner, working tree of commit d4372f2, extracted
 core).
 
 | Corner | Core | Decoder | Address pins | SEN pin | LE pin | Pin buffers, write driver, WE and D | Total |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 341.3 | 129.6 | 1.3 | 5.1 | 3.6 | 0.7 | 481.6 |
-| ss_1p08V_m40C | 275.4 | 103.2 | 1.7 | 4.3 | 3.1 | 0.8 | 388.5 |
-| ff_1p32V_85C | 431.9 | 164.2 | 0.9 | 5.9 | 4.2 | 0.7 | 607.8 |
-| sf_1p08V_85C | 280.7 | 105.8 | 1.1 | 4.1 | 3.0 | 0.4 | 395.2 |
-| fs_1p08V_m40C | 276.4 | 103.0 | 1.5 | 4.4 | 3.1 | 0.8 | 389.2 |
+| tt_1p20V_25C | 341.0 | 129.6 | 1.3 | 5.1 | 3.6 | 0.7 | 481.3 |
+| ss_1p08V_m40C | 271.4 | 103.2 | 1.7 | 4.3 | 3.1 | 0.8 | 384.5 |
+| ff_1p32V_85C | 434.4 | 164.2 | 0.9 | 6.0 | 4.2 | 0.7 | 610.4 |
+| sf_1p08V_85C | 279.9 | 105.8 | 1.1 | 4.1 | 3.0 | 0.4 | 394.4 |
+| fs_1p08V_m40C | 274.1 | 103.0 | 1.5 | 4.4 | 3.1 | 0.8 | 387.0 |
 
-The read of row 15 after row 0 (data 0) takes 480.5 fJ at tt: the four
+The read of row 15 after row 0 (data 0) takes 479.2 fJ at tt: the four
 address pins then rise and draw 26.2 fJ from the bench, against 7.7 fJ
 before the second write decode put a literal gate on each, while the
 decoder draws 105.9 fJ. The total at tt equals the energy bench's figure
@@ -241,21 +279,21 @@ on the same tree.
 ## 6 Strike recovery per node
 
 The table gives the recovery time in ns of every single 150 fC strike, by
-struck node and stored data value, at every corner (design/strike_table.py,
-which runs benches/strike_one.sp through `signoff sim`, working tree of
-commit b1ac190, extracted core; the core and its slice have not changed
-since, and the table was not run again). Recovery counts until all four of Q, QB,
-S0 and S1 are back within 10 % of VDD. With P5 and P6 at 6 um a strike on
-a high S node (S0 with data 1, S1 with data 0) now takes it out of the
-band for 0.14 to 0.29 ns. No strike changed the captured bit.
+struck node and stored data value, at every corner, each after a read of
+the other value (design/strike_table.py, which runs benches/strike_one.sp
+through `signoff sim`, working tree of commit d4372f2, extracted core).
+Recovery counts until all four of Q, QB, S0 and S1 are back within 10 % of
+VDD. With P5 and P6 at 6 um a strike on a high S node (S0 with data 1, S1
+with data 0) takes it out of the band for 0.14 to 0.29 ns. No strike
+changed the captured bit.
 
 | Corner | Q, 0 | Q, 1 | QB, 0 | QB, 1 | S0, 0 | S0, 1 | S1, 0 | S1, 1 |
 |---|---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.39 | 0.30 | 0.31 | 0.38 | 0.41 | 0.22 | 0.23 | 0.41 |
-| ss_1p08V_m40C | 0.56 | 0.38 | 0.38 | 0.56 | 0.52 | 0.29 | 0.29 | 0.52 |
-| ff_1p32V_85C | 0.35 | 0.23 | 0.24 | 0.34 | 0.37 | 0.14 | 0.15 | 0.36 |
-| sf_1p08V_85C | 0.52 | 0.34 | 0.33 | 0.53 | 0.52 | 0.26 | 0.25 | 0.53 |
-| fs_1p08V_m40C | 0.44 | 0.35 | 0.35 | 0.45 | 0.46 | 0.28 | 0.27 | 0.47 |
+| tt_1p20V_25C | 0.38 | 0.30 | 0.30 | 0.38 | 0.41 | 0.22 | 0.22 | 0.41 |
+| ss_1p08V_m40C | 0.57 | 0.39 | 0.39 | 0.56 | 0.54 | 0.29 | 0.29 | 0.54 |
+| ff_1p32V_85C | 0.35 | 0.23 | 0.23 | 0.34 | 0.37 | 0.14 | 0.15 | 0.37 |
+| sf_1p08V_85C | 0.53 | 0.33 | 0.33 | 0.52 | 0.52 | 0.25 | 0.25 | 0.53 |
+| fs_1p08V_m40C | 0.44 | 0.36 | 0.36 | 0.44 | 0.46 | 0.27 | 0.27 | 0.47 |
 
 ### 6.1 Write path
 
@@ -386,46 +424,50 @@ restoring device, and only the tail-limited estimate applies (design notes
 
 The bench runs the transistors' own strike on Q at 150 fC and at 75 fC for
 both data values, and prints the worse model recovery and the larger
-difference at each charge. The table gives the figures of the fresh-clone
-CI run at commit 0759207 (model, with its parameters from the extracted
-core, against the extracted core), in ns.
+difference at each charge. As in the strike benches, its block runs and
+its strike sit in a read that follows a read of the other value. The table
+gives the figures of `make model` on the working tree of commit 4854273
+(model, with its parameters from the extracted core, against the extracted
+core), in ns.
 
 | Corner | Model, data 0 | Transistors, data 0 | Model, data 1 | Transistors, data 1 | Error at 150 fC (%) | Model, 75 fC | Transistors, 75 fC | Error at 75 fC (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.399 | 0.388 | 0.300 | 0.303 | 3.1 | 0.248 | 0.248 | 1.3 |
-| ss_1p08V_m40C | 0.553 | 0.568 | 0.444 | 0.383 | 16.1 | 0.322 | 0.333 | 3.3 |
-| ff_1p32V_85C | 0.344 | 0.348 | 0.235 | 0.238 | 1.1 | 0.218 | 0.213 | 2.5 |
-| sf_1p08V_85C | 0.519 | 0.533 | 0.328 | 0.338 | 2.7 | 0.334 | 0.343 | 2.5 |
-| fs_1p08V_m40C | 0.467 | 0.448 | 0.417 | 0.363 | 15.0 | 0.288 | 0.293 | 1.7 |
+| tt_1p20V_25C | 0.399 | 0.388 | 0.300 | 0.302 | 2.9 | 0.248 | 0.247 | 1.3 |
+| ss_1p08V_m40C | 0.555 | 0.578 | 0.446 | 0.388 | 15.0 | 0.325 | 0.338 | 3.9 |
+| ff_1p32V_85C | 0.345 | 0.347 | 0.235 | 0.237 | 1.0 | 0.218 | 0.212 | 2.5 |
+| sf_1p08V_85C | 0.517 | 0.532 | 0.328 | 0.338 | 2.9 | 0.334 | 0.343 | 2.5 |
+| fs_1p08V_m40C | 0.466 | 0.448 | 0.417 | 0.362 | 15.2 | 0.288 | 0.292 | 1.6 |
 
 At ff a 75 fC strike keeps a high Q inside the band, and the model gives 0
 as well. The limits are 20 % at both charges (model_agreement and the
 project row model_agreement_75fc) and 1.0 ns for the model's own recovery
 (model_recovery). A planted fault that draws P2 at a sixth of its width in
-the schematic and the layout fails model_recovery in the same run.
+the schematic and the layout failed model_recovery in the fresh-clone CI
+run at commit 0759207.
 
 Figure 3 shows the model against the transistors at 150 fC for both data
-values (make model on the working tree of commit 7ffbcc4).
+values (make model on the working tree of commit 4854273).
 
 ![Model against transistors](model_recovery.png)
 
 The critical charge of the high S node (S0 with data 1), the node that a
 strike flips, is Qc = C_N VDD + I_D T_F + Q_R. The snode bench
-(benches/snode.sp) runs the core on its column loads and takes C_N from a
+(benches/snode.sp) runs the core on its column loads, in a read that
+follows a read of the other value, and takes C_N from a
 3 fC kick, I_D with both S nodes held at 0 V, and T_F as the S pair's flip
 time: from the struck node's fall through VDD/2 to its partner's rise
 through VDD/2, under a strike a quarter above Qc. It bisects Qc itself to
 8 fC on DOUT. Q_R is the least-squares constant over the five corners,
-179 fC. Q and QB do not flip below 3 pC, so no Qc is fitted on them. The
-table gives the figures of the same CI run in fC.
+176 fC. Q and QB do not flip below 3 pC, so no Qc is fitted on them. The
+table gives the figures of the same make model run in fC.
 
 | Corner | C_N (fF) | I_D (uA) | T_F (ps) | Qc, model | Qc, extracted core | Difference |
 |---|---|---|---|---|---|---|
-| tt_1p20V_25C | 29.2 | 1259 | 47.2 | 273 | 281 | -3 % |
-| ss_1p08V_m40C | 28.4 | 762 | 63.5 | 258 | 219 | +18 % |
-| ff_1p32V_85C | 30.4 | 1985 | 31.3 | 281 | 375 | -25 % |
-| sf_1p08V_85C | 29.0 | 1051 | 49.9 | 262 | 234 | +12 % |
-| fs_1p08V_m40C | 28.7 | 858 | 60.4 | 262 | 227 | +15 % |
+| tt_1p20V_25C | 30.4 | 1259 | 48.4 | 274 | 281 | -3 % |
+| ss_1p08V_m40C | 29.4 | 762 | 64.6 | 257 | 219 | +18 % |
+| ff_1p32V_85C | 31.7 | 1985 | 32.0 | 281 | 375 | -25 % |
+| sf_1p08V_85C | 30.1 | 1051 | 51.2 | 262 | 234 | +12 % |
+| fs_1p08V_m40C | 29.8 | 859 | 61.6 | 261 | 227 | +15 % |
 
 The fitted Q_R is larger than C_N VDD and I_D T_F together, because the
 S pair's restore outlasts its flip time, so the form carries the trend
@@ -437,7 +479,8 @@ The PCSA offset comes from a trim search on the extracted core with its
 column loads: the BLB junction of a 3.47/4.51 kOhm pair is bisected in 12
 steps to the load at which the decision flips (benches/offset.sp). CI runs
 it at every corner with no mismatch sample (the project row pcsa_offset,
-at most 150 Ohm: 86 to 96 Ohm, the layout's own offset), and make model
+at most 150 Ohm: 78 to 92 Ohm, the layout's own offset, `signoff sim` on
+the working tree of commit d4372f2), and make model
 runs it with 40 fixed-seed samples at each corner. The noise is an
 estimate from a .noise analysis of the first stage with Q and QB held at
 0.8 VDD, integrated from 10 kHz to 1.67 GHz (benches/noise.sp, the
@@ -447,16 +490,15 @@ extraction holds no resistor, so the junctions' shot noise (2qI) is added
 by calculation. The read error of each corner uses that corner's own
 offset mean and sigma and its own noise. The table gives the figures in
 Ohm of load difference and the error probability of one read (make model
-on the design of commit 7ffbcc4, whose core is that of commit 0759207,
-extracted core).
+on the working tree of commit 4854273, extracted core).
 
 | Corner | Offset mean | Offset sigma | Noise | Shot noise | Sigma in all | P error, 3.47/4.51 kOhm | P error, R_P/R_AP with spread |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 84 | 158 | 5.4 | 13 | 158 | 3.8e-10 | 4.8e-5 |
-| ss_1p08V_m40C | 82 | 245 | 8.3 | 17 | 246 | 2.6e-5 | 5.6e-5 |
-| ff_1p32V_85C | 69 | 126 | 4.2 | 12 | 126 | 3.5e-15 | 4.6e-5 |
-| sf_1p08V_85C | 84 | 215 | 9.4 | 15 | 216 | 2.4e-6 | 5.3e-5 |
-| fs_1p08V_m40C | 87 | 195 | 6.0 | 15 | 196 | 2.7e-7 | 5.1e-5 |
+| tt_1p20V_25C | 90 | 128 | 5.4 | 13 | 129 | 4.7e-14 | 4.7e-5 |
+| ss_1p08V_m40C | 89 | 204 | 8.3 | 17 | 205 | 8.3e-7 | 5.2e-5 |
+| ff_1p32V_85C | 76 | 95 | 4.2 | 12 | 96 | 1.5e-24 | 4.5e-5 |
+| sf_1p08V_85C | 98 | 174 | 9.4 | 15 | 175 | 1.7e-8 | 5.0e-5 |
+| fs_1p08V_m40C | 91 | 163 | 6.0 | 15 | 164 | 1.7e-9 | 4.9e-5 |
 
 The offset sigma stays below a quarter of the 1.04 kOhm gap at every
 corner. Between R_P and R_AP the junctions' own spread (10 % sigma on TMR,
@@ -464,7 +506,7 @@ corner. Between R_P and R_AP the junctions' own spread (10 % sigma on TMR,
 the drawn wiring's, which the redrawn core is to bound (design review
 finding W14). Figure 4 shows the error probability against the offset
 sigma, with each corner's own mean and sigma as dots (make model on the
-working tree of commit 7ffbcc4).
+working tree of commit 4854273).
 
 ![Read error against offset](model_error.png)
 
@@ -552,7 +594,7 @@ holds the netlists to it. The main sizes are listed below.
 | pcsa_core | N2, N3 | 3.8/0.26 | about 1 um2 each for matching, W/L half of P2's or less |
 | pcsa_core | P2, P3 | 4/0.13 | out-source the 100 fC double-strike peak at ss |
 | pcsa_core | P5, P6 | 6/0.13, 3 fingers | out-source the 150 fC strike peak at ss |
-| pcsa_core | P1, P4; S precharge | 1.5/0.13; 0.25/0.18 | Q and QB up before the S nodes, which the S pull-downs hold until then |
+| pcsa_core | P1, P4; S precharge | 1.5/0.13; 1.3/0.13, two in series | Q and QB up with BL and BLB; the S stack turns on once its pull-down is off and has the rest of a 1.8 ns precharge at ss and 85 C |
 | pcsa_core | latch stacks, keepers | 2.5/0.13, 1/0.13 | the keeper completes each flip through the latch's wiring |
 | pcsa_core | low-node restore | 2/0.13, two in series | as strong as the cell's access device |
 | decoder | read group line pull-up | 3/0.13, 2 fingers | the supply of four RWL pull-ups; SEN pin to RWL about 0.4 ns at ss |
@@ -577,22 +619,26 @@ the two kit rules measured by the project's own scripts.
 |---|---|---|
 | S0 to QB drain spacing | 3.192 um | at least 1.62 um |
 | S1 to Q drain spacing | 3.192 um | at least 1.62 um |
-| S0 to Q drain spacing | 0.950 um | at least 0.6 um |
-| S1 to QB drain spacing | 0.950 um | at least 0.6 um |
-| Wiring on Q, QB | 10.81, 10.18 fF | |
-| Wiring on S0, S1 | 10.88, 11.82 fF | |
+| S0 to Q drain spacing | 1.600 um | at least 0.6 um |
+| S1 to QB drain spacing | 1.600 um | at least 0.6 um |
+| Wiring on Q, QB | 11.08, 10.46 fF | |
+| Wiring on S0, S1 | 10.89, 12.02 fF | |
 | Farthest N+ point from a substrate tie (LU.b) | 4.43 um | 20 um |
 | Wide-metal spacing violations | 0 | 0 |
 
 The core alone decides between R_P and R_AP junctions and at 30 % TMR, in
-both orders, at every corner (core_decide): 1.26 ns from SEN to DOUT at
-ss_1p08V_m40C with a split of 68 mV, 0.73 ns at tt. The layout script
+both orders, at every corner (core_decide): 1.31 ns from SEN to DOUT at
+ss_1p08V_m40C with a split of 70 mV, 0.74 ns at tt. The layout script
 follows the netlist, so the energy changes of design notes 19 to 23 were
 drawn by the same script, which left the placement and the routing
-channels as they were.
+channels as they were. The S precharge stacks of design note 30 are two
+abutted devices of equal width on each side, sharing their middle stripe,
+with the q_inv (qb_inv) gate contact on the far side. The figures of this
+section are `signoff run signoff/pcsa_core.toml` on the working tree of
+commit d4372f2.
 
 Figure 5 shows the layout (Metal1 blue, Metal2 violet, Metal3 orange;
-layout/pcsa_core.py --png at commit b1ac190).
+layout/pcsa_core.py --png at commit 4854273).
 
 ![PCSA core layout](pcsa_core_layout.png)
 
@@ -600,16 +646,18 @@ layout/pcsa_core.py --png at commit b1ac190).
 
 The whole column meets every transistor row of the specification with the
 core drawn and extracted, with the read energy taken on the worst address
-transition and the pins counted (482 fJ against 500 fJ at tt). The
-write path holds every 150 fC strike on its 82 nodes at every corner,
+transition and the pins counted (481 fJ against 500 fJ at tt). Every
+strike row holds after a read of the other value, also with the strike
+1.7 ns after SEN at the column pin, after the quoted minimum precharge and
+at ss, 1.08 V, 85 C. The write path holds every 150 fC strike on its 82 nodes at every corner,
 with no charge above threshold into an idle strip and a write ratio of at
 least 2.26. The model agrees with the transistors at 150 and 75 fC at every
 corner, and the self-test meets its logic rows at the column's 6 ns cycle.
 The CI run at commit 0759207 caught six of the seven planted faults; the
 seventh's layout build failed on a temporary-file race of the kit's PCell
 library, which the layout script now avoids (README). Both stretch rows are missed:
-482 fJ against 250 fJ, and the 500 fC strike, which P5 and P6 no longer
-out-source. The read time at ss (1.44 ns) leaves 60 ps to the limit.
+481 fJ against 250 fJ, and the 500 fC strike, which P5 and P6 no longer
+out-source. The read time at ss (1.477 ns) leaves 23 ps to the limit.
 signoff/pending lists the parts not built yet (the hardened output latch,
 the multi-column word and the redrawn core), the write-path bench's CPU
 time, which misses the plan's allowance, and the two missed stretch rows

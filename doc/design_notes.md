@@ -651,3 +651,16 @@ The fifth is in the column. It reads about 35 ps slower at ss than the
 core of commit bb4e685 (1.442 ns), mostly from the q_inv gate and its stub
 across the gate channel (Q gained 0.27 fF where the stub crosses its
 track).
+
+On the schematic core at ss_1p08V_m40C (`signoff sim` of the read bench,
+uncommitted working trees) the reads of 0 and 1 took 1.279 and 1.194 ns
+with the old devices, 1.304 and 1.224 ns with the fifth stack, and 1.284
+and 1.204 ns with the same stack but its q_inv and qb_inv devices gated by
+VSS, so their gates on q_inv and qb_inv cost about 20 ps. At the junction
+spread of range crossing 5 (TMR 10 % low, barrier 2 % thick) the extracted
+column therefore reads in 1.522 ns against 1.5 ns, where it took 1.487 ns
+before (doc/crossings.md, section 6). The sign-off corners hold, and the
+crossing stands in signoff/pending. A buffer between q_inv and the stack's
+gate, or a latch whose keepers do not fight its stacks (design note 29),
+would win the time back; neither was drawn.
+

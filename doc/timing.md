@@ -140,3 +140,24 @@ With the 2.5 ns pulse the strip current 1 ns after WE rises is still
 below 2 uA at ss (strip_ua), because the second decode's literals and the
 C-element take about 1 ns from the WE pin to WWL there; the write still
 delivers 2.7 times the flip charge at -40 C and 2.3 times at 85 C.
+
+## 6 Quoted minima after the S precharge change
+
+The S precharge became a stack of a SEN device and a device gated by the
+Q side's inverter (design note 30), which changes when the S nodes are back
+up in a short precharge. Every quoted minimum was run again at once with
+`signoff sim` of the timing bench on the working tree of commit d4372f2,
+extracted core, at ss, at ss with the temperature at 85 C, and at ff. No
+parameter was swept again, and every quote stands.
+
+| Run | Arguments | errors | Read time (ns) | write_ratio | Output folder |
+|---|---|---|---|---|---|
+| quoted minima at ss | `--corner ss_1p08V_m40C --at t_as=0.7n --at t_sen=1.6n --at t_pre=1.8n --at t_we=2.5n --at t_ds=0 --at t_dh=0.1n --at t_wr=0.2n` | 0 | 1.48 | 2.73 | build/runs/timing_quoted_ss |
+| quoted minima at ss and 85 C | the same with `--at temp=85` | 0 | 1.46 | 2.06 | build/runs/timing_quoted_ss85 |
+| quoted minima at ff | the same at `--corner ff_1p32V_85C` | 0 | 0.70 | 6.77 | build/runs/timing_quoted_ff |
+
+The write ratio is that of the bench's data-0 write of row 9. A data-1
+write draws the column's smallest strip current and has less margin, and
+was not run at these minima. The strike rows at the quoted t_pre are
+signoff rows of their own (datasheet, section 4).
+
