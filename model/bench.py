@@ -24,45 +24,23 @@ class BenchError(RuntimeError):
 
 #--- decks -------------------------------------------------------------------
 
-# The strike benches' column slice, rebuilt here so that the deck takes
-# pcsa_core, bitcell, hbridge and the decoder's read path from
-# $SIGNOFF_NETLIST alone. As in the strike benches, row 1 holds the other
-# value and is read first, and the struck read of row 0 starts at 7.0 ns.
-SLICE = """
-.subckt model_slice a0_in sen_in le_in DOUT VDD VBENCH data=0
-xsen     sen   sen_in  VBENCH  0  sg13g2_buf_1
-xle      le    le_in   VBENCH  0  sg13g2_buf_1
-xa0      a0    a0_in   VBENCH  0  sg13g2_buf_1
-xcore    sen le bl blb sl DOUT strobe VDD 0  pcsa_core
-xpre     0 a0 c0 c1 c2 c3  VDD 0  decoder_predecode
-xgroup   VDD strobe rg0 rgb0  VDD 0  decoder_read_group
-xdrv0    c0 VDD rg0 rgb0 0 0 0 0 0 rwl0 wwl0  VDD 0  decoder_row
-xdrv1    c1 VDD rg0 rgb0 0 0 0 0 0 rwl1 wwl1  VDD 0  decoder_row
-xcstrobe strobe 0  cparasitic  c=7f
-xcrg0    rg0   0  cparasitic  c=6f
-xcc0     c0    0  cparasitic  c=8f
-xcc1     c1    0  cparasitic  c=8f
-xcrwl0   rwl0  0  cparasitic  c=5f
-xcrwl1   rwl1  0  cparasitic  c=5f
-xbridge  0 0 0 wbl sl VDD 0  hbridge
-xrow0    bl blb wbl sl rwl0 wwl0 0  bitcell  data={data} tmr=1.5
-xrow1    bl blb wbl sl rwl1 wwl1 0  bitcell  data={1-data} tmr=1.5
-""" + "".join(f"xrow{row:<4} bl blb wbl sl 0    0    0  bitcell  data={{data}} tmr=1.5\n" for row in range(2, 16)) + """\
-xcbl     bl    0  cparasitic  c=10f
-xcblb    blb   0  cparasitic  c=10f
-xcsl     sl    0  cparasitic  c=12f
-xcwbl    wbl   0  cparasitic  c=12f
-xload    load  DOUT  VDD  0  sg13g2_inv_1
-xcout    DOUT  0  cparasitic  c=5f
-.ends model_slice
+# The strike benches' own slice and read cycle, read from benches/ without
+# the slice's .include lines, so that the deck takes pcsa_core, bitcell,
+# hbridge and the decoder's read path from $SIGNOFF_NETLIST alone. As there,
+# row 1 holds the other value and is read first; the struck read of row 0
+# starts at 7.0 ns and its strike lands at 8.7 ns.
+BENCHES = ROOT / "benches"
 
-vdd     vdd     0  {vdd}
-vbench  vbench  0  {vdd}
-vsen    sen_in  0  pwl(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0 6.95n 0 7.05n {vdd} 10.95n {vdd} 11.05n 0)
-vle     le_in   0  pwl(0 0 0.95n 0 1.05n {vdd} 4.65n {vdd} 4.75n 0 6.95n 0 7.05n {vdd} 10.65n {vdd} 10.75n 0)
-va0     a0_in   0  pwl(0 {vdd} 5.95n {vdd} 6.05n 0)
-x0  a0_in sen_in le_in dout0 vdd vbench  model_slice  data={data}
-"""
+
+def slice_text():
+    cells = [line for line in (BENCHES / "column_slice.sp").read_text().splitlines()
+             if not line.lower().startswith(".include")]
+    cycle = (BENCHES / "strike_cycle.sp").read_text()
+    return ("\n".join(cells) + "\n.param t_sen2=7n t_strike=8.7n\n" + cycle
+            + "x0  a0_in sen_in le_in dout0 vdd vbench  column_slice  data={data}\n")
+
+
+SLICE = slice_text()
 
 
 def deck(title, data, body):

@@ -110,19 +110,15 @@ strike every node of the pin buffers, the column predecoder, the group and
 literal lines, both write gates and the driver of the written row and of
 two idle rows, and the H-bridge, idle and in writes of row 0 (datasheet,
 section 6.1); `make write_sweep` runs the same cases with each of the 16
-rows written, and its result at ss is in the datasheet as well. The run at
-commit 0759207 ended SIGNOFF FAIL for cresa on two items that later
-commits mend: standby leakage of 436 nA (design note 26), and the
-keeper_gate fault, whose layout build failed because two KLayout builds
-at once raced on the kit's fixed temporary file names (each build now has
-its own folder). It found the other planted faults: a decoder with A1 tied
-low fails rw_typical, P2 drawn at a sixth of its width fails
-model_recovery, a descending March element run upwards and a start branch
-that keeps done and fail fail logic_bench, the wordline pull-downs drawn
-at 0.3 um fail write_hold_idle, and the S precharge devices drawn on each
-other's side fail s0_qb_spacing (found again, with the S precharge
-stacks, by `signoff run signoff/pcsa_core.toml` on the working tree of
-commit d4372f2, which ended SIGNOFF PASS). The drawn core is 25.24 x
+rows written, and its result at ss is in the datasheet as well. The
+fresh-clone CI run at commit d1c7556 (`bash .ci/run`) ended SIGNOFF PASS
+for both configurations, with 44 of 44 rows met at the figures of the
+table, and found every planted fault: a decoder with A1 tied low fails
+rw_typical, N4 gated by S0 fails strike_single, P2 drawn at a sixth of its
+width fails model_recovery, a descending March element run upwards and a
+start branch that keeps done and fail fail logic_bench, the wordline
+pull-downs drawn at 0.3 um fail write_hold_idle, and the S precharge
+stacks drawn on each other's side fail s0_qb_spacing. The drawn core is 25.24 x
 33.29 um (840 um2).
 
 `make selftest` (the March engine on the transistor column through

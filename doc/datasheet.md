@@ -653,9 +653,8 @@ at ss, 1.08 V, 85 C. The write path holds every 150 fC strike on its 82 nodes at
 with no charge above threshold into an idle strip and a write ratio of at
 least 2.26. The model agrees with the transistors at 150 and 75 fC at every
 corner, and the self-test meets its logic rows at the column's 6 ns cycle.
-The CI run at commit 0759207 caught six of the seven planted faults; the
-seventh's layout build failed on a temporary-file race of the kit's PCell
-library, which the layout script now avoids (README). Both stretch rows are missed:
+The fresh-clone CI run at commit d1c7556 caught all seven planted faults
+(README). Both stretch rows are missed:
 481 fJ against 250 fJ, and the 500 fC strike, which P5 and P6 no longer
 out-source. The read time at ss (1.477 ns) leaves 23 ps to the limit.
 signoff/pending lists the parts not built yet (the hardened output latch,

@@ -622,7 +622,11 @@ yet hardened. The strike benches had started from the DC operating point,
 with both S nodes fully precharged, so they never showed it.
 
 The strike benches now read the other value first, on the decoder's own
-read path (commit 04f1c72). On the core of commit bb4e685 they gave 1 wrong
+read path (commit 04f1c72). A first version whose slice raised row 0's RWL
+from a bench buffer together with SEN still showed no error at
+ss_1p08V_m40C, because in the column RWL follows the core's sen_buf
+through the decoder and the first stage starts later, so the slice now
+drives rows 0 and 1 through the decoder's own gates. On the core of commit bb4e685 they gave 1 wrong
 bit and no recovery at ss_1p08V_m40C, 6 wrong bits with a 1.8 ns precharge,
 2 at ss and 85 C, and 2 in the double strike with a 1.8 ns precharge.
 
