@@ -9,9 +9,9 @@
 .param force_on=1
 .param charge=0 kick=0
 
-.param t_pre=2n at_pin=0 pin_delay=0
-.param t_sen2={5n+t_pre}
-.param t_strike={t_sen2+at_pin*pin_delay+1.7n}
+* The bench cycle, with the strike at the midpoint of the SEN source edge;
+* the control section's times follow these two.
+.param t_sen2=7n t_strike=8.7n
 
 .include column_slice.sp
 .include strike_cycle.sp
