@@ -2,7 +2,9 @@
 *---------------------------------------------------------------------------
 * Two columns share the inputs. Column zero holds 0 in row 15 and column one
 * holds 1; each reads row 14 first, which holds the opposite bit, so DOUT
-* must move in the measured read of row 15.
+* must move in both reads. The read of row 14 starts from the DC operating
+* point, with the bit lines at their standby level and each output latch
+* set against it, so it is the first read after a long standby.
 
 .param row15=0
 .param dtmr=0 dtox=0
@@ -35,7 +37,11 @@ xload0 dout0_b dout0 vdd 0 sg13g2_inv_1
 xcol1  a0 a1 a2 a3 we d sen le dout1 vdd 0 cresa_column d14={row15} d15={1-row15} dtmr={dtmr} dtox={dtox}
 xload1 dout1_b dout1 vdd 0 sg13g2_inv_1
 
-*--- expected DOUT of the measured reads -----------------------------------------
+*--- output latches set against the first read ----------------------------------
+.ic v(xcol0.xcore.hold)={vdd*(1-row15)} v(xcol0.xcore.hold_b)={vdd*row15}
+.ic v(xcol1.xcore.hold)={vdd*row15} v(xcol1.xcore.hold_b)={vdd*(1-row15)}
+
+*--- expected DOUT of the read of row 15 -----------------------------------------
 vexpect0 expect0 0 {vdd*row15}
 vexpect1 expect1 0 {vdd*(1-row15)}
 
@@ -48,7 +54,19 @@ save v(dout0) v(dout1) v(expect0) v(expect1) v(sen) v(vdd)
 run
 meas tran level find v(vdd) at=1n
 let half = level / 2
+meas tran sen_first when v(sen)=$&half rise=1
 meas tran sen_at when v(sen)=$&half rise=2
+
+* first read, row 14: the expected DOUT is the other rail
+let first = (time ge sen_first) and (time le 4.7n)
+let bad0_first = abs(v(dout0) - (level - v(expect0))) gt (0.1 * level)
+let bad1_first = abs(v(dout1) - (level - v(expect1))) gt (0.1 * level)
+let first0_ns = 1e9 * (vecmax(time * first * bad0_first) - sen_first)
+let first1_ns = 1e9 * (vecmax(time * first * bad1_first) - sen_first)
+meas tran dout0_first find v(dout0) at=5.6n
+meas tran dout1_first find v(dout1) at=5.6n
+
+* second read, row 15
 let window = (time ge sen_at) and (time le 10.7n)
 let bad0 = abs(v(dout0) - v(expect0)) gt (0.1 * level)
 let bad1 = abs(v(dout1) - v(expect1)) gt (0.1 * level)
@@ -58,10 +76,14 @@ meas tran dout0_end find v(dout0) at=11.6n
 meas tran dout1_end find v(dout1) at=11.6n
 meas tran want0 find v(expect0) at=11.6n
 meas tran want1 find v(expect1) at=11.6n
-let errors = (abs(dout0_end - want0) gt half) + (abs(dout1_end - want1) gt half)
-let t_valid_ns = valid0_ns + (valid1_ns - valid0_ns) * (valid1_ns gt valid0_ns)
-print valid0_ns valid1_ns
-print errors t_valid_ns
+
+let errors_first = (abs(dout0_first - (level - want0)) gt half) + (abs(dout1_first - (level - want1)) gt half)
+let errors = errors_first + (abs(dout0_end - want0) gt half) + (abs(dout1_end - want1) gt half)
+let t_first_ns = first0_ns + (first1_ns - first0_ns) * (first1_ns gt first0_ns)
+let t_second_ns = valid0_ns + (valid1_ns - valid0_ns) * (valid1_ns gt valid0_ns)
+let t_valid_ns = t_first_ns + (t_second_ns - t_first_ns) * (t_second_ns gt t_first_ns)
+print first0_ns first1_ns valid0_ns valid1_ns
+print errors t_first_ns t_second_ns t_valid_ns
 wrdata read_waves.txt v(sen) v(dout0) v(dout1)
 .endc
 .end

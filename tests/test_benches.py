@@ -36,12 +36,14 @@ def swapped_read_deck(folder):
     return deck
 
 
-def test_read_bench_counts_both_wrong_reads(tmp_path):
+def test_read_bench_counts_every_wrong_read(tmp_path):
     deck = swapped_read_deck(tmp_path)
     body = spice.inline(deck)
     figures = spice.figures(spice.run(body, tmp_path, "read_swapped", {"corner": "tt"}))
-    assert figures["errors"] == 2
-    # Neither DOUT reaches its expected rail, so both report the whole window.
+    assert figures["errors"] == 4
+    # No DOUT reaches its expected rail, so each read reports its whole window.
+    assert figures["t_first_ns"] > 3.0
+    assert figures["t_second_ns"] > 3.0
     assert figures["t_valid_ns"] > 3.0
 
 
