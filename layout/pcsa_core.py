@@ -52,8 +52,8 @@ EDGE        = 1.2    # outermost device to the tap ends
 SIDE_CONTACT = 0.26  # Activ edge to a gate contact beside it
 
 #--- floorplan ----------------------------------------------------------------
-# Taps, channels and rows from the bottom up. The SEN and LE buffers and the
-# latch sit below the first stage, whose NMOS and PMOS rows face each other
+# Taps, channels and rows from the bottom up. The SEN and LE buffers, the
+# precharge release and the latch sit below the first stage, whose NMOS and PMOS rows face each other
 # across one gate channel. The NOR gates and P5, P6 sit above, past the
 # middle NWell tap.
 STACK = [("tap", "ntap_low"), ("channel", "logic_p_sd"), ("row", "logic_p"),
@@ -72,10 +72,11 @@ ROWS = {"logic_p": ("pmos", True), "logic_n": ("nmos", False),
 # Core rows hold mirror pairs (Q side, QB side, x of the inner Activ edge
 # from the axis). N2 and N3 are split into single fingers (XN2.0 is the
 # first finger of XN2), which alternate N2, N3, N2, N3 across the axis
-# between two dummies. S0's devices are on the Q side, S1's on the QB side.
+# between the two bit-line switches. S0's devices are on the Q side, S1's on
+# the QB side.
 # Devices that share an x are abutted and share a source/drain stripe.
 PAIRS = {
-    "first_n": [("XN3.0", "XN2.1",  0.15), ("XN2.0", "XN3.1",  1.38), ("dummy", "dummy",  2.61),
+    "first_n": [("XN3.0", "XN2.1",  0.15), ("XN2.0", "XN3.1",  1.38), ("XNI0",  "XNI1",   2.61),
                 ("XNQA",  "XNQBA",  3.94), ("XIQN",  "XIQBN",  5.66), ("XN6",   "XN7",    7.07),
                 ("XN4",   "XN5",    8.28), ("XNQB",  "XNQBB",  9.86)],
     "first_p": [("XP2",   "XP3",    0.15), ("XP1",   "XP4",    1.87), ("XPS0",  "XPS1",   3.30),
@@ -89,14 +90,14 @@ LOGIC = {
     "logic_n": [("XSENBN", -9.60), ("XSENN", -8.04), ("XN1", -5.97),
                 ("XRSTB", -3.90), ("XRSTA", -3.39), ("XKN2", -1.83), ("XOUTN", -0.41),
                 ("XKN1", 1.15), ("XSETA", 2.77), ("XSETB", 3.28),
-                ("XLEN", 4.84), ("XLEBN", 6.40)],
+                ("XLEN", 4.84), ("XLEBN", 6.40), ("XSL1N", -12.72), ("XSL2N", -10.98)],
     "logic_p": [("XSENBP", -9.60), ("XSENP", -8.04), ("XKP2", -1.83), ("XOUTP", -0.41),
-                ("XKP1", 1.15), ("XLEP", 4.84), ("XLEBP", 6.40)],
+                ("XKP1", 1.15), ("XLEP", 4.84), ("XLEBP", 6.40), ("XSL1P", -12.72), ("XSL2P", -10.98)],
 }
 
 # Devices drawn the other way round from their side's default, so that a
 # stripe meets its neighbour's
-FLIP = {"XN6", "XN7", "XP7", "XP8", "XN4", "XN5", "XIS0N", "XIS1N",
+FLIP = {"XNI0", "XNI1", "XN6", "XN7", "XP7", "XP8", "XN4", "XN5", "XIS0N", "XIS1N",
         "XSETA", "XSETB", "XKN2", "XKP2", "XLEN", "XLEP"}
 
 # Gate contact beside the Activ (in, out: toward or away from the axis;
@@ -109,14 +110,14 @@ CONTACT = {"XP5": "inner", "XP6": "inner", "XNQA": "inner", "XNQBA": "inner",
            "XIS0Q": "in", "XIS1Q": "in", "XIS0P": "out", "XIS1P": "out",
            "XSENBN": "L", "XSENP": "L", "XN1": "L", "XRSTB": "L", "XRSTA": "R",
            "XKP2": "L", "XOUTP": "L", "XKP1": "L", "XSETA": "L", "XSETB": "R",
-           "XLEP": "R", "XLEBN": "R"}
+           "XLEP": "R", "XLEBN": "R", "XSL1P": "L", "XSL2P": "L"}
 
 # Shared gates: poly runs straight across the gate channel, and only the
 # first device has a contact.
 BRIDGES = [("XIQP", "XIQN"), ("XIQBP", "XIQBN"), ("XIS0Q", "XIS0C"), ("XIS1Q", "XIS1C"),
            ("XIS0P", "XIS0N"), ("XIS1P", "XIS1N"),
            ("XSENBN", "XSENBP"), ("XSENP", "XSENN"), ("XKP2", "XKN2"), ("XOUTP", "XOUTN"),
-           ("XKP1", "XKN1"), ("XLEP", "XLEN"), ("XLEBN", "XLEBP")]
+           ("XKP1", "XKN1"), ("XLEP", "XLEN"), ("XLEBN", "XLEBP"), ("XSL1P", "XSL1N"), ("XSL2P", "XSL2N")]
 
 # Stripes that leave through the gate channel. Facing stripes of one net
 # are joined straight across it.
@@ -130,6 +131,7 @@ GATE_SIDE = {
     "XRSTA": {"hold_b"}, "XSETA": {"hold"}, "XKN2": {"hold_b"}, "XKP2": {"hold_b"},
     "XOUTN": {"DOUT"}, "XOUTP": {"DOUT"}, "XKN1": {"hold"}, "XKP1": {"hold"},
     "XLEN": {"le_buf"}, "XLEP": {"le_buf"}, "XLEBN": {"le_b"}, "XLEBP": {"le_b"},
+    "XSL1N": {"sen_lb"}, "XSL1P": {"sen_lb"}, "XSL2N": {"sen_late"}, "XSL2P": {"sen_late"},
 }
 
 # Nets carried by a shared stripe of abutted devices only
@@ -143,12 +145,12 @@ SPLIT = ("XN2", "XN3")
 # load alike.
 TRACKS = {
     "logic_p_sd": [],
-    "logic_gate": [["q_inv", "hold", "qb_inv", "~le_b"], ["sen_b"], ["sen_buf", "hold_b"], [],
-                   ["le_buf"]],
+    "logic_gate": [["q_inv", "hold", "qb_inv", "~le_b"], ["sen_b"], ["sen_late", "hold_b"], ["sen_buf"],
+                   ["sen_lb", "le_buf"]],
     "logic_n_sd": [],
-    "first_n_sd": [["BL"], ["q", "qb_pull"], [], ["qb", "q_pull"], ["BLB"]],
-    "first_gate": [["s0_inv", "~s0_tail", "q_inv", "qb_inv", "~s1_tail", "s1_inv"], ["s1"], [], ["q"],
-                   [], ["sen_buf"], [], ["qb"], [], ["s0"]],
+    "first_n_sd": [["bl_q"], ["q", "qb_pull"], [], ["qb", "q_pull"], ["blb_q"]],
+    "first_gate": [["s0_inv", "~s0_tail", "q_inv", "sen_buf", "qb_inv", "~s1_tail", "s1_inv"], ["s1"], [], ["q"],
+                   [], ["sen_late"], [], ["qb"], [], ["s0"]],
     "first_p_sd": [["q", "qb"], ["s0", "s1"]],
     "s_p_sd":     [["s0", "s1"]],
     "s_gate":     [["s0_inv", "s1_inv"], ["s0"], ["sen_b"], ["s1"]],
@@ -160,6 +162,7 @@ TRACKS = {
 RISERS = {
     "sen_b":   [(-8.30, "logic_gate", "s_gate")],
     "sen_buf": [(-3.60, "logic_gate", "first_gate")],
+    "sen_late": [(-10.40, "logic_gate", "first_gate")],
     "q_inv":   [(-5.40, "logic_gate", "first_gate")],
     "qb_inv":  [(5.40, "logic_gate", "first_gate")],
     "q":       [(-2.40, "first_n_sd", "first_gate", "first_p_sd")],
@@ -192,8 +195,6 @@ def read_devices():
         device = devices.pop(name)
         for finger in range(device["ng"]):
             devices[f"{name}.{finger}"] = dict(device, w=device["w"] / device["ng"], ng=1)
-    pair = devices["XN2.0"]
-    devices["dummy"] = dict(pair, d="VSS", g="VSS", s="VSS")
     return devices
 
 
@@ -376,8 +377,8 @@ def main():
         for name, x in table:
             placements.append((row, name, x, False))
 
-    placed_names = sorted(entry[1] for entry in placements if entry[1] != "dummy")
-    if placed_names != sorted(name for name in devices if name != "dummy"):
+    placed_names = sorted(entry[1] for entry in placements)
+    if placed_names != sorted(devices):
         sys.exit("the placement tables do not list every device of the netlist exactly once")
     for row, name, _, _ in placements:
         if devices[name]["kind"] != ROWS[row][0]:
@@ -426,7 +427,7 @@ def main():
         gate_up = ROWS[row][1]
         placed.append(Placed(name, row, devices[name], shapes[name], round(x, 3), rows[row],
                              gate_up, mirror != (name in FLIP)))
-    by_name = {part.name: part for part in placed if part.name != "dummy"}
+    by_name = {part.name: part for part in placed}
 
     half = max(max(abs(part.x0), abs(part.x1)) for part in placed) + EDGE
     half = round(half + 0.005, 2)
@@ -455,7 +456,7 @@ def main():
                 gate_stripes.append((part, x, net))
             else:
                 points[sd_channel].setdefault(net, []).append(x)
-        if part.name != "dummy" and part.name not in bridged:
+        if part.name not in bridged:
             points[gate_channel].setdefault(part.device["g"], []).append(part.contact)
     for net, places in shared_at.items():
         if len(places) != 1:
@@ -654,13 +655,6 @@ def main():
             max(part.fingers[-1][1], part.contact + 0.15), pad + 0.15)
         place("via_poly", part.contact, pad)
         metal1.append((part.contact - 0.13, pad - 0.08, part.contact + 0.13, pad + 0.08, part.device["g"]))
-        if part.name == "dummy":
-            x = part.stripes[0]
-            toward = -0.08 if gate_up else 0.08
-            box(M1, x - STUB_W / 2, gate_edge - 0.1 if gate_up else gate_edge + 0.1,
-                x + STUB_W / 2, pad - toward)
-            box(M1, x - toward, pad - 0.08, part.contact, pad + 0.08)
-            continue
         drop(part.device["g"], part.contact, pad, gate_channel)
 
     for x0, y0, x1, y1, net in metal1_tracks:

@@ -12,6 +12,15 @@ XSENBP  sen_b    SEN      VDD      VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
 XSENN   sen_buf  sen_b    VSS      VSS  sg13_lv_nmos  w=0.8u   l=0.13u  ng=1
 XSENP   sen_buf  sen_b    VDD      VDD  sg13_lv_pmos  w=3u     l=0.13u  ng=2
 
+*--- precharge release ---------------------------------------------------------
+* sen_late lets go of Q, QB and the S nodes about when the selected RWL rises,
+* so that Q and QB, still held up, charge BL and BLB in the meantime. The
+* starved pull-down of the first stage sets that delay.
+XSL1N   sen_lb   sen_buf  VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.4u   ng=1
+XSL1P   sen_lb   sen_buf  VDD      VDD  sg13_lv_pmos  w=0.6u   l=0.4u   ng=1
+XSL2N   sen_late sen_lb   VSS      VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+XSL2P   sen_late sen_lb   VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
+
 *--- LE buffer ----------------------------------------------------------------
 XLEBN   le_b     LE       VSS      VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
 XLEBP   le_b     LE       VDD      VDD  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
@@ -22,24 +31,31 @@ XLEP    le_buf   le_b     VDD      VDD  sg13_lv_pmos  w=0.5u   l=0.15u  ng=1
 XN1     SL       sen_buf  VSS      VSS  sg13_lv_nmos  w=4u     l=0.13u  ng=2
 
 *--- precharge ----------------------------------------------------------------
-XP1     q        sen_buf  VDD      VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ng=1
-XP4     qb       sen_buf  VDD      VDD  sg13_lv_pmos  w=1.5u   l=0.13u  ng=1
+XP1     q        sen_late VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
+XP4     qb       sen_late VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 * Each S node is precharged only once its Q side is back up (q_inv low),
 * when its pull-down through P7 and N6 is off, so the precharge never
 * fights it and can be fast enough for the shortest t_pre at ss.
-XPS0    s0_pre   sen_buf  VDD      VDD  sg13_lv_pmos  w=1.3u   l=0.13u  ng=1
+XPS0    s0_pre   sen_late VDD      VDD  sg13_lv_pmos  w=1.3u   l=0.13u  ng=1
 XPS0Q   s0       q_inv    s0_pre   VDD  sg13_lv_pmos  w=1.3u   l=0.13u  ng=1
-XPS1    s1_pre   sen_buf  VDD      VDD  sg13_lv_pmos  w=1.3u   l=0.13u  ng=1
+XPS1    s1_pre   sen_late VDD      VDD  sg13_lv_pmos  w=1.3u   l=0.13u  ng=1
 XPS1Q   s1       qb_inv   s1_pre   VDD  sg13_lv_pmos  w=1.3u   l=0.13u  ng=1
 
 *--- first stage --------------------------------------------------------------
 * N2 and N3 are 1 um2 each for matching, at a W/L that leaves P2 and P3
 * more than twice theirs. P2 and P3 are set by current at -40 C with their
 * gate at VSS, against N2 and N3 drawing through the antiparallel junction.
-XN2     q        qb       BL       VSS  sg13_lv_nmos  w=3.8u   l=0.26u  ng=2
-XN3     qb       q        BLB      VSS  sg13_lv_nmos  w=3.8u   l=0.26u  ng=2
+XN2     q        qb       bl_q     VSS  sg13_lv_nmos  w=3.8u   l=0.26u  ng=2
+XN3     qb       q        blb_q    VSS  sg13_lv_nmos  w=3.8u   l=0.26u  ng=2
 XP2     q        s1       VDD      VDD  sg13_lv_pmos  w=4u     l=0.13u  ng=2
 XP3     qb       s0       VDD      VDD  sg13_lv_pmos  w=4u     l=0.13u  ng=2
+
+*--- bit-line switches -----------------------------------------------------------
+* Off while SEN is low, so N2 and N3 cannot charge BL and BLB through a long
+* standby, and every read starts from the same bit-line charge. A wider
+* switch costs more on sen_buf, which strobes the RWL, than it gains.
+XNI0    bl_q     sen_buf  BL       VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1
+XNI1    blb_q    sen_buf  BLB      VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1
 
 *--- low-node restore ---------------------------------------------------------
 XNQA    q        qb       q_pull   VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=2
@@ -62,11 +78,11 @@ XN5     s1_tail  s0       VSS      VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1
 
 *--- q and qb inverters -------------------------------------------------------
 * Ratioed for a high threshold, so q_inv rises early on a falling q. Each
-* drives one S pull-down and one latch stack.
+* drives one S pull-down, one S precharge stack and one latch stack.
 XIQN    q_inv    q        VSS      VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
-XIQP    q_inv    q        VDD      VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1
+XIQP    q_inv    q        VDD      VDD  sg13_lv_pmos  w=3u     l=0.13u  ng=1
 XIQBN   qb_inv   qb       VSS      VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
-XIQBP   qb_inv   qb       VDD      VDD  sg13_lv_pmos  w=2u     l=0.13u  ng=1
+XIQBP   qb_inv   qb       VDD      VDD  sg13_lv_pmos  w=3u     l=0.13u  ng=1
 
 *--- S-node inverters ---------------------------------------------------------
 * A plain inverter of s0 keeps the q restore stack on after a read of data 0,
