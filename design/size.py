@@ -113,24 +113,26 @@ def sizes(tables):
     add("pcsa_core", "XP7 XP8", 2.0, 0.15,
         f"S-stage start on a falling q; L = 0.15 um cuts standby leakage "
         f"(between {off_p13:.1f} at 0.13 um and {off_p18:.1f} nA/um at 0.18 um, ff)")
-    add("pcsa_core", "XP1 XP4", 1.0, 0.13,
+    add("pcsa_core", "XP1 XP4", 1.2, 0.13,
         "q and qb precharge, held on by sen_late while N2 and N3 charge BL and BLB at the start of a "
-        "read; a wider one draws more current from the selected cells once RWL is up")
+        "read; q back up in time for the S precharge of a 1.8 ns precharge at ss and 85 C, and a "
+        "wider one draws more current from the selected cells once RWL is up")
     add("pcsa_core", "XNI0 XNI1", 2.0, 0.13,
         "bit-line switch, off while SEN is low so N2 and N3 cannot charge BL and BLB in standby; "
         "wider loads sen_buf, which strobes the RWL, more than it speeds the read")
     add("pcsa_core", "XSL1N", MIN_N, 0.40,
         "starved pull-down that delays sen_late until about the RWL rise at ss")
-    add("pcsa_core", "XSL1P", 0.6, 0.40, "precharge release first stage, same length as its NMOS")
-    add("pcsa_core", "XSL2N", 0.5, 0.13, "sen_late driver, fast fall so the precharge starts with SEN low")
+    add("pcsa_core", "XSL1P", 0.6, 0.13, "precharge release first stage, fast rise when SEN falls")
+    add("pcsa_core", "XSL2N", 1.0, 0.13, "sen_late driver, fast fall so the precharge starts with SEN low")
     add("pcsa_core", "XSL2P", 1.0, 0.13, "sen_late driver into P1, P4, XPS0 and XPS1")
     add("pcsa_core", "XPS0 XPS0Q XPS1 XPS1Q", 1.3, 0.13,
         "S-node precharge stack of a SEN and a q_inv device, on once q is back up and the S pull-down "
         "is off: the S node within 10 % of VDD in the 0.6 ns left of a 1.8 ns precharge at ss and 85 C; "
         "equal widths, so the abutted devices share one stripe")
-    add("pcsa_core", "XIQN XIQBN", 0.4, 0.13, "q inverter, skewed for a high threshold")
+    add("pcsa_core", "XIQN XIQBN", 0.5, 0.13,
+        "q inverter, skewed for a high threshold; q_inv falls in time for the S precharge")
     add("pcsa_core", "XIQP XIQBP", 3.0, 0.13,
-        "q inverter pull-up, 7.5 times the NMOS so q_inv rises early into the latch stack, N6 and "
+        "q inverter pull-up, six times the NMOS so q_inv rises early into the latch stack, N6 and "
         "the S precharge stack")
     add("pcsa_core", "XIS0N XIS0C XIS1N XIS1C", 2 * MIN_N, 0.13, "S-node NOR with sen_b")
     add("pcsa_core", "XIS0Q XIS0P XIS1Q XIS1P", 0.6, 0.13, "S-node NOR series pull-up, light on the S nodes")

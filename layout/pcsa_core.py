@@ -90,9 +90,9 @@ LOGIC = {
     "logic_n": [("XSENBN", -9.60), ("XSENN", -8.04), ("XN1", -5.97),
                 ("XRSTB", -3.90), ("XRSTA", -3.39), ("XKN2", -1.83), ("XOUTN", -0.41),
                 ("XKN1", 1.15), ("XSETA", 2.77), ("XSETB", 3.28),
-                ("XLEN", 4.84), ("XLEBN", 6.40), ("XSL1N", -12.72), ("XSL2N", -10.98)],
+                ("XLEN", 4.84), ("XLEBN", 6.40), ("XSL1N", -13.20), ("XSL2N", -10.98)],
     "logic_p": [("XSENBP", -9.60), ("XSENP", -8.04), ("XKP2", -1.83), ("XOUTP", -0.41),
-                ("XKP1", 1.15), ("XLEP", 4.84), ("XLEBP", 6.40), ("XSL1P", -12.72), ("XSL2P", -10.98)],
+                ("XKP1", 1.15), ("XLEP", 4.84), ("XLEBP", 6.40), ("XSL1P", -12.93), ("XSL2P", -10.98)],
 }
 
 # Devices drawn the other way round from their side's default, so that a
@@ -110,14 +110,14 @@ CONTACT = {"XP5": "inner", "XP6": "inner", "XNQA": "inner", "XNQBA": "inner",
            "XIS0Q": "in", "XIS1Q": "in", "XIS0P": "out", "XIS1P": "out",
            "XSENBN": "L", "XSENP": "L", "XN1": "L", "XRSTB": "L", "XRSTA": "R",
            "XKP2": "L", "XOUTP": "L", "XKP1": "L", "XSETA": "L", "XSETB": "R",
-           "XLEP": "R", "XLEBN": "R", "XSL1P": "L", "XSL2P": "L"}
+           "XLEP": "R", "XLEBN": "R", "XSL1N": "L", "XSL1P": "R", "XSL2P": "L"}
 
 # Shared gates: poly runs straight across the gate channel, and only the
 # first device has a contact.
 BRIDGES = [("XIQP", "XIQN"), ("XIQBP", "XIQBN"), ("XIS0Q", "XIS0C"), ("XIS1Q", "XIS1C"),
            ("XIS0P", "XIS0N"), ("XIS1P", "XIS1N"),
            ("XSENBN", "XSENBP"), ("XSENP", "XSENN"), ("XKP2", "XKN2"), ("XOUTP", "XOUTN"),
-           ("XKP1", "XKN1"), ("XLEP", "XLEN"), ("XLEBN", "XLEBP"), ("XSL1P", "XSL1N"), ("XSL2P", "XSL2N")]
+           ("XKP1", "XKN1"), ("XLEP", "XLEN"), ("XLEBN", "XLEBP"), ("XSL2P", "XSL2N")]
 
 # Stripes that leave through the gate channel. Facing stripes of one net
 # are joined straight across it.

@@ -15,10 +15,11 @@ XSENP   sen_buf  sen_b    VDD      VDD  sg13_lv_pmos  w=3u     l=0.13u  ng=2
 *--- precharge release ---------------------------------------------------------
 * sen_late lets go of Q, QB and the S nodes about when the selected RWL rises,
 * so that Q and QB, still held up, charge BL and BLB in the meantime. The
-* starved pull-down of the first stage sets that delay.
+* starved pull-down of the first stage sets that delay. The fall is fast, so
+* the precharge starts one stage after the bit-line switches turn off.
 XSL1N   sen_lb   sen_buf  VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.4u   ng=1
-XSL1P   sen_lb   sen_buf  VDD      VDD  sg13_lv_pmos  w=0.6u   l=0.4u   ng=1
-XSL2N   sen_late sen_lb   VSS      VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+XSL1P   sen_lb   sen_buf  VDD      VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
+XSL2N   sen_late sen_lb   VSS      VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1
 XSL2P   sen_late sen_lb   VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
 
 *--- LE buffer ----------------------------------------------------------------
@@ -31,8 +32,8 @@ XLEP    le_buf   le_b     VDD      VDD  sg13_lv_pmos  w=0.5u   l=0.15u  ng=1
 XN1     SL       sen_buf  VSS      VSS  sg13_lv_nmos  w=4u     l=0.13u  ng=2
 
 *--- precharge ----------------------------------------------------------------
-XP1     q        sen_late VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
-XP4     qb       sen_late VDD      VDD  sg13_lv_pmos  w=1u     l=0.13u  ng=1
+XP1     q        sen_late VDD      VDD  sg13_lv_pmos  w=1.2u   l=0.13u  ng=1
+XP4     qb       sen_late VDD      VDD  sg13_lv_pmos  w=1.2u   l=0.13u  ng=1
 * Each S node is precharged only once its Q side is back up (q_inv low),
 * when its pull-down through P7 and N6 is off, so the precharge never
 * fights it and can be fast enough for the shortest t_pre at ss.
@@ -79,9 +80,9 @@ XN5     s1_tail  s0       VSS      VSS  sg13_lv_nmos  w=2u     l=0.13u  ng=1
 *--- q and qb inverters -------------------------------------------------------
 * Ratioed for a high threshold, so q_inv rises early on a falling q. Each
 * drives one S pull-down, one S precharge stack and one latch stack.
-XIQN    q_inv    q        VSS      VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
+XIQN    q_inv    q        VSS      VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 XIQP    q_inv    q        VDD      VDD  sg13_lv_pmos  w=3u     l=0.13u  ng=1
-XIQBN   qb_inv   qb       VSS      VSS  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
+XIQBN   qb_inv   qb       VSS      VSS  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 XIQBP   qb_inv   qb       VDD      VDD  sg13_lv_pmos  w=3u     l=0.13u  ng=1
 
 *--- S-node inverters ---------------------------------------------------------
