@@ -12,8 +12,8 @@ from pathlib import Path
 ROLES = {
     "P2": ("pmos", "s1", {"q", "vdd"}),
     "P3": ("pmos", "s0", {"qb", "vdd"}),
-    "N2": ("nmos", "qb", {"q", "bl"}),
-    "N3": ("nmos", "q", {"qb", "blb"}),
+    "N2": ("nmos", "qb", {"q", "bl_q"}),
+    "N3": ("nmos", "q", {"qb", "blb_q"}),
 }
 PAIRS = (("P2", "N2"), ("P3", "N3"))
 

@@ -29,8 +29,8 @@ def test_fingers_add_up_and_ratio_is_the_smaller():
 
 def test_ratio_follows_the_weaker_pair_in_both_orders():
     text = CASE.read_text()
-    swapped = (text.replace("qb q BLB", "TMP").replace("q qb BL ", "qb q BLB ")
-               .replace("TMP", "q qb BL"))
+    swapped = (text.replace("qb q blb_q", "TMP").replace("q qb bl_q ", "qb q blb_q ")
+               .replace("TMP", "q qb bl_q"))
     sizes = found(swapped)
     assert sizes["N3"] == {"w": 4.0, "l": 0.25}
     assert drive_ratio.wl_ratio(sizes) == pytest.approx(30.769 / 16.0, rel=1e-3)
