@@ -519,3 +519,9 @@ covering test or run.
      - serious
      - S precharge through a q_inv-gated stack (design note 30).
      - strike, strike2 and their project rows; s_precharge.
+   * - L2
+     - First read after a long standby at ss: N2 and N3 had charged BL to
+       0.92 V, 1.60 ns.
+     - serious
+     - Bit-line switches, late precharge release (design note 31).
+     - read bench's first read; read_time_first.

@@ -14,12 +14,16 @@ and pull it back. A static latch holds the result on DOUT.
                             +--------- SL (read return) ->+--BL----BLB-----SL---+
                                                               |      |      |
  SEN LE ------------------------------------------------> pcsa_core (PCSA, tail N1,
+                                                          bit-line switches,
                                                           S precharge, latch) --> DOUT
 ```
 
 SEN and LE each drive one gate. The core buffers SEN and hands sen_buf to
 the decoder, which strobes its four read group lines with it, so the
-selected RWL rises only after the tail switch is on. The write path is
+selected RWL rises only after the tail switch is on. Switches cut BL and
+BLB from the PCSA while SEN is low, so a standby of any length leaves the
+bit lines as a read does, and the PCSA's precharge lets go about when RWL
+rises, after Q and QB have charged the bit lines. The write path is
 hardened against strikes: a write wordline needs two decodes that part at
 the address and WE pins, its driver is a C-element of the two, and the
 H-bridge turns a device on only when two copies of D agree.
@@ -41,60 +45,64 @@ reviews in doc/design_review.rst.
 ## Results
 
 The table gives each row of the specification, and the project's own rows,
-with its worst figure over the corners that the row covers. The figures
-come from `signoff sim` of each row's bench on the working tree of commit
-d4372f2, and from `signoff run signoff/pcsa_core.toml` there, except for
-these. The model rows come from `signoff sim` of the model bench on the
-working tree of commit 4854273, which changed only that bench. Rows marked
-(a) are the write path's, which the S precharge change left alone, from
-`signoff sim` on the working tree of commit a38a3d5. The logic rows come
-from the fresh-clone CI run at commit 0759207. Rows marked "extracted
-core" simulate the drawn core's extraction (capacitance only) inside the
-schematic column. signoff prints such rows as met "on the schematic",
-because it names the cells of each bench that have no layout (the pin
-buffers, bit cells, decoder and H-bridge, which the specification does not
-ask to draw, and the bench's kit buffers). Every strike row strikes after
-a read of the other value. Parts not built yet, the write-path bench's CPU
-time and the two missed stretch rows are listed in signoff/pending.
+with its worst figure over the corners that the row covers. Every figure
+comes from `make signoff` (`signoff run` of signoff/pcsa_core.toml and
+signoff/cresa.toml) on the working tree of commit 4f15ce9, except
+restore_wl_ratio: its bench looked for N2 and N3 by the net that the
+bit-line switches renamed and stopped there, so its figure comes from
+`signoff sim` of drive at every corner on the working tree of commit
+de5aa41, which mended the bench. Rows marked
+"extracted core" simulate the drawn core's extraction (capacitance only)
+inside the schematic column. signoff prints such rows as met "on the
+schematic", because it names the cells of each bench that have no layout
+(the pin buffers, bit cells, decoder and H-bridge, which the specification
+does not ask to draw, and the bench's kit buffers). The read time is the
+worse of the read bench's two reads, the first after a long standby (from
+the DC operating point, with the output latch set against it) and one
+after a read of the other value. Every strike row strikes after a read of
+the other value. Parts not built yet, the write-path bench's CPU time, a
+range crossing and the two missed stretch rows are listed in
+signoff/pending.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | rw_typical: write, then read, 16 bits | 0 errors | 0 | tt_1p20V_25C | extracted core |
 | rw_every_corner | 0 errors | 0 | all five corners | extracted core |
-| read_time: SEN rise to valid DOUT | 1.5 ns | 1.477 ns | ss_1p08V_m40C | extracted core |
-| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 (split 126 to 278 mV, offset -375 to +456 Ohm) | 40 samples at tt | extracted core |
+| read_time: SEN rise to valid DOUT, worse of the first read after a long standby and a read after a read | 1.5 ns | 1.476 ns | ss_1p08V_m40C | extracted core |
+| read_time_first: the first read after a long standby alone (project row) | 1.5 ns | 1.476 ns | ss_1p08V_m40C | extracted core |
+| mismatch_decisions: 3.47 against 4.51 kOhm, both orders | 0 errors | 0 (split 53 to 83 mV, offset -195 to +214 Ohm) | 40 samples at tt | extracted core |
 | strike_single: 150 fC on Q, QB, S0 or S1 | 0 errors | 0 | all five corners | extracted core |
-| strike_single_recovery | 1.0 ns | 0.575 ns | ss_1p08V_m40C | extracted core |
+| strike_single_recovery | 1.0 ns | 0.585 ns | ss_1p08V_m40C | extracted core |
 | strike_double: 100 fC on Q and QB | 0 errors | 0 | all five corners | extracted core |
-| strike_double_recovery | 1.5 ns | 0.585 ns | ss_1p08V_m40C | extracted core |
-| read_energy: worst address transition, pins counted | 500 fJ | 481 fJ | tt_1p20V_25C | extracted core |
-| standby_leakage | 400 nA | 370 nA | ff_1p32V_85C | extracted core |
+| strike_double_recovery | 1.5 ns | 0.575 ns | ss_1p08V_m40C | extracted core |
+| read_energy: worst address transition, pins counted | 500 fJ | 498.5 fJ | tt_1p20V_25C | extracted core |
+| standby_leakage | 400 nA | 337 nA | ff_1p32V_85C | extracted core |
 | strike_500fc (stretch) | 0 errors | 2, missed | all five corners | extracted core |
-| read_energy_stretch (stretch) | 250 fJ | 481 fJ, missed | tt_1p20V_25C | extracted core |
-| strike_single_pin, strike_double_pin: strike 1.7 ns after SEN at the column pin (project rows) | 0 errors; 1.0 and 1.5 ns | 0; 0.569 and 0.569 ns | all five corners, recovery at ss_1p08V_m40C | extracted core |
-| strike_single_short_precharge, strike_double_short_precharge: 1.8 ns precharge (project rows) | 0 errors; 1.0 and 1.5 ns | 0; 0.575 and 0.585 ns | all five corners, recovery at ss_1p08V_m40C | extracted core |
+| read_energy_stretch (stretch) | 250 fJ | 498.5 fJ, missed | tt_1p20V_25C | extracted core |
+| strike_single_pin, strike_double_pin: strike 1.7 ns after SEN at the column pin (project rows) | 0 errors; 1.0 and 1.5 ns | 0; 0.568 and 0.568 ns | all five corners, recovery at ss_1p08V_m40C | extracted core |
+| strike_single_short_precharge, strike_double_short_precharge: 1.8 ns precharge (project rows) | 0 errors; 1.0 and 1.5 ns | 0; 0.585 and 0.575 ns | all five corners, recovery at ss_1p08V_m40C | extracted core |
 | strike_single_ss_85c, strike_double_ss_85c: both precharge times and placements (project rows) | 0 errors; 1.0 and 1.5 ns | 0; 0.585 and 0.585 ns | ss, 1.08 V, 85 C | extracted core |
-| s_precharge: low S node at the next SEN rise, 1.8 ns precharge (project row) | at least 0.9 of VDD | 0.984 | ss_1p08V_m40C | extracted core |
-| s_precharge_ss_85c (project row) | at least 0.9 of VDD | 0.970 | ss, 1.08 V, 85 C | extracted core |
+| s_precharge: low S node at the next SEN rise, 1.8 ns precharge (project row) | at least 0.9 of VDD | 0.953 | ss_1p08V_m40C | extracted core |
+| s_precharge_ss_85c (project row) | at least 0.9 of VDD | 0.933 | ss, 1.08 V, 85 C | extracted core |
 | write_disturb: unselected strip in column_rw (project row) | 100 uA | 15 uA | ff_1p32V_85C | extracted core |
-| sl_standby: SL level in standby (project row) | 10 mV | 0.045 mV | ff_1p32V_85C | extracted core |
-| write_strike_idle: 150 fC on 82 write-path nodes, idle strips (project row) (a) | 100 uA | 72.9 uA | ff_1p32V_85C | schematic |
-| write_strike_charge: charge above threshold into idle strips (project row) (a) | 0 fC | 0 | all five corners | schematic |
-| write_strike_ratio: written row under the strikes (project row) (a) | at least 2 | 2.26 | ss_1p08V_m40C | schematic |
-| write_strike_reverse: written strip against its data (project row) (a) | 100 uA | 90.0 uA | ff_1p32V_85C | schematic |
-| write_hold_idle: strikes on the idle wordlines (project row) (a) | 100 uA | 27.6 uA | sf_1p08V_85C | schematic |
+| sl_standby: SL level in standby (project row) | 10 mV | 0.011 mV | ff_1p32V_85C | extracted core |
+| write_strike_idle: 150 fC on 82 write-path nodes, idle strips (project row) | 100 uA | 72.9 uA | ff_1p32V_85C | schematic |
+| write_strike_charge: charge above threshold into idle strips (project row) | 0 fC | 0 | all five corners | schematic |
+| write_strike_ratio: written row under the strikes (project row) | at least 2 | 2.26 | ss_1p08V_m40C | schematic |
+| write_strike_reverse: written strip against its data (project row) | 100 uA | 90.0 uA | ff_1p32V_85C | schematic |
+| write_hold_idle: strikes on the idle wordlines (project row) | 100 uA | 27.6 uA | sf_1p08V_85C | schematic |
 | restore_wl_ratio: P2, P3 against N2, N3 (project row) | at least 2 | 2.105 | all five corners | netlist of the extracted core |
 | core_decisions: core alone (pcsa_core.toml) | 0 errors | 0 | all five corners | extracted layout |
-| s0_qb_spacing, s1_q_spacing (pcsa_core.toml) | at least 1.62 um | 3.192 um | drawn core | layout |
+| s0_qb_spacing, s1_q_spacing (pcsa_core.toml) | at least 1.62 um | 4.127 um | drawn core | layout |
 | s0_q_spacing, s1_qb_spacing (pcsa_core.toml) | at least 0.6 um | 1.600 um | drawn core | layout |
 | latchup_ties (LU.b), wide_metal_space (pcsa_core.toml) | 0 | 0 (farthest N+ 4.43 um from a tie) | drawn core | layout |
 | DRC and LVS of the drawn core | 0 errors, match | 0, match | pcsa_core | layout |
-| model_agreement: model against transistors, Q recovery after 150 fC | 20 % | 15.2 % | fs_1p08V_m40C | model, parameters from the extracted core |
-| model_agreement_75fc: the same after 75 fC (project row) | 20 % | 3.9 % | ss_1p08V_m40C | model, parameters from the extracted core |
-| model_recovery: the model's Q recovery (project row) | 1.0 ns | 0.555 ns | ss_1p08V_m40C | model, parameters from the extracted core |
+| model_agreement: model against transistors, Q recovery after 150 fC | 20 % | 14.4 % | fs_1p08V_m40C | model, parameters from the extracted core |
+| model_agreement_75fc: the same after 75 fC (project row) | 20 % | 14.9 % | ss_1p08V_m40C | model, parameters from the extracted core |
+| model_recovery: the model's Q recovery (project row) | 1.0 ns | 0.509 ns | ss_1p08V_m40C | model, parameters from the extracted core |
 | snode_critical_charge: high S node, bisected (project row) | at least 150 fC | 219 fC | ss_1p08V_m40C | extracted core |
-| pcsa_offset: no mismatch sample (project row) | 150 Ohm | 92 Ohm | ff_1p32V_85C | extracted core |
-| pcsa_noise: first stage (project row) | 20 Ohm | 9.4 Ohm | sf_1p08V_85C | extracted core |
+| pcsa_offset: no mismatch sample (project row) | 150 Ohm | 47 Ohm | fs_1p08V_m40C | extracted core |
+| pcsa_noise: first stage (project row) | 20 Ohm | 11.4 Ohm | sf_1p08V_85C | extracted core |
 | logic_bench: self-checking bench around the column model | 0 failures | 0 | Icarus | RTL |
 | logic_reset: reset test in Icarus | 0 unknown outputs | 0 | Icarus | RTL |
 | logic_setup_slack: routed at the 6 ns cycle, slow and fast, 5 % derate | at least 0 | 0.167 ns | ORFS slow and fast | routed layout |
@@ -111,20 +119,25 @@ literal lines, both write gates and the driver of the written row and of
 two idle rows, and the H-bridge, idle and in writes of row 0 (datasheet,
 section 6.1); `make write_sweep` runs the same cases with each of the 16
 rows written, and its result at ss is in the datasheet as well. The
-fresh-clone CI run at commit d1c7556 (`bash .ci/run`) ended SIGNOFF PASS
-for both configurations, with 44 of 44 rows met at the figures of the
-table, and found every planted fault: a decoder with A1 tied low fails
+fresh-clone CI run at commit d1c7556 (`bash .ci/run`), on the core before
+the bit-line switches, ended SIGNOFF PASS for both configurations, with 44
+of 44 rows met, and found every planted fault: a decoder with A1 tied low fails
 rw_typical, N4 gated by S0 fails strike_single, P2 drawn at a sixth of its
 width fails model_recovery, a descending March element run upwards and a
 start branch that keeps done and fail fail logic_bench, the wordline
 pull-downs drawn at 0.3 um fail write_hold_idle, and the S precharge
-stacks drawn on each other's side fail s0_qb_spacing. The drawn core is 25.24 x
-33.29 um (840 um2).
+stacks drawn on each other's side fail s0_qb_spacing. On the present core
+the sign-off run at commit 4f15ce9 met 44 of the 45 rows of
+signoff/cresa.toml, with restore_wl_ratio stopped by its bench (above),
+caught all six planted faults of signoff/cresa.toml, and ended SIGNOFF
+PASS for signoff/pcsa_core.toml with its layout fault caught. The drawn
+core is 29.28 x 34.29 um (1004 um2).
 
 `make selftest` (the March engine on the transistor column through
 d_cosim at tt) passed on the working tree of commit 0759207, before the
-S precharge change, and was not run again; `make model` ran on that of
-commit 4854273. Neither is part of CI (datasheet, sections 7 and 8).
+S precharge change and the bit-line switches, and was not run again;
+`make model` ran on that of commit 4854273, before the bit-line switches.
+Neither is part of CI (datasheet, sections 7 and 8).
 
 ## Set-up
 

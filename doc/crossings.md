@@ -143,3 +143,22 @@ with and without those gates, on uncommitted working trees, design note
 the limit by 22 ps. The sign-off corners hold (1.477 ns at ss), and the
 miss stands in signoff/pending. Not run again: column_rw, mismatch and
 strike_one at the crossings.
+
+## 7 After the bit-line switches
+
+The read bench now times the first read after a long standby as well, and
+the core gained bit-line switches and a precharge release (design note 31).
+The two read crossings at slow process were run again with `signoff sim`
+on the working tree of commit 4f15ce9, extracted core. The table gives the
+worse of the two reads (t_valid_ns) and the first read alone (t_first_ns).
+
+| Crossing | Bench | Command | errors | t_valid_ns | t_first_ns | Result |
+|---|---|---|---|---|---|---|
+| 3 ss, 1.08 V, 85 C | read | `signoff sim signoff/cresa.toml read --corner ss_1p08V_m40C --at temp=85` | 0 | 1.412 | 1.412 | met |
+| 5 ss, TMR -10 %, barrier +2 % | read | `signoff sim signoff/cresa.toml read --corner ss_1p08V_m40C --at dtmr=-0.1 --at dtox=0.02` | 0 | 1.521 | 1.521 | missed: read time above 1.5 ns |
+
+At crossing 5 the read after a read takes 1.516 ns, against 1.522 ns before
+the change, and the first read after a long standby 1.521 ns. The miss
+stands in signoff/pending. The strike, write and mismatch crossings were
+not run again.
+

@@ -10,21 +10,17 @@ the selected pair. Feedback restoration through the nodes S0 and S1 keeps
 the decision through a particle strike on one node or on Q and QB together,
 and a set-reset latch holds the result on DOUT.
 
-The PCSA core (the PCSA with its tail switch, the SEN and LE buffers and
-the output latch) is drawn. Unless a table says otherwise, every figure in
-this datasheet comes from the fresh-clone CI run at commit 0759207
-(`signoff run` of signoff/pcsa_core.toml and signoff/cresa.toml), with
-the core simulated from its extracted netlist (capacitance only) and the
-bit cells, decoder and H-bridge from their schematics with estimated wire
-loads (the kit's cparasitic) and the MTJ bench model. The last three
-changes of the write path (design note 26) came after that run, and the
-figures that they move come from `signoff sim` of the same benches on the
-working tree of commit a38a3d5, as the tables say. The S precharge was
-changed after both (design note 30), and every strike bench now strikes
-after a read of the other value. The figures that this moves, the read,
-strike, energy, leakage and model figures among them, come from `signoff
-sim` on the working tree of commit d4372f2, and the model bench's from
-that of commit 4854273, which changed only that bench, as the tables say.
+The PCSA core (the PCSA with its tail switch, the bit-line switches, the
+SEN and LE buffers and the output latch) is drawn. Unless a table says
+otherwise, every figure in this datasheet comes from `make signoff`
+(`signoff run` of signoff/pcsa_core.toml and signoff/cresa.toml) on the
+working tree of commit 4f15ce9, with the core simulated from its extracted
+netlist (capacitance only) and the bit cells, decoder and H-bridge from
+their schematics with estimated wire loads (the kit's cparasitic) and the
+MTJ bench model. The per-node strike table of section 6, the tables and
+figures of `make model` in section 7 and the self-test run of section 8
+come from earlier cores, before the bit-line switches and the precharge
+release (design note 31), as those sections say, and were not run again.
 
 ## 2 Pins
 
@@ -91,15 +87,23 @@ node, and two series NMOS gated by the other first-stage node and by a NOR
 of the S node with SEN restore a low node without waiting on the cell. The
 S nodes are pulled fully low through an NMOS beside P7 and P8, and held
 high by P5 and P6, which out-source a 150 fC strike. Each S node is
-precharged through two PMOS in series, one gated by sen_buf and one by the
-inverter of its own Q side (q_inv for S0, qb_inv for S1). The second one
-turns on only once Q is back up, when the S node's pull-down through P7 and
-N6 is off, so the precharge never fights it. In precharge P1 charges BL
-through N2 as well, so Q is back up 1.0 to 1.2 ns after SEN falls at the
-slow corners, and the stack brings the S node that the last read pulled low within 10 %
-of VDD in the rest of a 1.8 ns precharge (section 3.1). The snode bench's
+precharged through two PMOS in series, one gated by sen_late and one by
+the inverter of its own Q side (q_inv for S0, qb_inv for S1). The second
+one turns on only once Q is back up, when the S node's pull-down through P7
+and N6 is off, so the precharge never fights it, and the stack brings the S
+node that the last read pulled low within 10 % of VDD in a 1.8 ns
+precharge (section 3.1). The snode bench's
 bisection on the high S node (S0 with data 1), after a read of the other
 value, gives 219 to 375 fC at the five corners (section 7).
+
+The bit lines are cut from the first stage while SEN is low. NMOS switches
+gated by sen_buf (XNI0 and XNI1) sit between N2, N3 and BL, BLB, so the
+precharged Q and QB cannot charge the bit lines through a standby of any
+length, and every read starts from the same bit-line charge. P1, P4 and
+the S precharge stacks take sen_late, which a starved stage delays until
+about the rise of the selected RWL at ss. In that window Q and QB, still
+held up, charge BL and BLB through N2, N3 and the switches, to about 0.4 V
+at ss and 0.5 V at tt, and evaluation starts from there (design note 31).
 
 No stability or start-up figure applies to CRESA, because it holds no
 feedback amplifier and no self-biased block. The PCSA is a clocked
@@ -124,7 +128,8 @@ were not swept again. Every quoted minimum was then run at once at ss and
 at ff_1p32V_85C on the design of commit 7ffbcc4, with no error
 (doc/timing.md, section 5), and again at ss, at ss, 1.08 V, 85 C and at
 ff on the design of commit d4372f2, with its new S precharge
-(doc/timing.md, section 6). Times are taken between
+(doc/timing.md, section 6), and on that of commit 4f15ce9, with the
+bit-line switches (section 7 there). Times are taken between
 the starts of the 100 ps edges at the bench buffers' inputs. The bench
 counts a read outside 10 % of its rail, a read time above 1.5 ns, a write
 that delivers less than twice the 200 fC flip charge, a strip current
@@ -146,8 +151,8 @@ strips the wrong way sooner when D changes while WE is high, so D must be
 valid when WE rises and held until WE has fallen. With every quoted
 minimum at once (a read cycle of 3.7 ns and a write of 3.2 ns) the bench
 gave no error at ss, at ss and 85 C and at ff, with a read time of
-1.48 ns at ss and 1.46 ns at ss and 85 C. For
-the bench's data-0 write the write ratio is 2.73 at ss and 2.06 at ss and
+1.46 ns at ss and 1.41 ns at ss and 85 C. For
+the bench's data-0 write the write ratio is 2.72 at ss and 2.05 at ss and
 85 C; a data-1 write draws less strip current (section 4) and has less
 margin, and was not run at these minima. The address setup and the
 precharge are longer than before the energy changes (0.2 and 1.5 ns), for
@@ -155,15 +160,19 @@ the reasons of design note 23.
 
 The quoted t_pre also holds the strike rows. After a read of the other
 value and a 1.8 ns precharge, the S node that the last read pulled low is
-back at 0.984 of VDD at the struck read's SEN rise at ss_1p08V_m40C and at
-0.970 at ss, 1.08 V, 85 C (the project rows s_precharge and
+back at 0.953 of VDD at the struck read's SEN rise at ss_1p08V_m40C and at
+0.933 at ss, 1.08 V, 85 C (the project rows s_precharge and
 s_precharge_ss_85c, at least 0.9), and every 150 fC and 100 fC strike row
 holds there (section 4).
 
 ## 4 Characteristics
 
 The table gives the figures at each corner. Read time is from SEN rise at
-the column pin to DOUT within 10 % of VDD of its expected rail. Every
+the column pin to DOUT within 10 % of VDD of its expected rail, and it is
+the worse of the read bench's two reads. The first is the first read after
+a long standby, from the DC operating point with BL and BLB at their
+standby level and each output latch set against the read, and the second
+follows a read of the other value after 2 ns of precharge. Every
 strike follows a read of the other value at the bench cycle, so the struck
 read starts from the state that a read leaves. The strike lands 1.7 ns
 after SEN rise, taken as the strike benches take it, at the midpoint of
@@ -176,14 +185,17 @@ end of the pulse in the column_rw bench's sixteen writes.
 
 | Corner | Read time (ns) | Strike recovery, 150 fC (ns) | Double strike recovery, 100 fC (ns) | Smallest selected strip current (uA) | Largest unselected strip current (uA) | P2/N2 drive current |
 |---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.938 | 0.418 | 0.338 | 487 | 11 | 0.54 |
-| ss_1p08V_m40C | 1.477 | 0.575 | 0.585 | 323 | 11 | 0.46 |
-| ff_1p32V_85C | 0.681 | 0.374 | 0.294 | 649 | 15 | 0.73 |
-| sf_1p08V_85C | 1.150 | 0.532 | 0.472 | 361 | 8 | 0.73 |
-| fs_1p08V_m40C | 1.193 | 0.472 | 0.422 | 388 | 8 | 0.39 |
+| tt_1p20V_25C | 0.907 | 0.418 | 0.348 | 487 | 11 | 0.54 |
+| ss_1p08V_m40C | 1.476 | 0.585 | 0.575 | 323 | 11 | 0.46 |
+| ff_1p32V_85C | 0.651 | 0.370 | 0.290 | 649 | 15 | 0.73 |
+| sf_1p08V_85C | 1.119 | 0.532 | 0.472 | 361 | 8 | 0.73 |
+| fs_1p08V_m40C | 1.167 | 0.472 | 0.432 | 388 | 8 | 0.39 |
 
-Every figure is `signoff sim` of column_rw, read, strike, strike2 and
-drive on the working tree of commit d4372f2.
+
+Every figure comes from the column_rw, read, strike and strike2 benches in
+the sign-off run at commit 4f15ce9 (section 1), and the drive currents from
+`signoff sim` of drive on the working tree of commit de5aa41, whose bench
+finds N2 and N3 behind the bit-line switches.
 
 The strike rows hold beyond the bench cycle as well. With the strike
 1.7 ns after SEN's 50 % point at the column pin, with the quoted minimum
@@ -192,8 +204,7 @@ times and both placements), no 150 fC or 100 fC strike changed the
 captured bit, and the worst recovery was 0.585 ns for a single strike and
 0.585 ns for a double strike (the project rows strike_single_pin,
 strike_single_short_precharge, strike_single_ss_85c and their strike2
-twins, `signoff sim` of strike and strike2 on the working tree of commit
-d4372f2).
+twins, in the sign-off run at commit 4f15ce9).
 
 The column writes, then reads, the address-parity pattern 0110 1001 1001
 0110 over its inverse with no error at every corner. Every 150 fC strike on
@@ -203,12 +214,13 @@ project row restore_wl_ratio). Their drive current at full gate drive with
 half the supply across them is 0.39 to 0.73 of N2's (the drive bench), since
 a PMOS carries less current per W/L. Forty mismatch samples at tt decide
 correctly between 3.47 and 4.51 kOhm in both orders, with a first-stage
-split of 126 to 278 mV. Their offsets, bisected on the BLB load, lie
-between -375 and +456 Ohm (mean 54, sigma 139 Ohm), which leaves at least
-585 Ohm of the 1040 Ohm between the two loads (`signoff sim` of mismatch
-with its 40 samples on the working tree of commit d4372f2). The column_rw
-bench takes its split 0.8 ns after SEN rise, where at ss the first stage has only
-begun (7 mV), because RWL rises about 0.4 ns after SEN there.
+split of 53 to 83 mV 0.5 ns after SEN rise. Their offsets, bisected on the
+BLB load, lie between -195 and +214 Ohm (mean 17, sigma 105 Ohm), which
+leaves at least 827 Ohm of the 1040 Ohm between the two loads (the
+mismatch bench with its 40 samples in the sign-off run at commit
+4f15ce9). The column_rw
+bench takes its split 0.8 ns after SEN rise, 70 mV at ss, where RWL rises
+about 0.4 ns after SEN.
 
 The table below gives the energy and leakage figures. The read energy is
 taken on the worst address transition (row 15 after row 0 and row 0 after
@@ -218,32 +230,36 @@ drivers put into the column's pins.
 
 | Figure | Value | Corner |
 |---|---|---|
-| Read energy, worse of the two reads, pins included | 481 fJ | tt_1p20V_25C |
-| Read energy with the core's schematic | 442 fJ | tt_1p20V_25C |
-| Standby leakage, whole column idle | 370 nA | ff_1p32V_85C |
-| SL level in standby | 0.045 mV | ff_1p32V_85C |
+| Read energy, worse of the two reads, pins included | 498.5 fJ | tt_1p20V_25C |
+| Read energy with the core's schematic | 442.7 fJ | tt_1p20V_25C |
+| Standby leakage, whole column idle | 337 nA | ff_1p32V_85C |
+| SL level in standby | 0.011 mV | ff_1p32V_85C |
 
-Each figure is `signoff sim` of the energy or leakage bench on the working
-tree of commit d4372f2, the schematic one with --schematic. The hardened
-write path added 8 fJ (the write literal gates on the address pins) and
-74 nA (mostly the on gates of the wordline drivers' series pull-downs).
-The 250 fJ read energy stretch goal is missed (481 fJ). The 500 fC stretch
+The extracted figures come from the energy and leakage benches in the
+sign-off run at commit 4f15ce9, the schematic one from `signoff sim` of
+the energy bench with --schematic on that tree. The hardened write path
+added 8 fJ (the write literal gates on the address pins) and 74 nA (mostly
+the on gates of the wordline drivers' series pull-downs). The bit-line
+switches and the precharge release added 17 fJ, and the switches took
+33 nA off the standby leakage, because N2 and N3 no longer feed the bit
+lines' leakage. The 250 fJ read energy stretch goal is missed (498.5 fJ).
+The 500 fC stretch
 goal is missed as well: with P5 and P6 at 6 um a 500 fC strike on the high
 S node flips the pair (2 errors at every corner, strike500 after a read of
-the other value on the same tree), since the energy row is binding and the
+the other value in the same run), since the energy row is binding and the
 stretch row gates nothing (design note 19).
 
 Figure 1 shows DOUT through a read of 0 after a 1 and a read of 1 after a
-0 at every corner (`signoff sim` of benches/read.sp on the working tree of
-commit 4854273, extracted core, made by design/plots.py). The dotted line
-marks SEN rise at the bench buffer.
+0 at every corner, the bench's second read (`signoff sim` of
+benches/read.sp on the working tree of commit 4f15ce9, extracted core, made
+by design/plots.py). The dotted line marks SEN rise at the bench buffer.
 
 ![Reads at every corner](read_corners.png)
 
 Figure 2 shows Q, QB, S0, S1 and DOUT through a read of 1 and a read of 0
 with a 150 fC strike on QB and on S1 at 8.7 ns, 1.7 ns after the second
 SEN rise (`signoff sim` of benches/strike_one.sp at tt on the extracted
-core, working tree of commit d4372f2, made by design/plots.py).
+core, working tree of commit 4f15ce9, made by design/plots.py).
 
 ![Strike waveforms at tt](strike_tt.png)
 
@@ -259,21 +275,21 @@ tail switch, the output latch and DOUT's load. The bit cells have no supply
 pin. Their read current is charge that the core has already drawn to
 precharge BL and BLB. The table gives the read of row 0 after row 15
 (data 1), the larger of the two at every corner, in fJ (`signoff sim` of
-energy_blocks at each corner, working tree of commit d4372f2, extracted
+energy_blocks at each corner, working tree of commit 4f15ce9, extracted
 core).
 
 | Corner | Core | Decoder | Address pins | SEN pin | LE pin | Pin buffers, write driver, WE and D | Total |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | 341.0 | 129.6 | 1.3 | 5.1 | 3.6 | 0.7 | 481.3 |
-| ss_1p08V_m40C | 271.4 | 103.2 | 1.7 | 4.3 | 3.1 | 0.8 | 384.5 |
-| ff_1p32V_85C | 434.4 | 164.2 | 0.9 | 6.0 | 4.2 | 0.7 | 610.4 |
-| sf_1p08V_85C | 279.9 | 105.8 | 1.1 | 4.1 | 3.0 | 0.4 | 394.4 |
-| fs_1p08V_m40C | 274.1 | 103.0 | 1.5 | 4.4 | 3.1 | 0.8 | 387.0 |
+| tt_1p20V_25C | 358.4 | 129.0 | 1.3 | 5.5 | 3.6 | 0.7 | 498.5 |
+| ss_1p08V_m40C | 282.2 | 102.8 | 1.7 | 4.7 | 3.1 | 0.9 | 395.4 |
+| ff_1p32V_85C | 468.6 | 163.7 | 0.9 | 6.4 | 4.2 | 0.7 | 644.6 |
+| sf_1p08V_85C | 294.4 | 105.4 | 1.1 | 4.5 | 3.0 | 0.4 | 408.8 |
+| fs_1p08V_m40C | 284.4 | 102.7 | 1.5 | 4.7 | 3.1 | 0.9 | 397.3 |
 
-The read of row 15 after row 0 (data 0) takes 479.2 fJ at tt: the four
+The read of row 15 after row 0 (data 0) takes 498.4 fJ at tt: the four
 address pins then rise and draw 26.2 fJ from the bench, against 7.7 fJ
 before the second write decode put a literal gate on each, while the
-decoder draws 105.9 fJ. The total at tt equals the energy bench's figure
+decoder draws 105.3 fJ. The total at tt equals the energy bench's figure
 on the same tree.
 
 ## 6 Strike recovery per node
@@ -281,7 +297,9 @@ on the same tree.
 The table gives the recovery time in ns of every single 150 fC strike, by
 struck node and stored data value, at every corner, each after a read of
 the other value (design/strike_table.py, which runs benches/strike_one.sp
-through `signoff sim`, working tree of commit d4372f2, extracted core).
+through `signoff sim`, working tree of commit d4372f2, extracted core,
+before the bit-line switches; not run again on the core of commit
+4f15ce9, whose strike rows are in section 4).
 Recovery counts until all four of Q, QB, S0 and S1 are back within 10 % of
 VDD. With P5 and P6 at 6 um a strike on a high S node (S0 with data 1, S1
 with data 0) takes it out of the band for 0.14 to 0.29 ns. No strike
@@ -428,7 +446,8 @@ difference at each charge. As in the strike benches, its block runs and
 its strike sit in a read that follows a read of the other value. The table
 gives the figures of `make model` on the working tree of commit 4854273
 (model, with its parameters from the extracted core, against the extracted
-core), in ns.
+core), in ns, on the core before the bit-line switches. The model rows of
+the sign-off run at commit 4f15ce9 are in the README.
 
 | Corner | Model, data 0 | Transistors, data 0 | Model, data 1 | Transistors, data 1 | Error at 150 fC (%) | Model, 75 fC | Transistors, 75 fC | Error at 75 fC (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -479,18 +498,20 @@ The PCSA offset comes from a trim search on the extracted core with its
 column loads: the BLB junction of a 3.47/4.51 kOhm pair is bisected in 12
 steps to the load at which the decision flips (benches/offset.sp). CI runs
 it at every corner with no mismatch sample (the project row pcsa_offset,
-at most 150 Ohm: 78 to 92 Ohm, the layout's own offset, `signoff sim` on
-the working tree of commit d4372f2), and make model
+at most 150 Ohm: 3 to 47 Ohm, the layout's own offset, in the sign-off
+run at commit 4f15ce9), and make model
 runs it with 40 fixed-seed samples at each corner. The noise is an
 estimate from a .noise analysis of the first stage with Q and QB held at
 0.8 VDD, integrated from 10 kHz to 1.67 GHz (benches/noise.sp, the
-project row pcsa_noise, at most 20 Ohm: 4.2 to 9.4 Ohm), because ngspice
+project row pcsa_noise, at most 20 Ohm: 5.1 to 11.4 Ohm in the same
+run), because ngspice
 has no periodic noise analysis. The MTJ model has no noise source and
 extraction holds no resistor, so the junctions' shot noise (2qI) is added
 by calculation. The read error of each corner uses that corner's own
 offset mean and sigma and its own noise. The table gives the figures in
 Ohm of load difference and the error probability of one read (make model
-on the working tree of commit 4854273, extracted core).
+on the working tree of commit 4854273, extracted core before the bit-line
+switches).
 
 | Corner | Offset mean | Offset sigma | Noise | Shot noise | Sigma in all | P error, 3.47/4.51 kOhm | P error, R_P/R_AP with spread |
 |---|---|---|---|---|---|---|---|
@@ -594,7 +615,9 @@ holds the netlists to it. The main sizes are listed below.
 | pcsa_core | N2, N3 | 3.8/0.26 | about 1 um2 each for matching, W/L half of P2's or less |
 | pcsa_core | P2, P3 | 4/0.13 | out-source the 100 fC double-strike peak at ss |
 | pcsa_core | P5, P6 | 6/0.13, 3 fingers | out-source the 150 fC strike peak at ss |
-| pcsa_core | P1, P4; S precharge | 1.5/0.13; 1.3/0.13, two in series | Q and QB up with BL and BLB; the S stack turns on once its pull-down is off and has the rest of a 1.8 ns precharge at ss and 85 C |
+| pcsa_core | P1, P4; S precharge | 1.2/0.13; 1.3/0.13, two in series | hold Q and QB up while they charge BL and BLB, and Q up in time for the S precharge; wider draws cell current once RWL is up; the S stack turns on once its pull-down is off |
+| pcsa_core | bit-line switches | 2/0.13 | off in standby; wider loads sen_buf, which strobes the RWL |
+| pcsa_core | precharge release | 0.15/0.4 pull-down and 0.6/0.13 pull-up, then 1/0.13 both ways | sen_late rises about with RWL at ss and falls one stage after the bit-line switches turn off |
 | pcsa_core | latch stacks, keepers | 2.5/0.13, 1/0.13 | the keeper completes each flip through the latch's wiring |
 | pcsa_core | low-node restore | 2/0.13, two in series | as strong as the cell's access device |
 | decoder | read group line pull-up | 3/0.13, 2 fingers | the supply of four RWL pull-ups; SEN pin to RWL about 0.4 ns at ss |
@@ -606,9 +629,10 @@ holds the netlists to it. The main sizes are listed below.
 
 ## 10 Layout
 
-The drawn core is 25.24 x 33.29 um (840 um2), built by layout/pcsa_core.py
+The drawn core is 28.34 x 34.29 um (972 um2), built by layout/pcsa_core.py
 from the kit's PCells with Metal1 to Metal3 wiring. N2 and N3 alternate as
-single fingers across the core's axis between two dummies, and P2/P3,
+single fingers across the core's axis between the two bit-line switches,
+and P2/P3,
 P5/P6, P1/P4 and the two restore stacks are mirrored about that axis, with
 S0's devices on the Q side and S1's on the QB side. It passes the kit's
 DRC with no error and matches its schematic in LVS. The table gives the
@@ -617,28 +641,34 @@ the two kit rules measured by the project's own scripts.
 
 | Figure | Value | Limit |
 |---|---|---|
-| S0 to QB drain spacing | 3.192 um | at least 1.62 um |
-| S1 to Q drain spacing | 3.192 um | at least 1.62 um |
+| S0 to QB drain spacing | 4.127 um | at least 1.62 um |
+| S1 to Q drain spacing | 4.127 um | at least 1.62 um |
 | S0 to Q drain spacing | 1.600 um | at least 0.6 um |
 | S1 to QB drain spacing | 1.600 um | at least 0.6 um |
-| Wiring on Q, QB | 11.08, 10.46 fF | |
-| Wiring on S0, S1 | 10.89, 12.02 fF | |
+| Wiring on Q, QB | 11.89, 11.24 fF | |
+| Wiring on S0, S1 | 11.07, 13.45 fF | |
 | Farthest N+ point from a substrate tie (LU.b) | 4.43 um | 20 um |
 | Wide-metal spacing violations | 0 | 0 |
 
 The core alone decides between R_P and R_AP junctions and at 30 % TMR, in
-both orders, at every corner (core_decide): 1.31 ns from SEN to DOUT at
-ss_1p08V_m40C with a split of 70 mV, 0.74 ns at tt. The layout script
+both orders, at every corner (core_decide): 1.55 ns from SEN to DOUT at
+ss_1p08V_m40C with a split of 15 mV, 0.91 ns at tt. Its junctions conduct
+from SEN rise, while P1 and P4 still hold Q and QB until sen_late, which is
+timed for the column's RWL, so the core alone decides later than in the
+column. The layout script
 follows the netlist, so the energy changes of design notes 19 to 23 were
 drawn by the same script, which left the placement and the routing
 channels as they were. The S precharge stacks of design note 30 are two
 abutted devices of equal width on each side, sharing their middle stripe,
-with the q_inv (qb_inv) gate contact on the far side. The figures of this
-section are `signoff run signoff/pcsa_core.toml` on the working tree of
-commit d4372f2.
+with the q_inv (qb_inv) gate contact on the far side. The bit-line
+switches of design note 31 stand where the dummies of N2 and N3 were, so
+bl_q and blb_q stay short, and the precharge release sits at the left end
+of the logic rows beside the SEN buffer. The figures of this section are
+`signoff run signoff/pcsa_core.toml` on the working tree of commit
+5084649.
 
 Figure 5 shows the layout (Metal1 blue, Metal2 violet, Metal3 orange;
-layout/pcsa_core.py --png at commit 4854273).
+layout/pcsa_core.py --png at commit 4f15ce9).
 
 ![PCSA core layout](pcsa_core_layout.png)
 
@@ -646,22 +676,26 @@ layout/pcsa_core.py --png at commit 4854273).
 
 The whole column meets every transistor row of the specification with the
 core drawn and extracted, with the read energy taken on the worst address
-transition and the pins counted (481 fJ against 500 fJ at tt). Every
-strike row holds after a read of the other value, also with the strike
-1.7 ns after SEN at the column pin, after the quoted minimum precharge and
-at ss, 1.08 V, 85 C. The write path holds every 150 fC strike on its 82 nodes at every corner,
-with no charge above threshold into an idle strip and a write ratio of at
-least 2.26. The model agrees with the transistors at 150 and 75 fC at every
-corner, and the self-test meets its logic rows at the column's 6 ns cycle.
-The fresh-clone CI run at commit d1c7556 caught all seven planted faults
-(README). Both stretch rows are missed:
-481 fJ against 250 fJ, and the 500 fC strike, which P5 and P6 no longer
-out-source. The read time at ss (1.477 ns) leaves 23 ps to the limit.
-signoff/pending lists the parts not built yet (the hardened output latch,
-the multi-column word and the redrawn core), the write-path bench's CPU
-time, which misses the plan's allowance, and the two missed stretch rows
-with their best figures. A DICE output latch met 150 fC strikes on every
-latch node and input on the schematic, but drawn on today's core it read
+transition and the pins counted (498.5 fJ against 500 fJ at tt) and the
+read time taken on the first read after a long standby as well (1.476 ns
+at ss). Every strike row holds after a read of the other value, also with
+the strike 1.7 ns after SEN at the column pin, after the quoted minimum
+precharge and at ss, 1.08 V, 85 C. The write path holds every 150 fC
+strike on its 82 nodes at every corner, with no charge above threshold
+into an idle strip and a write ratio of at least 2.26. The model agrees
+with the transistors at 150 and 75 fC at every corner, and the self-test
+meets its logic rows at the column's 6 ns cycle. The sign-off run at
+commit 4f15ce9 caught all seven planted faults (README). The read time at
+ss leaves 24 ps to the limit and the read energy at tt 1.5 fJ.
+
+Both stretch rows are missed: 498.5 fJ against 250 fJ, and the 500 fC
+strike, which P5 and P6 no longer out-source. At the junction spread of
+range crossing 5 the read takes 1.521 ns (doc/crossings.md, section 7).
+signoff/pending lists these, the parts not built yet (the hardened output
+latch, the multi-column word and the redrawn core) and the write-path
+bench's CPU time, which misses the plan's allowance, with their best
+figures. A DICE output latch met 150 fC strikes on every latch node and
+input on the schematic, but drawn on the core of commit 7cd6c75 it read
 in 1.71 ns at ss and cost 545 fJ at tt at best (`signoff sim` of the read
-and energy benches on the extracted core of commit 7cd6c75), so the column
-keeps its set and reset latch (design note 25).
+and energy benches on that extracted core), so the column keeps its set
+and reset latch (design note 25).

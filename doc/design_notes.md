@@ -668,3 +668,85 @@ crossing stands in signoff/pending. A buffer between q_inv and the stack's
 gate, or a latch whose keepers do not fight its stacks (design note 29),
 would win the time back; neither was drawn.
 
+
+## 31 The first read after a long standby
+
+While SEN is low, P1 and P4 hold Q and QB at VDD, so N2 and N3 are on and
+charge BL and BLB towards VDD less a threshold, with every row's read
+device off. After a read's 2 ns of precharge BL stood at 0.63 V at
+ss_1p08V_m40C, but through a long standby it crept on below threshold, to
+0.92 V at the DC operating point, and the next read had to drain that
+charge through the cell before Q and QB could split. The read bench timed
+only its second read, which follows a read, so it never showed it. Its
+first read now starts from the DC operating point with each output latch
+set against it (commit 3e4e323, project row read_time_first): on the core
+of commit 097b54a it took 1.597 ns on the read of 0 at ss, extracted, and
+the read after a read 1.477 ns.
+
+Any device that pulls BL down in standby meets N2's full current, and a
+leak small enough for the standby leakage at ff is far too small to hold
+BL at -40 C, so the fix cuts the path instead. NMOS switches gated by
+sen_buf (XNI0, XNI1) now sit between N2, N3 and the bit lines, and every
+read starts with BL and BLB low. Alone they made the read slower, because
+Q and QB then dumped their charge into BL when the switches closed and
+fell to 0.74 V before RWL rose (`signoff sim` of the read bench at ss on
+the schematic core: 1.359 ns from the DC point and 1.434 ns after a read,
+against 1.419 and 1.304 ns before). So P1, P4 and the S precharge now let
+go at sen_late, about when the selected RWL rises, and in the window
+between sen_buf and sen_late Q and QB, still held up, charge BL and BLB
+to about 0.4 V at ss and 0.5 V at tt.
+
+Attempts, each `signoff sim` of the read bench at ss_1p08V_m40C (first
+read, read after a read) and of the energy bench at tt on the extracted
+core of an uncommitted working tree, the layout drawn again each time:
+
+1. Four inverters from sen_buf for sen_late at the right end of the logic
+   rows, the switches (2 um, two fingers) at the outer ends of the first
+   NMOS row with a new sen_buf track across the gate channel: 1.487 and
+   1.487 ns, but 520.3 fJ against 500 fJ. The long sen_buf and sen_late
+   wires and the chain cost about 25 fJ.
+2. One inverter from sen_b with a weak PMOS for sen_late (0.15 um wide,
+   0.13 to 0.3 um long): 1.515 to 1.530 ns and 486 to 512 fJ. Its slow
+   edge left P1 half on after RWL rose, so the selected cell drew current
+   through P1, and with the 2 um q inverter pull-ups of before the read
+   took 30 ps more (1.560 ns).
+3. Two stages at the left end, the first with a starved pull-down: 1.511
+   and 1.511 ns and 504.4 fJ, and with P1 and P4 at 1 um 1.506 ns and
+   500.1 fJ. The switches at the row ends put 4.7 fF on bl_q, which ran
+   beside Q for 3 um more than BL had, and the sen_buf track coupled
+   0.8 fF onto S1.
+4. The third with the switches (2 um, one finger) where the dummies of N2
+   and N3 were, so bl_q and blb_q stay short and sen_buf takes the free
+   middle of an existing track: 1.476 and 1.466 ns, 493.5 fJ.
+
+The fourth went into the column (commit 5084649). The q inverters' 3 um
+pull-ups (from 2 um) let q_inv rise earlier, which gained 15 ps on the
+schematic and 30 ps on the extracted core. Its sign-off run then failed
+the project rows s_precharge and s_precharge_ss_85c: after a read of the
+other value and a 1.8 ns precharge the low S node stood at 0.754 of VDD at
+ss_1p08V_m40C and 0.660 at ss and 85 C, against 0.9, though no strike
+changed the captured bit. The S precharge waits for q_inv to fall, and Q
+now rose later (sen_late fell about 115 ps after sen_buf through the
+starved stage), more slowly (P1 at 1 um) and had further to go (the q
+inverter's higher threshold).
+
+Further attempts, each `signoff sim` of the strike bench at ss_1p08V_m40C
+with a 1.8 ns precharge at -40 and 85 C (the low S node at the next SEN
+rise), of the read bench at ss and of the energy bench at tt, on the
+extracted core of an uncommitted working tree:
+
+5. P1 at 1.5, 2 and 2.5 um alone: 0.882, 0.918 and 0.934 at -40 C but
+   0.814, 0.865 and 0.888 at 85 C, and 501.4 and 504.3 fJ at 2 and 2.5 um.
+6. The starved stage driven from the SEN pin, so that sen_late falls two
+   stages after SEN: 0.988 at 85 C, but the heavier pin edge made the first
+   read 1.50 to 1.54 ns.
+7. sen_late from a NOR of sen_lb and sen_b: 0.937 at 85 C and 1.491 ns,
+   but 509 to 512 fJ, because P1 then came on while the bit-line switches
+   were still on and the selected cell conducted.
+8. A fast pull-up (0.6/0.13 um) in the starved stage and a 1 um pull-down
+   in the driver, so only the rise of sen_late is delayed, with P1 at 1 um:
+   0.903 and 0.873; with P1 at 1.2 um and the q inverters' pull-downs at
+   0.5 um (from 0.4 um): 0.953 and 0.933, 1.476 ns, 498.5 fJ.
+
+The eighth is in the column (commit 4f15ce9). The drawn core grew from 840
+to 1004 um2.

@@ -161,3 +161,20 @@ write draws the column's smallest strip current and has less margin, and
 was not run at these minima. The strike rows at the quoted t_pre are
 signoff rows of their own (datasheet, section 4).
 
+## 7 Quoted minima after the bit-line switches
+
+The core gained bit-line switches and a precharge release, which changes
+when Q, QB and the S nodes are back up in a short precharge (design note
+31). Every quoted minimum was run again at once with `signoff sim` of the
+timing bench on the working tree of commit 4f15ce9, extracted core, with
+the arguments of section 6. No parameter was swept again, and every quote
+stands.
+
+| Run | Arguments | errors | Read time (ns) | write_ratio | Output folder |
+|---|---|---|---|---|---|
+| quoted minima at ss | as in section 6 | 0 | 1.46 | 2.72 | build/runs/timing_quoted_ss |
+| quoted minima at ss and 85 C | the same with `--at temp=85` | 0 | 1.41 | 2.05 | build/runs/timing_quoted_ss85 |
+| quoted minima at ff | the same at `--corner ff_1p32V_85C` | 0 | 0.65 | 6.77 | build/runs/timing_quoted_ff |
+
+The write ratio is again that of the bench's data-0 write of row 9.
+
