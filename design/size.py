@@ -126,9 +126,9 @@ def sizes(tables):
     add("pcsa_core", "XSL2N", 1.0, 0.13, "sen_late driver, fast fall so the precharge starts with SEN low")
     add("pcsa_core", "XSL2P", 1.0, 0.13, "sen_late driver into P1, P4, XPS0 and XPS1")
     add("pcsa_core", "XPS0 XPS0Q XPS1 XPS1Q", 1.3, 0.13,
-        "S-node precharge stack of a SEN and a q_inv device, on once q is back up and the S pull-down "
-        "is off: the S node within 10 % of VDD in the 0.6 ns left of a 1.8 ns precharge at ss and 85 C; "
-        "equal widths, so the abutted devices share one stripe")
+        "S-node precharge stack of a sen_late and a q_inv device, on once q is back up and the S "
+        "pull-down is off: the S node within 10 % of VDD by the end of a 1.8 ns precharge at ss and "
+        "85 C; equal widths, so the abutted devices share one stripe")
     add("pcsa_core", "XIQN XIQBN", 0.5, 0.13,
         "q inverter, skewed for a high threshold; q_inv falls in time for the S precharge")
     add("pcsa_core", "XIQP XIQBP", 3.0, 0.13,

@@ -53,9 +53,9 @@ SIDE_CONTACT = 0.26  # Activ edge to a gate contact beside it
 
 #--- floorplan ----------------------------------------------------------------
 # Taps, channels and rows from the bottom up. The SEN and LE buffers, the
-# precharge release and the latch sit below the first stage, whose NMOS and PMOS rows face each other
-# across one gate channel. The NOR gates and P5, P6 sit above, past the
-# middle NWell tap.
+# precharge release and the latch sit below the first stage, whose NMOS and
+# PMOS rows face each other across one gate channel. The NOR gates and P5,
+# P6 sit above, past the middle NWell tap.
 STACK = [("tap", "ntap_low"), ("channel", "logic_p_sd"), ("row", "logic_p"),
          ("channel", "logic_gate"), ("row", "logic_n"), ("channel", "logic_n_sd"),
          ("tap", "ptap_low"), ("channel", "first_n_sd"), ("row", "first_n"),
