@@ -73,8 +73,8 @@ vdd    vdd    0  {vdd}
 vbench vbench 0  {vdd}
 
 *--- stimulus ------------------------------------------------------------------
-* Rows 6 and 9 differ in every address bit, and a data-0 write of row 9 draws
-* the smallest strip current of the column.
+* Rows 6 and 9 differ in every address bit. The write of row 9 is a data-0
+* write; a data-1 write draws less strip current and has less margin.
 vaddr  addr_raw  0 pwl(0 0 {write_at} 0 {write_at+t_edge} {vdd}
 +                      {addr3} {vdd} {addr3+t_edge} 0 {addr4} 0 {addr4+t_edge} {vdd})
 vaddrb addrb_raw 0 pwl(0 {vdd} {write_at} {vdd} {write_at+t_edge} 0

@@ -525,3 +525,10 @@ covering test or run.
      - serious
      - Bit-line switches, late precharge release (design note 31).
      - read bench's first read; read_time_first.
+   * - L3
+     - Datasheet left open DOUT's load and D during reads, and named
+       data-0 as the weakest write.
+     - minor
+     - Conditions stated in datasheet sections 4 and 5; timing section 1
+       names the data-1 write as weakest.
+     - read and energy benches as run; column_rw strip currents.

@@ -113,21 +113,23 @@ signoff/pending.
 The read energy is taken on row 15 after row 0 and row 0 after row 15,
 with every address bit changing, each window holding its own address
 change, and the charge that the bench's drivers put into the pins counted
-with the column's own (datasheet, sections 4 and 5). The write-path rows
+with the column's own (datasheet, sections 4 and 5). WE and D are held
+during the read; a change of D in a read cycle adds to the read energy.
+The write-path rows
 strike every node of the pin buffers, the column predecoder, the group and
 literal lines, both write gates and the driver of the written row and of
 two idle rows, and the H-bridge, idle and in writes of row 0 (datasheet,
 section 6.1); `make write_sweep` runs the same cases with each of the 16
 rows written, and its result at ss is in the datasheet as well. The
-fresh-clone CI run at commit d1c7556 (`bash .ci/run`), on the core before
-the bit-line switches, ended SIGNOFF PASS for both configurations, with 44
-of 44 rows met, and found every planted fault: a decoder with A1 tied low fails
+fresh-clone CI run at commit 5d382ff (`bash .ci/run`), on the present core,
+ended SIGNOFF PASS for both configurations, with 45 of 45 rows met, and
+found every planted fault: a decoder with A1 tied low fails
 rw_typical, N4 gated by S0 fails strike_single, P2 drawn at a sixth of its
 width fails model_recovery, a descending March element run upwards and a
 start branch that keeps done and fail fail logic_bench, the wordline
 pull-downs drawn at 0.3 um fail write_hold_idle, and the S precharge
-stacks drawn on each other's side fail s0_qb_spacing. On the present core
-the sign-off run at commit 4f15ce9 met 44 of the 45 rows of
+stacks drawn on each other's side fail s0_qb_spacing. The table's figures
+come from the sign-off run at commit 4f15ce9, which met 44 of the 45 rows of
 signoff/cresa.toml, with restore_wl_ratio stopped by its bench (above),
 caught all six planted faults of signoff/cresa.toml, and ended SIGNOFF
 PASS for signoff/pcsa_core.toml with its layout fault caught. The drawn

@@ -169,7 +169,9 @@ holds there (section 4).
 
 The table gives the figures at each corner. Read time is from SEN rise at
 the column pin to DOUT within 10 % of VDD of its expected rail, and it is
-the worse of the read bench's two reads. The first is the first read after
+the worse of the read bench's two reads. DOUT drives one sg13g2_inv_1
+input besides its 5 fF wire estimate, as in the read bench; a larger load
+slows the read. The first is the first read after
 a long standby, from the DC operating point with BL and BLB at their
 standby level and each output latch set against the read, and the second
 follows a read of the other value after 2 ns of precharge. Every
@@ -226,7 +228,8 @@ The table below gives the energy and leakage figures. The read energy is
 taken on the worst address transition (row 15 after row 0 and row 0 after
 row 15, one read of each data value, DOUT toggling), with each window
 holding its own address change, and it counts the charge that the bench's
-drivers put into the column's pins.
+drivers put into the column's pins. WE and D are held during the read; a
+change of D in a read cycle adds to the read energy.
 
 | Figure | Value | Corner |
 |---|---|---|
@@ -270,7 +273,8 @@ their own supply source in benches/energy_blocks.sp, which repeats the
 energy bench's pattern and windows on benches/column_blocks.sp (the
 column's own instances, typed out by design/gen_column.py with one supply
 pin per block), and sums the charge into each pin group from the bench's
-drivers. The core's share holds the SEN and LE buffers, the PCSA with its
+drivers, with WE and D held as there (a change of D in a read cycle adds
+to the read energy). The core's share holds the SEN and LE buffers, the PCSA with its
 tail switch, the output latch and DOUT's load. The bit cells have no supply
 pin. Their read current is charge that the core has already drawn to
 precharge BL and BLB. The table gives the read of row 0 after row 15

@@ -2,7 +2,7 @@
 
 ## 1 Timing testbench
 
-The timing testbench (bench timing, deck benches/timing.sp) drives the whole column, with the drawn core's extracted netlist, through kit buffers with 100 ps edges, as the column_rw bench does. Row 6 is read, row 9 is written from 1 to 0, and rows 9, 6 and 9 are then read, so DOUT moves on every read. Rows 6 and 9 differ in every address bit. Data-0 writes draw the smallest strip current in the column_rw bench at ss_1p08V_m40C (strip0_ua_min 251.6 uA against strip1_ua_min 259.2 uA), and row 9 is one of the two rows at that minimum in a copy of that bench that prints each row (build/helper_selftest/column_rw_rows_ss).
+The timing testbench (bench timing, deck benches/timing.sp) drives the whole column, with the drawn core's extracted netlist, through kit buffers with 100 ps edges, as the column_rw bench does. Row 6 is read, row 9 is written from 1 to 0, and rows 9, 6 and 9 are then read, so DOUT moves on every read. Rows 6 and 9 differ in every address bit. The bench's write is a data-0 write. Data-1 writes draw the column's smallest strip current, in the column_rw bench at ss_1p08V_m40C of the sign-off run at commit 4f15ce9 (strip1_ua_min 323.4 uA against strip0_ua_min 394.6 uA), so every write ratio below is that of a write with more margin than the column's weakest.
 
 Each timing is a deck parameter whose default is the bench cycle of the architecture. The parameters are listed below, with times taken between the starts of the 100 ps edges at the bench buffers' inputs.
 
