@@ -633,7 +633,7 @@ holds the netlists to it. The main sizes are listed below.
 
 ## 10 Layout
 
-The drawn core is 28.34 x 34.29 um (972 um2), built by layout/pcsa_core.py
+The drawn core is 29.28 x 34.29 um (1004 um2), built by layout/pcsa_core.py
 from the kit's PCells with Metal1 to Metal3 wiring. N2 and N3 alternate as
 single fingers across the core's axis between the two bit-line switches,
 and P2/P3,
@@ -668,8 +668,8 @@ with the q_inv (qb_inv) gate contact on the far side. The bit-line
 switches of design note 31 stand where the dummies of N2 and N3 were, so
 bl_q and blb_q stay short, and the precharge release sits at the left end
 of the logic rows beside the SEN buffer. The figures of this section are
-`signoff run signoff/pcsa_core.toml` on the working tree of commit
-5084649.
+`signoff run signoff/pcsa_core.toml` in the sign-off run at commit
+4f15ce9.
 
 Figure 5 shows the layout (Metal1 blue, Metal2 violet, Metal3 orange;
 layout/pcsa_core.py --png at commit 4f15ce9).
@@ -696,8 +696,9 @@ Both stretch rows are missed: 498.5 fJ against 250 fJ, and the 500 fC
 strike, which P5 and P6 no longer out-source. At the junction spread of
 range crossing 5 the read takes 1.521 ns (doc/crossings.md, section 7).
 signoff/pending lists these, the parts not built yet (the hardened output
-latch, the multi-column word and the redrawn core) and the write-path
-bench's CPU time, which misses the plan's allowance, with their best
+latch, the multi-column word and the redrawn core), the write-path
+bench's CPU time, which misses the plan's allowance, and the write strike
+at ss, 1.08 V, 85 C (1.90 times the flip charge), with their best
 figures. A DICE output latch met 150 fC strikes on every latch node and
 input on the schematic, but drawn on the core of commit 7cd6c75 it read
 in 1.71 ns at ss and cost 545 fJ at tt at best (`signoff sim` of the read

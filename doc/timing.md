@@ -176,5 +176,3 @@ stands.
 | quoted minima at ss and 85 C | the same with `--at temp=85` | 0 | 1.41 | 2.05 | build/runs/timing_quoted_ss85 |
 | quoted minima at ff | the same at `--corner ff_1p32V_85C` | 0 | 0.65 | 6.77 | build/runs/timing_quoted_ff |
 
-The write ratio is again that of the bench's data-0 write of row 9.
-
